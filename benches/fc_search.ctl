@@ -1,0 +1,81 @@
+*ng_script
+* fc_search: the ITUNE current that puts the .ac -3 dB corner at $fc_target Hz
+* In: shell variable fc_target. Out: shell variables itune_set (A), fc_found
+* (Hz) and fc_ok (1 only when the bracket held, fc(0) <= target <= fc(100 nA),
+* every meas succeeded and the corner lies within 0.5% of the target).
+* Bisection on ITUNE, each step an op and an .ac sweep. State is kept in shell
+* variables, which outlive the op and .ac plots (vectors do not). A failed
+* meas keeps its old value, so each is preset to -1 in its own plot and checked.
+.control
+set fc_ok = 0
+set itune_set = 0
+set fc_found = 0
+set lo = 0
+set hi = 100e-9
+set nbad = 0
+* the two ends first: the bracket
+set fc_end = ( -1 -1 )
+set k = 0
+foreach iend 0 100e-9
+  alter itune dc = $iend
+  op
+  ac dec 40 10 1meg
+  let fce = -1
+  meas ac g0 find vdb(nout) at=10
+  let g3 = g0 - 3
+  meas ac fce when vdb(nout)=g3 fall=1
+  if fce < 0
+    set nbad = 1
+  end
+  if $k = 0
+    set fc_lo = "$&fce"
+  else
+    set fc_hi = "$&fce"
+  end
+  set k = 1
+end
+set k = 0
+if $nbad = 0
+  let inside = ($fc_lo <= $fc_target) & ($fc_hi >= $fc_target)
+  if inside = 1
+    while $k < 24
+      let midv = ($lo + $hi) / 2
+      set mid = "$&midv"
+      alter itune dc = $mid
+      op
+      ac dec 40 10 1meg
+      let fcm = -1
+      meas ac gm find vdb(nout) at=10
+      let g3 = gm - 3
+      meas ac fcm when vdb(nout)=g3 fall=1
+      if fcm < 0
+        set nbad = 1
+        break
+      end
+      set fcv = "$&fcm"
+      if fcm < $fc_target
+        set lo = $mid
+      else
+        set hi = $mid
+      end
+      let err = abs(fcm / $fc_target - 1)
+      if err < 0.001
+        break
+      end
+      let kk = $k + 1
+      set k = "$&kk"
+    end
+    if $nbad = 0
+      let err = abs($fcv / $fc_target - 1)
+      if err < 0.005
+        set fc_ok = 1
+        set itune_set = $mid
+        set fc_found = $fcv
+      end
+    end
+  end
+end
+if $fc_ok = 0
+  echo "fc_search: no setting found for $fc_target Hz (fc at 0 nA $fc_lo, at 100 nA $fc_hi, failed meas $nbad)"
+end
+.endc

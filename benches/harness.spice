@@ -1,0 +1,24 @@
+* harness: PERLOG as the specification connects it (included by every bench)
+* Source (R3): the signal current comes from VSS into IIN (the bench's own
+* source, named bsig or isig, through the ammeter vsig), and only the host's
+* 10 Mohm with 2 pF returns IIN to VCM. iac is the .ac/.noise input (ac 1).
+* Load: IOUTP into a diode-connected sg13_lv_nmos, IOUTN from a diode-connected
+* sg13_lv_pmos (the next stage's complementary mirror pair), each through a
+* 0 V ammeter; the load's own supply vddl is not counted in IDD.
+* Output (R6): a noiseless CCVS outside the IP, v(nout) = I(IOUTP) - I(IOUTN) at 1 V/A.
+* ITUNE: the host's source hangs from the IP's supply, so IDD includes it.
+* The supply ramps in 10 us in a transient (EN follows it); op and .ac take the dc value.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vddl vddl 0 dc {vdd} pwl(0 0 10u {vdd})
+ven en 0 dc {vdd} pwl(0 0 10u {vdd})
+itune vdd itune dc 0
+xdut vdd 0 en itune iin vcm ioutp ioutn perlog
+vsig ns iin 0
+iac 0 iin dc 0 ac 1
+rs iin vcm 10meg
+cs iin vcm 2p
+vmp ioutp lp 0
+xln lp lp 0 0 sg13_lv_nmos w=4u l=4u
+vmn ln ioutn 0
+xlp ln ln vddl vddl sg13_lv_pmos w=4u l=4u
+hout nout 0 poly(2) vmp vmn 0 1 -1

@@ -1,0 +1,10 @@
+* perlog: class-AB companding current-mode first-order low-pass (top, wiring only)
+*   Iout = I(IOUTP) - I(IOUTN) = Iin / (1 + s VT C / In),  fc = In / (2 pi VT C)
+* pins: VDD VSS EN ITUNE IIN VCM IOUTP IOUTN
+.subckt perlog vdd vss en itune iin vcm ioutp ioutn
+xbias vdd vss en itune vbp vbn vpn vnn enb ptat
+xsplit vdd vss vbp vbn iin vcm i2 q s splitter
+xdiv vdd vss vpn vnn id i2 q vc c12 x s divider
+xint vdd vss vbp vbn enb vc vcp s4 integrator
+xsc vdd vss vbp vbn vcp s4 id iin ioutp ioutn c12 x sinhcosh
+.ends perlog

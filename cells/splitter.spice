@@ -1,0 +1,45 @@
+* splitter: geometric-mean current splitter, final form of Section 3.1
+*   I1 - I2 = Iin (the I2 copy M9 returns to the input node),  I1 I2 = Iq^2 (split_loop)
+* Nullor: emitter follower Q5 from the input node onto X. Reduced-bias return:
+* X's tail is 3 Iq plus a copy of I2 (M7), so Q5 carries 2 Iq whatever I2 is.
+* Also holds the shift node S (shared with the divider: it cancels in both loops)
+* and the VCM replica of the input node's rest voltage.
+* pins: vdd vss vbp vbn (bias, 30 nA units), iin (input node), vcm (replica out),
+*       i2out (I2 copy sourced into the divider), q (Q node to the divider), s (shift node)
+.subckt splitter vdd vss vbp vbn iin vcm i2out q s
+* Iq sources: unit PMOS (w=2u l=10u) at vbp give IP = 30 nA; drains sit near 0.85 V
+xmq1 p vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmq3 q vbp vdd vdd sg13_lv_pmos w=2u l=10u
+* Q5: nullor follower at 2 Iq, two separate units, so that the input node rests
+* at S + VBE(Iq, one unit), which the VCM replica copies
+xq5a vdd iin x vss npn13G2 Nx=1 selft=0
+xq5b vdd iin x vss npn13G2 Nx=1 selft=0
+* X tail: 3 Iq from three NMOS units (VDS down to 0.12 V at X's lowest)
+xmt1 x vbn vss vss sg13_lv_nmos w=2u l=10u
+xmt2 x vbn vss vss sg13_lv_nmos w=2u l=10u
+xmt3 x vbn vss vss sg13_lv_nmos w=2u l=10u
+* I2 mirror (PMOS, the I2 path's one mirror): diode on Q2's collector,
+* outputs to the input node (I1 = Iin + I2), to the return mirror and to the divider.
+* w=4u l=4u: VSG 0.30 V at 30 nA; W*L = 16 um2, sigma(dI/I) about 2% a pair;
+* four gates about 0.25 pF: pole near 150 kHz at the 7 nA trough (R9)
+xm8 c2 c2 vdd vdd sg13_lv_pmos w=4u l=4u
+xm9 iin c2 vdd vdd sg13_lv_pmos w=4u l=4u
+xm10 n6 c2 vdd vdd sg13_lv_pmos w=4u l=4u
+xm11 i2out c2 vdd vdd sg13_lv_pmos w=4u l=4u
+* return mirror (NMOS): sinks the I2 copy from X, so Q5 stays at 2 Iq
+xm6 n6 n6 vss vss sg13_lv_nmos w=2u l=10u
+xm7 x n6 vss vss sg13_lv_nmos w=2u l=10u
+* VCM replica: one NPN unit at Iq on S, as the input node rests (S + VBE(Iq));
+* the host's 10 Mohm draws a few nA from it
+xmv vcm vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xqv vcm vcm s vss npn13G2 Nx=1 selft=0
+* shift node S: NMOS diode, w=1.5u l=10u: about 0.26 V at 180 nA (tt), 0.2 V at ff 70 C;
+* its impedance cancels in the loops, its level keeps X and the divider's X off ground
+xms s s vss vss sg13_lv_nmos w=1.5u l=10u
+xloop p q c2 iin x s vss split_loop
+* wire load estimate: 5 fF a net until drawn
+cw1 iin vss 5f
+cw2 n6 vss 5f
+cw3 s vss 5f
+cw4 vcm vss 5f
+.ends splitter
