@@ -1,0 +1,34 @@
+perlog noise: dynamic range at fc 1.6 kHz (rows dynamic_range, dynamic_range_stretch)
+* .noise of v(nout) (the output current through the noiseless CCVS, R6) from
+* the ac 1 input iac, 100 Hz to 8 kHz, on an op checked against a settled
+* transient (R7); onoise_total is the integrated output noise in A rms (1 V/A).
+* Signal: 1 kHz, 120 nA peak through the same source network, output rms over
+* five whole periods after settling (the signal starts at 2 ms, after the
+* op check's zero-input transient), mean removed. dr_db = 20 log10(signal/noise).
+.include cells/perlog.spice
+.include cells/splitter.spice
+.include cells/divider.spice
+.include benches/harness.spice
+bsig 0 ns i = (time>2m)*120n*sin(2*pi*1000*(time-2m))
+.control
+set fc_target = 1600
+source benches/fc_search.ctl
+if $fc_ok = 1
+  alter itune dc = $itune_set
+  source benches/op_check.ctl
+  if $op_ok = 1
+    noise v(nout) iac dec 20 100 8k
+    let nt = onoise_total
+    set nrms = "$&nt"
+    echo "integrated output noise, 100 Hz to 8 kHz: $nrms A rms (schematic)"
+    tran 1u 9m 0 1u
+    meas tran savg avg v(nout) from=4m to=9m
+    meas tran srms rms v(nout) from=4m to=9m
+    let sac = sqrt(srms^2 - savg^2)
+    echo "output signal: $&sac A rms"
+    let dr = 20 * log10(sac / $nrms)
+    echo "dr_db = $&dr"
+  end
+end
+.endc
+.end

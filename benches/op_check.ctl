@@ -1,0 +1,28 @@
+*ng_script
+* op_check (R7): settle a transient at the present settings, zero input, then
+* run op; op_ok = 1 only when the op's supply current agrees with the settled
+* transient's within 2% and the PTAT bias vbp within 0.7 mV (2% of IP in weak
+* inversion). A small-signal analysis that follows uses this op.
+* Out: shell variables op_ok, idd_tr (A), vbp_tr (V).
+.control
+set op_ok = 0
+tran 1u 1.5m 0 1u
+meas tran itr avg i(vdd) from=1.2m to=1.5m
+meas tran vtr avg v(xdut.vbp) from=1.2m to=1.5m
+let iddp = -itr
+set idd_tr = "$&iddp"
+set vbp_tr = "$&vtr"
+op
+let idd_op = -i(vdd)
+let vbp_op = v(xdut.vbp)
+let e1 = abs(idd_op / $idd_tr - 1)
+let e2 = abs(vbp_op - $vbp_tr)
+if e1 < 0.02
+  if e2 < 0.7e-3
+    set op_ok = 1
+  end
+end
+if $op_ok = 0
+  echo "op_check: op (IDD $&idd_op A, vbp $&vbp_op V) disagrees with the settled transient (IDD $idd_tr A, vbp $vbp_tr V)"
+end
+.endc

@@ -1,0 +1,33 @@
+perlog tempco: fc at the 1.6 kHz setting over temperature (row fc_temperature)
+* The 1.6 kHz setting is found in this run at 27 C (R7), then held while the
+* circuit returns to the run's temperature; op checked against a settled
+* transient, then .ac. Prints fc_khz.
+.include cells/perlog.spice
+.include cells/splitter.spice
+.include cells/divider.spice
+.include benches/harness.spice
+bsig 0 ns i = 0
+.control
+set trun = $temp
+option temp=27
+set fc_target = 1600
+source benches/fc_search.ctl
+if $fc_ok = 1
+  echo "1.6 kHz setting at 27 C: ITUNE $itune_set A; run temperature $trun C"
+  option temp=$trun
+  alter itune dc = $itune_set
+  source benches/op_check.ctl
+  if $op_ok = 1
+    ac dec 40 10 1meg
+    let fce = -1
+    meas ac g0 find vdb(nout) at=10
+    let g3 = g0 - 3
+    meas ac fce when vdb(nout)=g3 fall=1
+    if fce > 0
+      let fck = fce / 1000
+      echo "fc_khz = $&fck"
+    end
+  end
+end
+.endc
+.end

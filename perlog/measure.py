@@ -1,0 +1,845 @@
+"""PERLOG measurements: ngspice raw files in, figures out.
+
+The benches (plain ngspice decks in benches/) write raw files; this module
+reads them and computes the figures that the specification holds: THD, tone
+gains against an ideal first-order low-pass, the -3 dB corner, rms and
+integrated noise, dynamic range, settling time and step overshoot. Every
+function raises MeasureError rather than return a figure it could not measure.
+
+Functions
+---------
+read_raw(path)                      plots of an ngspice raw file (binary or ASCII)
+thd_pct(t, y, f0, periods, nharm)   THD over whole periods at the end of a record
+tone_amplitude(t, y, f, periods)    peak amplitude and phase of one tone
+gain_error_db(tones, gains, fc)     worst deviation from 1/sqrt(1 + (f/fc)^2), dB
+corner_freq(f, mag, ref)            -3 dB (half-power) frequency of a low-pass
+rms(t, y, t0, t1, remove_mean)      rms on a non-uniform grid (trapezoid)
+integrated_noise(f, density, f1, f2)   rms of a V/sqrt(Hz) density over f1..f2
+dynamic_range_db(signal_rms, noise_rms)
+settle_time(t, y, tol, final)       time after which y stays within tol of final
+overshoot_pct(t, y, t_step, direction)
+worst(values, key)                  the worst figure and its index
+
+Command line
+------------
+    python3 -m perlog.measure KIND RAWFILE [options]
+
+It prints only `name = value` lines, and only when every step succeeded;
+otherwise it prints one error line on stderr (containing no '=') and exits 1
+(2 for a bad command line). Vector names are matched without regard to case;
+a bare node name `nout` also finds `v(nout)`. A plot is chosen with
+`--plot N` (0-based index in the file); by default the last plot of the kind
+the measurement needs (Transient Analysis, or Noise Spectral Density Curves).
+
+thd        --vec V --f0 HZ --periods N [--t1 S] [--nharm 9] [--name thd_pct|thd240_pct] [--plot N]
+           THD of V over the N whole periods of f0 that end at t1 (default:
+           the end of the record). Prints thd_pct (or thd240_pct).
+
+func       --out V (--in V | --in-amp A) --tones HZ,HZ,... --fc HZ --window S
+           [--t1 S] [--plot N[,N...]] [--phase-tol DEG]
+           Gain of each tone, out over in, over the window [t1 - S, t1], which
+           must hold whole periods of every tone (5 ms holds 200 Hz and 4 kHz).
+           With --in the phase of each gain must also lie within --phase-tol
+           (default 45 degrees) of the ideal -atan(f/fc): an inverted output
+           (the R1 sign fault) is a failure, not a figure. --plot takes one
+           index for all tones or one a tone. Prints err_db.
+
+settle     --vec V [--t0 S] [--tol 0.02] [--final X] [--hold 0.1]
+           [--name settle_ms|en_settle_ms] [--plot N]
+           Settling time of V counted from t0 (the ramp or EN edge; default the
+           start of the record), in ms; the record before t0 is ignored.
+           Prints settle_ms (or en_settle_ms).
+
+overshoot  --vec V --step T:rise --step T:fall [...] [--plot N]
+           Each edge's record runs from its time to the next edge (or the end);
+           its final level is the mean of its last 2%. Prints the largest
+           overshoot as overshoot_pct.
+
+noise      --sig V --f0 HZ --periods N --onoise V [--f1 100] [--f2 8000]
+           [--t1 S] [--plot N] [--noise-raw FILE] [--noise-plot N]
+           Signal: rms of V, mean removed, over the N whole periods of f0
+           ending at t1. Noise: the .noise output density V integrated from
+           f1 to f2 (from --noise-raw if the .noise run wrote its own file).
+           Prints dr_db.
+"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+__all__ = [
+    "MeasureError", "Plot", "read_raw", "find_plot", "thd_pct", "tone_amplitude",
+    "gain_error_db", "corner_freq", "rms", "integrated_noise",
+    "lowpass_gain_db", "dynamic_range_db", "settle_time", "overshoot_pct", "worst", "main",
+]
+
+
+class MeasureError(Exception):
+    """A figure could not be measured: bad input, or a failed condition."""
+
+
+# ---------------------------------------------------------------------------
+# ngspice raw files
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Plot:
+    """One plot of a raw file: its header and one numpy array per variable.
+
+    Real plots hold float arrays; complex plots hold complex arrays, except
+    the frequency scale, which is stored as its real part.
+    """
+    title: str
+    date: str
+    name: str
+    flags: tuple
+    variables: list                       # [(name, type), ...] in file order
+    data: dict = field(repr=False)        # name -> np.ndarray
+    dims: tuple = ()
+
+    @property
+    def npoints(self):
+        return len(self.data[self.variables[0][0]])
+
+    @property
+    def scale(self):
+        """The first variable (time, frequency, sweep)."""
+        return self.data[self.variables[0][0]]
+
+    @property
+    def is_complex(self):
+        return "complex" in self.flags
+
+    def vector(self, name):
+        """A vector by name, without regard to case; `x` also finds `v(x)`."""
+        want = name.strip().lower()
+        for vname, _ in self.variables:
+            if vname.lower() == want:
+                return self.data[vname]
+        for vname, _ in self.variables:
+            if vname.lower() == f"v({want})":
+                return self.data[vname]
+        have = ", ".join(v for v, _ in self.variables)
+        raise MeasureError(f"plot '{self.name}' has no vector '{name}' (it has: {have})")
+
+    __getitem__ = vector
+
+
+_HEADER_KEYS = ("title", "date", "plotname", "flags", "no. variables",
+                "no. points", "dimensions", "command", "option")
+_VAR_LINE = re.compile(r"^\s+(\d+)\s+(\S+)\s+([A-Za-z][\w-]*)((?:\s+\w+=\S+)*)\s*$")
+# ngspice separates the fields with tabs; a name may then hold spaces
+# (per-device noise vectors: "onoise_n.x1.xr.nr1_body 1/f noise")
+_VAR_LINE_TAB = re.compile(r"^\s*(\d+)\t([^\t]+)\t([A-Za-z][\w-]*)((?:\s+\w+=\S+)*)\s*$")
+_DATA_LINE = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.M | re.I)   # ends a header
+_TEXT_LINE = re.compile(rb"^[ \t]*[A-Za-z]", re.M)       # ends an ASCII values block
+
+
+def _parse_header(lines, where):
+    """Header lines, then the variable lines: (head, flags, dims, variables, npoints)."""
+    head = {"title": "", "date": "", "command": [], "option": []}
+    seen = set()
+    it = iter(lines)
+    for line in it:
+        if not line.strip():
+            continue
+        key, sep, value = line.partition(":")
+        key_l = key.strip().lower()
+        if key_l == "variables" and sep and not value.strip():
+            break
+        if not sep or key_l not in _HEADER_KEYS:
+            raise MeasureError(f"{where}: garbled header line {line[:60]!r}")
+        value = value.strip()
+        if key_l in ("command", "option"):
+            head[key_l].append(value)
+        elif key_l in seen:
+            raise MeasureError(f"{where}: header repeats '{key.strip()}'")
+        else:
+            head[key_l] = value
+            seen.add(key_l)
+    else:
+        raise MeasureError(f"{where}: header has no 'Variables:' line")
+
+    for key in ("plotname", "flags", "no. variables", "no. points"):
+        if key not in head:
+            raise MeasureError(f"{where}: header lacks '{key}'")
+    try:
+        nvars = int(head["no. variables"])
+        npoints = int(head["no. points"])
+    except ValueError:
+        raise MeasureError(f"{where}: header counts are not integers") from None
+    if nvars < 1 or npoints < 1:
+        raise MeasureError(f"{where}: plot '{head['plotname']}' holds "
+                           f"{nvars} variables and {npoints} points")
+    flags = tuple(head["flags"].lower().split())
+    if not flags or any(f not in ("real", "complex", "padded", "unpadded") for f in flags) \
+            or (("real" in flags) == ("complex" in flags)):
+        raise MeasureError(f"{where}: garbled flags {head['flags']!r}")
+    if "unpadded" in flags:
+        raise MeasureError(f"{where}: unpadded raw files are not supported")
+    dims = ()
+    if "dimensions" in head:
+        try:
+            dims = tuple(int(d) for d in head["dimensions"].split(","))
+        except ValueError:
+            raise MeasureError(f"{where}: garbled dimensions") from None
+        if math.prod(dims) != npoints:
+            raise MeasureError(f"{where}: dimensions disagree with the number of points")
+
+    variables = []
+    for i, line in enumerate(it):
+        m = _VAR_LINE_TAB.match(line) or _VAR_LINE.match(line)
+        if not m or int(m.group(1)) != i:
+            raise MeasureError(f"{where}: garbled variable line {line[:60]!r}")
+        variables.append((m.group(2), m.group(3).lower()))
+    if len(variables) != nvars:
+        raise MeasureError(f"{where}: {len(variables)} variable lines, header says {nvars}")
+    if len({v.lower() for v, _ in variables}) != nvars:
+        raise MeasureError(f"{where}: repeated variable names")
+    return head, flags, dims, variables, npoints
+
+
+def _values_ascii(text, nvars, npoints, cplx, where):
+    """The 'Values:' block: per point an index, then nvars numbers."""
+    tokens = text.split()
+    per_point = nvars + 1
+    if len(tokens) != npoints * per_point:
+        raise MeasureError(f"{where}: {len(tokens)} value tokens, header needs "
+                           f"{npoints} points of {per_point} (truncated or garbled)")
+    table = np.array(tokens, dtype=object).reshape(npoints, per_point)
+    try:
+        index = [int(x) for x in table[:, 0]]
+    except ValueError:
+        raise MeasureError(f"{where}: garbled point index") from None
+    if index != list(range(npoints)):
+        raise MeasureError(f"{where}: point indices out of order")
+    try:
+        if cplx:
+            parts = [tok.split(",") for tok in table[:, 1:].ravel()]
+            if any(len(p) != 2 for p in parts):
+                raise ValueError
+            vals = np.array(parts, dtype=float)
+            return (vals[:, 0] + 1j * vals[:, 1]).reshape(npoints, nvars)
+        return table[:, 1:].astype(float)
+    except ValueError:
+        raise MeasureError(f"{where}: garbled number in the values") from None
+
+
+def read_raw(path):
+    """Read an ngspice raw file (binary or ASCII, real or complex, one or more
+    plots) and return a list of Plot. Raises MeasureError on a missing file, a
+    garbled header, or data shorter or longer than the header says."""
+    try:
+        with open(path, "rb") as fh:
+            blob = fh.read()
+    except OSError as exc:
+        raise MeasureError(f"cannot read raw file {path}: {exc.strerror}") from None
+    if not blob:
+        raise MeasureError(f"{path}: empty raw file")
+
+    plots = []
+    pos = 0
+    while pos < len(blob):
+        if not blob[pos:].strip():
+            break                                   # trailing blank lines
+        where = f"{path}, plot {len(plots)}"
+        # the header ends at a 'Binary:' or 'Values:' line
+        m = _DATA_LINE.search(blob, pos)
+        if not m:
+            raise MeasureError(f"{where}: no 'Binary:' or 'Values:' line (garbled or cut header)")
+        try:
+            header_text = blob[pos:m.start()].decode("utf-8")
+        except UnicodeDecodeError:
+            raise MeasureError(f"{where}: garbled header (not text)") from None
+        head, flags, dims, variables, npoints = _parse_header(
+            header_text.splitlines(), where)
+        nvars = len(variables)
+        cplx = "complex" in flags
+        start = m.end()
+        if m.group(1).lower() == b"binary":
+            width = 2 if cplx else 1
+            nbytes = npoints * nvars * width * 8
+            if len(blob) - start < nbytes:
+                raise MeasureError(f"{where}: binary block cut: {len(blob) - start} bytes, "
+                                   f"header needs {nbytes}")
+            arr = np.frombuffer(blob, dtype="<f8", count=npoints * nvars * width,
+                                offset=start)
+            if cplx:
+                arr = arr[0::2] + 1j * arr[1::2]
+            table = arr.reshape(npoints, nvars)
+            pos = start + nbytes
+        else:
+            nxt = _TEXT_LINE.search(blob, start)
+            end = nxt.start() if nxt else len(blob)
+            if not blob[start:end].endswith(b"\n"):
+                # ngspice ends every value line: a cut file may end in a number
+                raise MeasureError(f"{where}: values cut inside a line (truncated)")
+            try:
+                text = blob[start:end].decode("ascii")
+            except UnicodeDecodeError:
+                raise MeasureError(f"{where}: garbled values (not text)") from None
+            table = _values_ascii(text, nvars, npoints, cplx, where)
+            pos = end
+        # what follows a plot is another plot's header or nothing
+        rest = blob[pos:].lstrip()
+        if rest and not rest[:6].lower() == b"title:":
+            raise MeasureError(f"{where}: stray data after the plot (garbled or mis-sized)")
+
+        data = {}
+        for j, (vname, vtype) in enumerate(variables):
+            col = np.array(table[:, j])
+            if cplx and vtype == "frequency":
+                col = col.real.copy()
+            data[vname] = col
+        plots.append(Plot(title=head["title"], date=head["date"], name=head["plotname"],
+                          flags=flags, variables=variables, data=data, dims=dims))
+    if not plots:
+        raise MeasureError(f"{path}: no plot in the raw file")
+    return plots
+
+
+def find_plot(plots, kind, index=None):
+    """The plot at `index`, or the last one whose name starts with `kind`
+    (e.g. 'Transient', 'AC', 'Noise Spectral'); it must be of that kind."""
+    if index is not None:
+        if not -len(plots) <= index < len(plots):
+            raise MeasureError(f"no plot {index}: the file holds {len(plots)}")
+        pl = plots[index]
+        if not pl.name.lower().startswith(kind.lower()):
+            raise MeasureError(f"plot {index} is '{pl.name}', not {kind}")
+        return pl
+    for pl in reversed(plots):
+        if pl.name.lower().startswith(kind.lower()):
+            return pl
+    raise MeasureError(f"no {kind} plot in the file")
+
+
+# ---------------------------------------------------------------------------
+# records on ngspice's non-uniform time grid
+# ---------------------------------------------------------------------------
+
+def _record(t, y):
+    """Checked float arrays: same length, finite, time non-decreasing.
+    A repeated time point (ngspice at a breakpoint) keeps its last sample."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y)
+    if np.iscomplexobj(y):
+        raise MeasureError("a time record must be real")
+    y = y.astype(float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasureError("time and values differ in shape")
+    if len(t) < 2:
+        raise MeasureError("a record needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("the record holds NaN or inf")
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise MeasureError("time is not monotonic")
+    keep = np.append(step > 0, True)
+    t, y = t[keep], y[keep]
+    if len(t) < 2:
+        raise MeasureError("a record needs at least two distinct times")
+    return t, y
+
+
+def _whole_periods(t, f, periods, t1=None):
+    """Start and end of `periods` whole periods of f ending at t1 (default the
+    record's end); periods=None takes as many as fit."""
+    if not (f > 0 and math.isfinite(f)):
+        raise MeasureError(f"bad frequency {f}")
+    end = t[-1] if t1 is None else float(t1)
+    if not t[0] < end <= t[-1] * (1 + 1e-12):
+        raise MeasureError("window end lies outside the record")
+    end = min(end, t[-1])
+    fit = math.floor((end - t[0]) * f * (1 + 1e-9))
+    if periods is None:
+        periods = fit
+    if periods != int(periods) or periods < 1:
+        raise MeasureError(f"periods must be a whole number of at least 1, not {periods}")
+    periods = int(periods)
+    if fit < 1:
+        raise MeasureError("the record holds less than one whole period")
+    if periods > fit:
+        raise MeasureError(f"the record holds {fit} whole periods, {periods} asked")
+    return max(end - periods / f, t[0]), end, periods
+
+
+def _uniform(t, y, start, end, n):
+    """y resampled at n uniform points on [start, end) (cubic spline through
+    the record's points; ngspice's time step is not uniform)."""
+    lo = max(np.searchsorted(t, start) - 3, 0)
+    hi = min(np.searchsorted(t, end) + 3, len(t))
+    ts, ys = t[lo:hi], y[lo:hi]
+    grid = start + (end - start) * np.arange(n) / n
+    from scipy.interpolate import CubicSpline   # here: a slow import, only where used
+    if len(ts) < 4:
+        return grid, np.interp(grid, ts, ys)
+    return grid, CubicSpline(ts, ys)(grid)
+
+
+def _samples_per_period(t, start, end, periods, nharm):
+    """Uniform samples a period: at least 256, at least twice the record's own
+    density in the window, and more than 2 nharm (Nyquist)."""
+    inside = np.count_nonzero((t >= start) & (t <= end))
+    return max(256, 4 * nharm, 2 * math.ceil(inside / periods))
+
+
+def _segment(t, y, t0, t1):
+    """The record on [t0, t1], with its ends interpolated onto t0 and t1."""
+    t0 = t[0] if t0 is None else float(t0)
+    t1 = t[-1] if t1 is None else float(t1)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window [{t0:g}, {t1:g}] is empty or outside the record "
+                           f"[{t[0]:g}, {t[-1]:g}]")
+    inner = (t > t0) & (t < t1)
+    ts = np.concatenate(([t0], t[inner], [t1]))
+    ys = np.concatenate(([np.interp(t0, t, y)], y[inner], [np.interp(t1, t, y)]))
+    return ts, ys
+
+
+def _integral(t, y):
+    """integral y dt by the trapezoid rule on a non-uniform grid."""
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def _mean(t, y):
+    """Time average over the record: integral y dt / (t1 - t0)."""
+    return _integral(t, y) / (t[-1] - t[0])
+
+
+def _final_value(t, y, fraction=0.02):
+    """The final value: mean of the last `fraction` of the record's span."""
+    ts, ys = _segment(t, y, t[-1] - fraction * (t[-1] - t[0]), t[-1])
+    return _mean(ts, ys)
+
+
+# ---------------------------------------------------------------------------
+# figures
+# ---------------------------------------------------------------------------
+
+def _spectrum_bins(t, y, f0, periods, nharm, t1=None):
+    """Complex amplitudes of harmonics 1..nharm of f0 over whole periods at the
+    end of the record: X_k = (2/N) sum y_n exp(-j 2 pi k f0 t_n)."""
+    t, y = _record(t, y)
+    start, end, periods = _whole_periods(t, f0, periods, t1)
+    m = _samples_per_period(t, start, end, periods, nharm)
+    n = m * periods
+    grid, yu = _uniform(t, y, start, end, n)
+    spec = np.fft.rfft(yu) * 2.0 / n
+    # bin k*periods is harmonic k; rotate the phase to absolute time t = 0
+    k = np.arange(1, nharm + 1)
+    return spec[k * periods] * np.exp(-2j * np.pi * k * f0 * start)
+
+
+def thd_pct(t, y, f0, periods=None, nharm=9, t1=None):
+    """THD in percent: sqrt(sum_{k=2..nharm} A_k^2) / A_1 * 100, over a whole
+    number of periods of f0 ending at the end of the record (or at t1)."""
+    if nharm < 2 or nharm != int(nharm):
+        raise MeasureError("nharm must be a whole number of at least 2")
+    amp = np.abs(_spectrum_bins(t, y, f0, periods, int(nharm), t1))
+    if not amp[0] > 0:
+        raise MeasureError("no fundamental in the record")
+    return 100.0 * math.sqrt(np.sum(amp[1:] ** 2)) / amp[0]
+
+
+def tone_amplitude(t, y, f, periods=None, t1=None):
+    """Peak amplitude A and phase phi (radians) of y ~ A cos(2 pi f t + phi),
+    t absolute, from a single-bin DFT over whole periods of f at the end of
+    the record (or ending at t1)."""
+    x = _spectrum_bins(t, y, f, periods, 1, t1)[0]
+    return float(abs(x)), float(np.angle(x))
+
+
+def lowpass_gain_db(f, fc):
+    """Ideal first-order low-pass gain: 20 log10(1 / sqrt(1 + (f/fc)^2))."""
+    return -10.0 * math.log10(1.0 + (f / fc) ** 2)
+
+
+def gain_error_db(tones, gains, fc):
+    """Largest |20 log10|gain| - ideal first-order low-pass gain dB| over the
+    tones (Hz) and their measured gains (linear, out over in; complex allowed)."""
+    tones = list(tones)
+    gains = list(gains)
+    if not tones or len(tones) != len(gains):
+        raise MeasureError("gain_error_db needs one gain a tone")
+    if not (fc > 0 and math.isfinite(fc)):
+        raise MeasureError(f"bad fc {fc}")
+    errs = []
+    for f, g in zip(tones, gains):
+        g = abs(g)
+        if not (g > 0 and math.isfinite(g)) or not (f > 0 and math.isfinite(f)):
+            raise MeasureError(f"bad gain {g} at {f} Hz")
+        errs.append(20.0 * math.log10(g) - lowpass_gain_db(f, fc))
+    return abs(worst(errs)[0])
+
+
+def corner_freq(f, mag, ref=None, drop_db=10.0 * math.log10(2.0)):
+    """-3 dB (half-power) frequency of a low-pass from an .ac sweep: the first
+    frequency where the gain falls drop_db below ref (default: the gain at
+    the lowest frequency), interpolated linearly in dB against log f. A
+    crossing not inside the sweep raises."""
+    f = np.asarray(f, dtype=float)
+    mag = np.abs(np.asarray(mag))
+    if f.ndim != 1 or f.shape != mag.shape or len(f) < 2:
+        raise MeasureError("frequency and gain differ in shape, or too few points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(mag))):
+        raise MeasureError("the sweep holds NaN or inf")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    if np.any(mag <= 0):
+        raise MeasureError("zero gain in the sweep")
+    db = 20.0 * np.log10(mag)
+    ref_db = db[0] if ref is None else 20.0 * math.log10(abs(ref))
+    target = ref_db - drop_db
+    below = np.nonzero(db < target)[0]
+    if db[0] <= target:
+        raise MeasureError("the sweep starts at or below the -3 dB level")
+    if len(below) == 0:
+        raise MeasureError("the gain never falls 3 dB inside the sweep")
+    i = below[0]
+    lf = np.log10(f[i - 1:i + 1])
+    frac = (db[i - 1] - target) / (db[i - 1] - db[i])
+    return float(10.0 ** (lf[0] + frac * (lf[1] - lf[0])))
+
+
+def rms(t, y, t0=None, t1=None, remove_mean=False):
+    """rms of y over [t0, t1] on a non-uniform grid (trapezoid):
+    sqrt(integral (y - mean)^2 dt / (t1 - t0)), the mean removed if asked."""
+    t, y = _record(t, y)
+    ts, ys = _segment(t, y, t0, t1)
+    if remove_mean:
+        ys = ys - _mean(ts, ys)
+    return float(math.sqrt(_mean(ts, ys ** 2)))
+
+
+def _powerlaw_area(f, s):
+    """integral of s(f) df, s a power law between neighbouring points:
+    s = s_i (f/f_i)^a, a = ln(s_i+1/s_i) / ln(f_i+1/f_i) (exact for flat and
+    for 1/f^n segments); a segment that touches zero is a trapezoid."""
+    f0, f1, s0, s1 = f[:-1], f[1:], s[:-1], s[1:]
+    area = 0.5 * (s0 + s1) * (f1 - f0)
+    pos = (s0 > 0) & (s1 > 0)
+    r = f1[pos] / f0[pos]
+    a = np.log(s1[pos] / s0[pos]) / np.log(r)
+    near = np.abs(a + 1.0) < 1e-9
+    with np.errstate(divide="ignore", invalid="ignore"):
+        pl = np.where(near, s0[pos] * f0[pos] * np.log(r),
+                      s0[pos] * f0[pos] / (a + 1.0) * (r ** (a + 1.0) - 1.0))
+    area[pos] = pl
+    return float(np.sum(area))
+
+
+def _powerlaw_at(f, s, x):
+    """s at frequency x, interpolated as a power law (linear in log-log)."""
+    i = int(np.clip(np.searchsorted(f, x) - 1, 0, len(f) - 2))
+    if s[i] > 0 and s[i + 1] > 0:
+        a = math.log(s[i + 1] / s[i]) / math.log(f[i + 1] / f[i])
+        return s[i] * (x / f[i]) ** a
+    return float(np.interp(x, f, s))
+
+
+def integrated_noise(f, density, f1, f2):
+    """rms noise from f1 to f2 of a spectral density in V/sqrt(Hz) (or A/sqrt(Hz)):
+    sqrt(integral density^2 df), the square interpolated as a power law
+    between the sweep's points (as ngspice's own noise integral does)."""
+    f = np.asarray(f, dtype=float)
+    d = np.asarray(density)
+    if np.iscomplexobj(d):
+        raise MeasureError("a noise density must be real")
+    d = d.astype(float)
+    if f.ndim != 1 or f.shape != d.shape or len(f) < 2:
+        raise MeasureError("frequency and density differ in shape, or too few points")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(d))):
+        raise MeasureError("the noise sweep holds NaN or inf")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    if np.any(d < 0):
+        raise MeasureError("negative noise density")
+    if not (f1 < f2):
+        raise MeasureError(f"bad band {f1} to {f2} Hz")
+    tol = 1e-9 * f[-1]
+    if f1 < f[0] - tol or f2 > f[-1] + tol:
+        raise MeasureError(f"band {f1:g} to {f2:g} Hz is not inside the sweep "
+                           f"{f[0]:g} to {f[-1]:g} Hz")
+    f1, f2 = max(f1, f[0]), min(f2, f[-1])
+    s = d ** 2
+    inner = (f > f1) & (f < f2)
+    fb = np.concatenate(([f1], f[inner], [f2]))
+    sb = np.concatenate(([_powerlaw_at(f, s, f1)], s[inner], [_powerlaw_at(f, s, f2)]))
+    return math.sqrt(_powerlaw_area(fb, sb))
+
+
+def dynamic_range_db(signal_rms, noise_rms):
+    """Dynamic range: 20 log10(signal rms / noise rms)."""
+    if not (signal_rms > 0 and noise_rms > 0
+            and math.isfinite(signal_rms) and math.isfinite(noise_rms)):
+        raise MeasureError(f"bad rms values: signal {signal_rms}, noise {noise_rms}")
+    return 20.0 * math.log10(signal_rms / noise_rms)
+
+
+def settle_time(t, y, tol=0.02, final=None, hold=0.1):
+    """First time after which y stays within tol * |final| of final (final: the
+    mean of the last 2% of the record unless given), interpolated where y last
+    enters the band. Raises when y never settles inside the record: when it is
+    outside the band at the end, or entered it only in the last `hold`
+    fraction of the record (a signal still moving is not settled)."""
+    t, y = _record(t, y)
+    if final is None:
+        final = _final_value(t, y)
+    band = tol * abs(final)
+    if not band > 0:
+        raise MeasureError("settling band is zero (final value 0 or tol 0)")
+    e = y - final
+    outside = np.nonzero(np.abs(e) > band)[0]
+    if len(outside) == 0:
+        return float(t[0])
+    k = outside[-1]
+    if k == len(t) - 1:
+        raise MeasureError("never settles inside the record")
+    edge = math.copysign(band, e[k])
+    ts = t[k] + (edge - e[k]) / (e[k + 1] - e[k]) * (t[k + 1] - t[k])
+    if t[-1] - ts < hold * (t[-1] - t[0]):
+        raise MeasureError("settles only at the very end of the record (still moving)")
+    return float(ts)
+
+
+def overshoot_pct(t, y, t_step, direction):
+    """Overshoot of a step response past its final value, in percent of the
+    step: max(0, max_{t >= t_step} s (y - final)) / |final - before| * 100,
+    s = +1 for a rising step and -1 for a falling one; before = y at t_step,
+    final = mean of the last 2% of the record."""
+    sign = {"rise": 1.0, "rising": 1.0, "up": 1.0,
+            "fall": -1.0, "falling": -1.0, "down": -1.0}.get(str(direction).lower())
+    if sign is None:
+        raise MeasureError(f"direction must be rise or fall, not {direction!r}")
+    t, y = _record(t, y)
+    span = t[-1] - t[0]
+    if not (t[0] <= t_step < t[-1] - 0.02 * span):
+        raise MeasureError("step time outside the record (or in its last 2%)")
+    before = float(np.interp(t_step, t, y))
+    final = _final_value(t, y)
+    step = final - before
+    if not sign * step > 0:
+        raise MeasureError(f"the record does not step {'up' if sign > 0 else 'down'}")
+    after = t >= t_step
+    peak = np.max(sign * (y[after] - final))
+    return float(100.0 * max(peak, 0.0) / abs(step))
+
+
+def worst(values, key=abs):
+    """The worst of several figures (the largest key) and its index: (value, i).
+    The first of equals wins. An empty list or a NaN raises."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    best_i, best_k = None, None
+    for i, v in enumerate(values):
+        try:
+            k = float(key(v))
+            bad = math.isnan(k) or math.isnan(float(v))
+        except (TypeError, ValueError):
+            raise MeasureError(f"value {i} ({v!r}) is not a number") from None
+        if bad:
+            raise MeasureError(f"value {i} is NaN")
+        if best_k is None or k > best_k:
+            best_i, best_k = i, k
+    return values[best_i], best_i
+
+
+# ---------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------
+
+FIGURES = {
+    "thd": ("thd_pct", "thd240_pct"),
+    "func": ("err_db",),
+    "settle": ("settle_ms", "en_settle_ms"),
+    "overshoot": ("overshoot_pct",),
+    "noise": ("dr_db",),
+}
+
+
+def _tran(args, index=None):
+    plots = read_raw(args.rawfile)
+    return find_plot(plots, "Transient", args.plot if index is None else index)
+
+
+def _cmd_thd(args):
+    pl = _tran(args)
+    return {args.name: thd_pct(pl.scale, pl[args.vec], args.f0, args.periods,
+                               args.nharm, args.t1)}
+
+
+def _cmd_func(args):
+    tones = _floats(args.tones, "--tones")
+    if args.plot is None:
+        idx = [None] * len(tones)
+    else:
+        idx = [int(x) for x in args.plot.split(",")]
+        if len(idx) == 1:
+            idx = idx * len(tones)
+        if len(idx) != len(tones):
+            raise MeasureError("--plot takes one index, or one a tone")
+    if (args.inp is None) == (args.in_amp is None):
+        raise MeasureError("give exactly one of --in and --in-amp")
+    plots = read_raw(args.rawfile)
+    gains = []
+    for f, i in zip(tones, idx):
+        periods = args.window * f
+        if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+            raise MeasureError(f"the window is not a whole number of periods of {f:g} Hz")
+        pl = find_plot(plots, "Transient", i)
+        a_out, p_out = tone_amplitude(pl.scale, pl[args.out], f, round(periods), args.t1)
+        if args.inp is not None:
+            a_in, p_in = tone_amplitude(pl.scale, pl[args.inp], f, round(periods), args.t1)
+            phase = math.degrees(p_out - p_in)
+            ideal = -math.degrees(math.atan(f / args.fc))
+            off = (phase - ideal + 180.0) % 360.0 - 180.0
+            if abs(off) > args.phase_tol:
+                raise MeasureError(f"phase at {f:g} Hz is {phase:.1f} degrees, ideal "
+                                   f"{ideal:.1f}: wrong sign or not a low-pass")
+        else:
+            a_in = args.in_amp
+        if not a_in > 0:
+            raise MeasureError(f"no input tone at {f:g} Hz")
+        gains.append(a_out / a_in)
+    return {"err_db": gain_error_db(tones, gains, args.fc)}
+
+
+def _cmd_settle(args):
+    pl = _tran(args)
+    t, y = _record(pl.scale, pl[args.vec])
+    t0 = t[0] if args.t0 is None else args.t0
+    if t0 > t[0]:
+        t, y = _segment(t, y, t0, t[-1])
+    elif t0 < t[0]:
+        raise MeasureError("--t0 lies before the record")
+    ts = settle_time(t, y, args.tol, args.final, args.hold)
+    return {args.name: (ts - t0) * 1e3}
+
+
+def _cmd_overshoot(args):
+    edges = []
+    for item in args.step:
+        when, _, direction = item.partition(":")
+        edges.append((_floats(when, "--step")[0], direction))
+    edges.sort()
+    pl = _tran(args)
+    t, y = _record(pl.scale, pl[args.vec])
+    found = []
+    for j, (when, direction) in enumerate(edges):
+        end = edges[j + 1][0] if j + 1 < len(edges) else t[-1]
+        ts, ys = _segment(t, y, t[0] if j == 0 else edges[j - 1][0], end)
+        found.append(overshoot_pct(ts, ys, when, direction))
+    return {"overshoot_pct": worst(found)[0]}
+
+
+def _cmd_noise(args):
+    plots = read_raw(args.rawfile)
+    tr = find_plot(plots, "Transient", args.plot)
+    t, y = _record(tr.scale, tr[args.sig])
+    start, end, _ = _whole_periods(t, args.f0, args.periods, args.t1)
+    sig = rms(t, y, start, end, remove_mean=True)
+    nplots = plots if args.noise_raw is None else read_raw(args.noise_raw)
+    nz = find_plot(nplots, "Noise Spectral", args.noise_plot)
+    noise = integrated_noise(nz.scale, nz[args.onoise], args.f1, args.f2)
+    return {"dr_db": dynamic_range_db(sig, noise)}
+
+
+def _floats(text, what):
+    try:
+        vals = [float(x) for x in text.split(",") if x.strip()]
+    except ValueError:
+        raise MeasureError(f"{what}: not a list of numbers") from None
+    if not vals:
+        raise MeasureError(f"{what}: empty")
+    return vals
+
+
+def _parser():
+    p = argparse.ArgumentParser(
+        prog="python3 -m perlog.measure",
+        description="PERLOG figures from an ngspice raw file (see the module docstring).")
+    sub = p.add_subparsers(dest="kind", required=True)
+
+    def common(sp):
+        sp.add_argument("rawfile")
+        return sp
+
+    s = common(sub.add_parser("thd"))
+    s.add_argument("--vec", required=True)
+    s.add_argument("--f0", type=float, required=True)
+    s.add_argument("--periods", type=int, required=True)
+    s.add_argument("--t1", type=float)
+    s.add_argument("--nharm", type=int, default=9)
+    s.add_argument("--name", choices=FIGURES["thd"], default="thd_pct")
+    s.add_argument("--plot", type=int)
+
+    s = common(sub.add_parser("func"))
+    s.add_argument("--out", required=True)
+    s.add_argument("--in", dest="inp")
+    s.add_argument("--in-amp", type=float)
+    s.add_argument("--tones", required=True)
+    s.add_argument("--fc", type=float, required=True)
+    s.add_argument("--window", type=float, required=True)
+    s.add_argument("--t1", type=float)
+    s.add_argument("--plot")
+    s.add_argument("--phase-tol", type=float, default=45.0)
+
+    s = common(sub.add_parser("settle"))
+    s.add_argument("--vec", required=True)
+    s.add_argument("--t0", type=float)
+    s.add_argument("--tol", type=float, default=0.02)
+    s.add_argument("--final", type=float)
+    s.add_argument("--hold", type=float, default=0.1)
+    s.add_argument("--name", choices=FIGURES["settle"], default="settle_ms")
+    s.add_argument("--plot", type=int)
+
+    s = common(sub.add_parser("overshoot"))
+    s.add_argument("--vec", required=True)
+    s.add_argument("--step", action="append", required=True, metavar="T:rise|fall")
+    s.add_argument("--plot", type=int)
+
+    s = common(sub.add_parser("noise"))
+    s.add_argument("--sig", required=True)
+    s.add_argument("--f0", type=float, required=True)
+    s.add_argument("--periods", type=int, required=True)
+    s.add_argument("--t1", type=float)
+    s.add_argument("--onoise", default="onoise_spectrum")
+    s.add_argument("--f1", type=float, default=100.0)
+    s.add_argument("--f2", type=float, default=8000.0)
+    s.add_argument("--plot", type=int)
+    s.add_argument("--noise-raw")
+    s.add_argument("--noise-plot", type=int)
+    return p
+
+
+_COMMANDS = {"thd": _cmd_thd, "func": _cmd_func, "settle": _cmd_settle,
+             "overshoot": _cmd_overshoot, "noise": _cmd_noise}
+
+
+def main(argv=None):
+    """Run one KIND; print its figures, or one error line (no '=') and return 1."""
+    args = _parser().parse_args(argv)
+    try:
+        figures = _COMMANDS[args.kind](args)
+        for name, value in figures.items():
+            if name not in FIGURES[args.kind] or not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite figure")
+    except Exception as exc:                    # noqa: BLE001 - any failure is a failure
+        # '=' is kept out so that no error line can be read as a figure
+        msg = str(exc).replace("=", " is ").replace("\n", " ")
+        kind = "" if isinstance(exc, MeasureError) else f"{type(exc).__name__}: "
+        print(f"perlog.measure {args.kind}: failed: {kind}{msg}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
