@@ -2,8 +2,9 @@ ptat block bench: start-up after a 10 us ramp, unit currents, ITUNE steps, EN lo
 * Cell: cells/ptat.spice. Loads as the plan counts them: 20 PMOS units on vbp,
 * 4 on vpn, 10 NMOS units on vbn, 4 on vnn, drains at mid-rail; one of each
 * group is a probe read through a 0 V ammeter, and one NMOS unit on vbn and
-* on vnn is a second probe with its drain at 0.25 V. The block's supply goes through
-* its own ammeter (vblk); ITUNE comes from a current source on vdd, outside it.
+* one on vnn are second probes with the drain at 0.25 V. The block's supply
+* goes through its own ammeter (vblk); ITUNE comes from a current source on
+* vdd, outside it.
 * Corner: edit the four .lib lines, .temp and vsup (tt 27 C 1.3 V here;
 * slow_cold: mos_ss hbt_wcs res_bcs cap_bcs, 0 C, 1.2 V;
 * fast_hot: mos_ff hbt_bcs res_wcs cap_wcs, 70 C, 1.4 V).
@@ -61,8 +62,8 @@ xprn  dpn vbn 0 0 sg13_lv_nmos w=2u l=10u
 vprn  mid dpn 0
 xprnn dpnn vnn 0 0 sg13_lv_nmos w=2u l=10u
 vprnn mid dpnn 0
-* NMOS probes with the drain at 0.25 V, where the splitter's and divider's X
-* tails sit (an NMOS unit's current moves about 3.6 % per 100 mV of VDS)
+* NMOS probes with the drain at 0.25 V, as a tail under an emitter follower
+* sits (an NMOS unit's current moves about 3.6 % per 100 mV of VDS)
 vlow  low 0 0.25
 xprnl  dpnl vbn 0 0 sg13_lv_nmos w=2u l=10u
 vprnl  low dpnl 0

@@ -13,7 +13,8 @@ if $fc_ok = 1
   alter itune dc = $itune_set
   tran 1u 2m 0 1u
   meas tran io avg v(nout) from=1.6m to=2m
-  meas tran vio avg v(iin,vcm) from=1.6m to=2m
+  let vio_t = v(iin) - v(vcm)
+  meas tran vio avg vio_t from=1.6m to=2m
   let ion = abs(io) * 1e9
   echo "V(IIN) - V(VCM) at rest: $&vio V (R3)"
   echo "iout_na = $&ion"

@@ -2,24 +2,27 @@
 * C receives Iout2 - Iout1 = In (I2 - I1)/Id = -In Iin/Id (R1 sign).
 * Nullor: emitter follower Q16 from Q14's collector (where Id enters) onto X;
 * X up lifts Q14's base through the Q12 diode, Q14 draws more and pulls its
-* collector down: negative feedback. Tail 3 In from the same In0 + Ictl sum, so
-* Q16 carries about In at every setting (R8).
+* collector down: negative feedback. The tail comes from the same In0 + Ictl
+* sum, so Q16 carries about In at every setting (R8).
 * pins: vdd vss vpn vnn (In bias units), id (Id in, sourced by sinhcosh),
 *       i2 (I2 in, from the splitter), q (splitter's Q node), vc (capacitor),
 *       c12 (In node: the slew boost adds here), x (X node: the boost's tail), s (shift node)
 .subckt divider vdd vss vpn vnn id i2 q vc c12 x s
 * In source: one PMOS unit at vpn
 xmin c12 vpn vdd vdd sg13_lv_pmos w=2u l=10u
-* Q16: nullor follower, one unit; carries 3 In - In - Iout1 - Iout2, about In at rest
+* Q16: nullor follower, one unit; carries the tail less In, Iout1 and Iout2, about In at rest
 xq16 vdd id x vss npn13G2 Nx=1 selft=0
 * compensation: 2 pF cap_cmim (36.5 um square) on Q14's collector puts the loop's
 * crossover, gm14/C = Id/(VT C), near 180 kHz, below the Q12 diode's pole
 * (gm12/C at In = 13 nA, about 0.5 MHz)
 xcc id vss cap_cmim w=36.5u l=36.5u
-* X tail: 3 In, three NMOS units at vnn
+* X tail: four NMOS units at vnn. A unit reads about 20% low with its drain at
+* X (0.25 V) against the reference's 0.7 V, so four give about 3.2 In: Q16
+* keeps about In at rest and the outputs may reach twice their rest value
 xmt1 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt2 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt3 x vnn vss vss sg13_lv_nmos w=2u l=10u
+xmt4 x vnn vss vss sg13_lv_nmos w=2u l=10u
 * Iout2 mirror (PMOS) sources Iout2 onto C; w=4u l=4u, as the splitter's I2 mirror
 xm17 c15b c15b vdd vdd sg13_lv_pmos w=4u l=4u
 xm18 vc c15b vdd vdd sg13_lv_pmos w=4u l=4u

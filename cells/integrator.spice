@@ -9,25 +9,41 @@
 .subckt integrator vdd vss vbp vbn enb vc vcp s4
 * C: cap_cmim 182.5 um x 182.5 um = 33,300 um2 at 1.5 fF/um2 = 50 pF, to vss
 xc vc vss cap_cmim w=182.5u l=182.5u
-* discharge switch, off in operation: w=0.5u l=2u, leakage well under 1 pA
-xmd vc enb vss vss sg13_lv_nmos w=0.5u l=2u
-* main buffer: Ib1 = 30 nA unit into Q19's collector
-xmb1 n1 vbp vdd vdd sg13_lv_pmos w=2u l=10u
+* discharge switch, off in operation: two minimum NMOS in series. Off leakage
+* at ff 70 C and 0.85 V: 6.4 nA for one w=0.5u l=2u, 0.24 nA for one w=0.15u
+* l=0.13u, 0.08 nA for this stack (leakage from C is offset times Id/In)
+xmd1 vc enb nmd vss sg13_lv_nmos w=0.15u l=0.13u
+xmd2 nmd enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* main buffer: Ib1 = 4 x 30 nA into Q19's collector: Q19's VBE noise,
+* VT sqrt(2q/Ib1), reaches the output as Vin noise times Id/VT (high-passed at
+* fc), so the buffer runs at 120 nA rather than 30 (R5)
+xmb1 n1 vbp vdd vdd sg13_lv_pmos w=2u l=10u m=4
 xq19 n1 vc vcp vss npn13G2 Nx=1 selft=0
 xq20 vcp n1 vss vss npn13G2 Nx=1 selft=0
-* reference VR: an NPN unit diode on an NMOS diode at 30 nA, about 0.8 V (tt);
-* sets the rest voltage of C, which keeps Q15a out of saturation and Q20 above 0.15 V
-xmr vr vbp vdd vdd sg13_lv_pmos w=2u l=10u
-xqr vr vr nr vss npn13G2 Nx=1 selft=0
+* reference VR: an NPN diode (four units) on an NMOS diode (w=1u l=10u: VGS
+* about 0.3 V at 120 nA, 0.22 V at ff 70 C), about 0.85 V (tt); sets the rest
+* voltage of C, which keeps Q15a out of saturation and Q20 above 0.15 V
+* (V'C = VR - VBE(Q19) at 120 nA: 0.18 V at fast_hot, where w=4u gave 0.09 V). Its noise is Vin noise (R5), so it is fed from vdd through rhigh, not
+* from vbp: the PTAT's own noise on vbp would move VR by (1+n) VT dI/I whatever
+* the current. 4.2 Mohm (rhigh w=0.5u, 1.4 mm in ten legs) gives about 120 nA
+* at 1.3 V (95 nA at 1.2 V): the diodes' shot noise is half that at 30 nA and
+* the resistor's thermal current noise is 63 fA/rtHz. The PMOS switch (on while
+* enb is low) opens the branch when EN is low.
+xmrs nrs enb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xrr nrs vr vss rhigh w=0.5u l=142u b=9
+xqra vr vr nr vss npn13G2 Nx=1 selft=0
+xqrb vr vr nr vss npn13G2 Nx=1 selft=0
+xqrc vr vr nr vss npn13G2 Nx=1 selft=0
+xqrd vr vr nr vss npn13G2 Nx=1 selft=0
 xmnr nr nr vss vss sg13_lv_nmos w=1u l=10u
 * replica buffer for S4, same sizes and current as the main buffer
-xmb2 n1r vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmb2 n1r vbp vdd vdd sg13_lv_pmos w=2u l=10u m=4
 xq19r n1r vr s4 vss npn13G2 Nx=1 selft=0
 xq20r s4 n1r vss vss npn13G2 Nx=1 selft=0
-* Q19 base-current cancellation: Qbc carries Ib1 (NMOS unit in its emitter); its
-* base current comes through PMOS diode Mbc1 and Mbc2 copies it into C
+* Q19 base-current cancellation: Qbc carries Ib1 (four NMOS units in its emitter);
+* its base current comes through PMOS diode Mbc1 and Mbc2 copies it into C
 xqbc vdd nbc ebc vss npn13G2 Nx=1 selft=0
-xmbt ebc vbn vss vss sg13_lv_nmos w=2u l=10u
+xmbt ebc vbn vss vss sg13_lv_nmos w=2u l=10u m=4
 xmbc1 nbc nbc vdd vdd sg13_lv_pmos w=2u l=4u
 xmbc2 vc nbc vdd vdd sg13_lv_pmos w=2u l=4u
 * wire load estimate: 5 fF a net until drawn

@@ -23,6 +23,8 @@
 *   Off leakage at ff 70 C, VGS = 0: NMOS 1 to 17 nA for l >= 0.5u but
 *   0.3 nA at w=0.15u l=0.13u (pocket implants); PMOS 0.4 to 1 nA at
 *   l=0.13u but 26 pA at w=0.3u l=2u. Hence the switch sizes below.
+* Mismatch (blk_ptat, tt, *_mismatch libraries, seeds 1-20): IP 4.3 % sigma,
+* In0/IP 2.6 %, (In - In0)/Ictl 1.7 %; start-up 62.6 to 64.9 us in all.
 .subckt ptat vdd vss en itune vbp vbn vpn vnn enb
 
 * ---- enable inverter: static current is leakage only ----------------------
@@ -170,12 +172,14 @@ xp0c10 itune  vbp p0c9 vdd sg13_lv_pmos w=2u l=10u
 * against a plain diode would read 8 % high). No enable device in the input
 * path: it conducts the host's current whatever en is.
 * Mi, Mc: W/L = 1/40 keeps VGS above 4 VT at 9 nA, ff 70 C (a unit sits at
-* 2 VT there and the copy erred 7 %); W*L 40 um2: copy sigma about 2 %.
+* 2 VT there and the copy erred 7 %); W*L 160 um2 for a copy sigma near 1 %
+* (20 fixed-seed mismatch runs: In - In0 against Ictl 2.3 % sigma at 40 um2,
+* 1.7 % at 160 um2, the rest from the vpn diode against its consumer unit).
 * Mk, Mcc: cascode pair, unit size (their match sets only Mc's VDS); the pin
 * sits at VGS(Mi) + VGS(Mk), about 0.7 V at 110 nA, ss, 0 C.
 xmk  itune itune ia  vss sg13_lv_nmos w=2u l=10u
-xmi  ia    ia    vss vss sg13_lv_nmos w=1u l=40u
-xmc  iy    ia    vss vss sg13_lv_nmos w=1u l=40u
+xmi  ia    ia    vss vss sg13_lv_nmos w=2u l=80u
+xmc  iy    ia    vss vss sg13_lv_nmos w=2u l=80u
 xmcc isw   itune iy  vss sg13_lv_nmos w=2u l=10u
 * switch: stops the copy (it would draw the host's Ictl from vdd) while en is
 * low; minimum size for least leakage

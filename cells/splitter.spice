@@ -14,7 +14,8 @@ xmq3 q vbp vdd vdd sg13_lv_pmos w=2u l=10u
 * at S + VBE(Iq, one unit), which the VCM replica copies
 xq5a vdd iin x vss npn13G2 Nx=1 selft=0
 xq5b vdd iin x vss npn13G2 Nx=1 selft=0
-* X tail: 3 Iq from three NMOS units (VDS down to 0.12 V at X's lowest)
+* X tail: three NMOS units (VDS down to 0.12 V at X's lowest); at X's 0.26 V a
+* unit reads about 20% under IP, so Q5 carries about 1.4 Iq at rest
 xmt1 x vbn vss vss sg13_lv_nmos w=2u l=10u
 xmt2 x vbn vss vss sg13_lv_nmos w=2u l=10u
 xmt3 x vbn vss vss sg13_lv_nmos w=2u l=10u
