@@ -17,7 +17,7 @@ set nbad = 0
 set fc_end = ( -1 -1 )
 set k = 0
 foreach iend 0 100e-9
-  alter itune dc = $iend
+  alter vitset dc = $iend
   op
   ac dec 40 10 1meg
   let fce = -1
@@ -41,7 +41,7 @@ if $nbad = 0
     while $k < 24
       let midv = ($lo + $hi) / 2
       set mid = "$&midv"
-      alter itune dc = $mid
+      alter vitset dc = $mid
       op
       ac dec 40 10 1meg
       let fcm = -1

@@ -17,7 +17,7 @@ perlog func: the whole circuit as a low-pass at fc 1.6 kHz (rows function_tt, fu
 bsig 0 ns i = 10n*min(max((time-1m)/10u,0),1)*min(max((2m-time)/10u,0),1) + (time>2m)*(50n*sin(2*pi*200*(time-2m)) + 50n*sin(2*pi*4000*(time-2m)))
 .control
 set rest_ok = 0
-alter itune dc = 0
+alter vitset dc = 0
 tran 1u 1m 0 1u
 meas tran ir avg v(nout) from=0.8m to=1m
 meas tran vcr avg v(xdut.vc) from=0.8m to=1m
@@ -36,7 +36,7 @@ if $rest_ok = 1
   source benches/fc_search.ctl
   if $fc_ok = 1
     echo "fc setting: ITUNE $itune_set A gives $fc_found Hz"
-    alter itune dc = $itune_set
+    alter vitset dc = $itune_set
     source benches/op_check.ctl
     if $op_ok = 1
       set run_ok = 1
@@ -48,7 +48,7 @@ else
   set run_ok = 1
 end
 if $run_ok = 1
-  alter itune dc = $itune_use
+  alter vitset dc = $itune_use
   tran 1u 12m 0 1u
   meas tran p0 avg v(nout) from=0.6m to=1m
   meas tran p1 avg v(nout) from=1.6m to=2m

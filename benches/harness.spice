@@ -6,12 +6,17 @@
 * sg13_lv_pmos (the next stage's complementary mirror pair), each through a
 * 0 V ammeter; the load's own supply vddl is not counted in IDD.
 * Output (R6): a noiseless CCVS outside the IP, v(nout) = I(IOUTP) - I(IOUTN) at 1 V/A.
-* ITUNE: the host's source hangs from the IP's supply, so IDD includes it.
+* ITUNE: the host's source hangs from the IP's supply, so IDD includes it; it
+* delivers the value set on vitset (in volts for amperes) once the supply is
+* above 1 V and scales down with the supply below that, as a host's source on
+* the same supply would (an ideal 100 nA forced at 0 V supply left the
+* transient's first point without a solution).
 * The supply ramps in 10 us in a transient (EN follows it); op and .ac take the dc value.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vddl vddl 0 dc {vdd} pwl(0 0 10u {vdd})
 ven en 0 dc {vdd} pwl(0 0 10u {vdd})
-itune vdd itune dc 0
+vitset itset 0 dc 0
+bitune vdd itune i = v(itset) * min(max(v(vdd), 0), 1)
 xdut vdd 0 en itune iin vcm ioutp ioutn perlog
 vsig ns iin 0
 iac 0 iin dc 0 ac 1

@@ -10,7 +10,7 @@ bsig 0 ns i = 0
 set fc_target = 1600
 source benches/fc_search.ctl
 if $fc_ok = 1
-  alter itune dc = $itune_set
+  alter vitset dc = $itune_set
   tran 1u 2m 0 1u
   meas tran io avg v(nout) from=1.6m to=2m
   let vio_t = v(iin) - v(vcm)

@@ -10,7 +10,7 @@ perlog startup: supply ramp and enable, C from 0 V, ITUNE 0 (rows startup*)
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control
-alter itune dc = 0
+alter vitset dc = 0
 tran 2u 10m 0 2u
 meas tran itr avg i(vdd) from=9.5m to=10m
 meas tran io avg v(nout) from=9.5m to=10m

@@ -10,7 +10,7 @@ bsig 0 ns i = 20n*min(max((time-1.5m)/1u,0),1)*min(max((2m-time)/1u,0),1)
 set fc_target = 8000
 source benches/fc_search.ctl
 if $fc_ok = 1
-  alter itune dc = $itune_set
+  alter vitset dc = $itune_set
   tran 0.2u 2.5m 0 0.2u
   write step.raw v(nout)
 end

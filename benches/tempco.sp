@@ -15,7 +15,7 @@ source benches/fc_search.ctl
 if $fc_ok = 1
   echo "1.6 kHz setting at 27 C: ITUNE $itune_set A; run temperature $trun C"
   option temp=$trun
-  alter itune dc = $itune_set
+  alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1
     ac dec 40 10 1meg

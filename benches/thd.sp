@@ -11,7 +11,7 @@ bsig 0 ns i = (time>2m)*(120n + 120n*(time>8m))*sin(2*pi*1000*(time-2m))
 set fc_target = 1600
 source benches/fc_search.ctl
 if $fc_ok = 1
-  alter itune dc = $itune_set
+  alter vitset dc = $itune_set
   tran 0.5u 14m 0 0.5u
   meas tran vnbmax max v(xdut.xsc.nb) from=8m to=14m
   echo "slew boost sense node at 240 nA peak: at most $&vnbmax V (the boost conducts only once it passes an NMOS threshold)"

@@ -11,7 +11,9 @@
 * In source: one PMOS unit at vpn
 xmin c12 vpn vdd vdd sg13_lv_pmos w=2u l=10u
 * Q16: nullor follower, one unit; carries the tail less In, Iout1 and Iout2, about In at rest
-xq16 vdd id x vss npn13G2 Nx=1 selft=0
+xq16 vdd b16 x vss npn13G2 Nx=1 selft=0
+* loop probe: 10 kohm rppd in Q16's base lead (loops bench)
+xrlg id b16 vss rppd w=0.5u l=19u b=0
 * compensation: 2 pF cap_cmim (36.5 um square) on Q14's collector puts the loop's
 * crossover, gm14/C = Id/(VT C), near 180 kHz, below the Q12 diode's pole
 * (gm12/C at In = 13 nA, about 0.5 MHz)
@@ -23,9 +25,10 @@ xmt1 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt2 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt3 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt4 x vnn vss vss sg13_lv_nmos w=2u l=10u
-* Iout2 mirror (PMOS) sources Iout2 onto C; w=4u l=4u, as the splitter's I2 mirror
-xm17 c15b c15b vdd vdd sg13_lv_pmos w=4u l=4u
-xm18 vc c15b vdd vdd sg13_lv_pmos w=4u l=4u
+* Iout2 mirror (PMOS) sources Iout2 onto C; w=8u l=8u, as the splitter's I2
+* mirror: its flicker is referred to the input times Id/In (R5)
+xm17 c15b c15b vdd vdd sg13_lv_pmos w=8u l=8u
+xm18 vc c15b vdd vdd sg13_lv_pmos w=8u l=8u
 xloop id c12 q i2 c15b vc x s vss div_loop
 * wire load estimate: 5 fF a net until drawn
 cw1 c15b vss 5f

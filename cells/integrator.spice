@@ -16,11 +16,14 @@ xmd1 vc enb nmd vss sg13_lv_nmos w=0.15u l=0.13u
 xmd2 nmd enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * main buffer: Ib1 = 4 x 30 nA into Q19's collector: Q19's VBE noise,
 * VT sqrt(2q/Ib1), reaches the output as Vin noise times Id/VT (high-passed at
-* fc), so the buffer runs at 120 nA rather than 30 (R5)
-xmb1 n1 vbp vdd vdd sg13_lv_pmos w=2u l=10u m=4
+* fc), so the buffer runs at 120 nA rather than 30 (R5); its source units are
+* the unit's W/L at four times the area, for less flicker
+xmb1 n1 vbp vdd vdd sg13_lv_pmos w=4u l=20u m=4
 xq19 n1 vc vcp vss npn13G2 Nx=1 selft=0
-xq20 vcp n1 vss vss npn13G2 Nx=1 selft=0
-* reference VR: an NPN diode (four units) on an NMOS diode (w=1u l=10u: VGS
+xq20 vcp b20 vss vss npn13G2 Nx=1 selft=0
+* loop probe: 10 kohm rppd in Q20's base lead (loops bench)
+xrlg n1 b20 vss rppd w=0.5u l=19u b=0
+* reference VR: an NPN diode (four units) on an NMOS diode (w=4u l=40u: VGS
 * about 0.3 V at 120 nA, 0.22 V at ff 70 C), about 0.85 V (tt); sets the rest
 * voltage of C, which keeps Q15a out of saturation and Q20 above 0.15 V
 * (V'C = VR - VBE(Q19) at 120 nA: 0.18 V at fast_hot, where w=4u gave 0.09 V). Its noise is Vin noise (R5), so it is fed from vdd through rhigh, not
@@ -35,9 +38,9 @@ xqra vr vr nr vss npn13G2 Nx=1 selft=0
 xqrb vr vr nr vss npn13G2 Nx=1 selft=0
 xqrc vr vr nr vss npn13G2 Nx=1 selft=0
 xqrd vr vr nr vss npn13G2 Nx=1 selft=0
-xmnr nr nr vss vss sg13_lv_nmos w=1u l=10u
+xmnr nr nr vss vss sg13_lv_nmos w=4u l=40u
 * replica buffer for S4, same sizes and current as the main buffer
-xmb2 n1r vbp vdd vdd sg13_lv_pmos w=2u l=10u m=4
+xmb2 n1r vbp vdd vdd sg13_lv_pmos w=4u l=20u m=4
 xq19r n1r vr s4 vss npn13G2 Nx=1 selft=0
 xq20r s4 n1r vss vss npn13G2 Nx=1 selft=0
 * Q19 base-current cancellation: Qbc carries Ib1 (four NMOS units in its emitter);

@@ -11,7 +11,9 @@
 *       bstn (boost tail, sinks from the divider's X)
 .subckt sinhcosh vdd vss vbp vbn vcp s4 id iin ioutp ioutn bstp bstn
 * I- loop: Q21 diode at Ir on S4 (4 units), Q22 (4 units) from R4 to V'C
-xm21 r4 vbp vdd vdd sg13_lv_pmos w=2u l=10u
+* Ir sources: w=4u l=20u, the unit's W/L at four times its area, for less
+* flicker: an Ir source's own noise moves one of I+ and I- alone (R5)
+xm21 r4 vbp vdd vdd sg13_lv_pmos w=4u l=20u
 xq21a r4 r4 s4 vss npn13G2 Nx=1 selft=0
 xq21b r4 r4 s4 vss npn13G2 Nx=1 selft=0
 xq21c r4 r4 s4 vss npn13G2 Nx=1 selft=0
@@ -21,7 +23,7 @@ xq22b cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22c cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22d cm r4 vcp vss npn13G2 Nx=1 selft=0
 * I+ loop: Q23 diode at Ir on V'C (4 units), Q24 (4 units) from B23 to S4
-xm23 b23 vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xm23 b23 vbp vdd vdd sg13_lv_pmos w=4u l=20u
 xq23a b23 b23 vcp vss npn13G2 Nx=1 selft=0
 xq23b b23 b23 vcp vss npn13G2 Nx=1 selft=0
 xq23c b23 b23 vcp vss npn13G2 Nx=1 selft=0
@@ -30,14 +32,17 @@ xq24a cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24b cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24c cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24d cp b23 s4 vss npn13G2 Nx=1 selft=0
-* I- mirror (PMOS w=4u l=4u as the signal mirrors): Id share and IOUTP
-xmm0 cm cm vdd vdd sg13_lv_pmos w=4u l=4u
-xmm1 id cm vdd vdd sg13_lv_pmos w=4u l=4u
-xmm2 ioutp cm vdd vdd sg13_lv_pmos w=4u l=4u
+* I- mirror: Id share and IOUTP. PMOS w=8u l=8u: below fc the signal mirrors'
+* flicker leads the output noise (R5), so 64 um2 a device; the gate load
+* (about 0.5 pF with Q22's collectors) puts the 7 nA trough's pole near 30 kHz,
+* under R9's 100 kHz: THD at 120 nA peak is the check
+xmm0 cm cm vdd vdd sg13_lv_pmos w=8u l=8u
+xmm1 id cm vdd vdd sg13_lv_pmos w=8u l=8u
+xmm2 ioutp cm vdd vdd sg13_lv_pmos w=8u l=8u
 * I+ mirror: Id share and +I+ into the input node
-xmp0 cp cp vdd vdd sg13_lv_pmos w=4u l=4u
-xmp1 id cp vdd vdd sg13_lv_pmos w=4u l=4u
-xmp2 iin cp vdd vdd sg13_lv_pmos w=4u l=4u
+xmp0 cp cp vdd vdd sg13_lv_pmos w=8u l=8u
+xmp1 id cp vdd vdd sg13_lv_pmos w=8u l=8u
+xmp2 iin cp vdd vdd sg13_lv_pmos w=8u l=8u
 * sinking copies, 4-unit NPN arrays matched to Q22 and Q24: -I- from the input
 * node, -I+ from IOUTN
 xq25a iin r4 vcp vss npn13G2 Nx=1 selft=0
@@ -48,10 +53,10 @@ xq26a ioutn b23 s4 vss npn13G2 Nx=1 selft=0
 xq26b ioutn b23 s4 vss npn13G2 Nx=1 selft=0
 xq26c ioutn b23 s4 vss npn13G2 Nx=1 selft=0
 xq26d ioutn b23 s4 vss npn13G2 Nx=1 selft=0
-* slew boost: Id/10 (w=0.4u copies of each mirror) against one Ir unit sink;
+* slew boost: Id/10 (w=0.8u copies of each mirror) against one Ir unit sink;
 * the excess flows in diode Mb1 and is copied: 1x into the In node, 3x as tail
-xmbm nb cm vdd vdd sg13_lv_pmos w=0.4u l=4u
-xmbp nb cp vdd vdd sg13_lv_pmos w=0.4u l=4u
+xmbm nb cm vdd vdd sg13_lv_pmos w=0.8u l=8u
+xmbp nb cp vdd vdd sg13_lv_pmos w=0.8u l=8u
 xmbs nb vbn vss vss sg13_lv_nmos w=2u l=10u
 xmb1 nb nb vss vss sg13_lv_nmos w=1u l=2u
 xmb2 nbp nb vss vss sg13_lv_nmos w=1u l=2u

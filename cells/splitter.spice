@@ -12,8 +12,12 @@ xmq1 p vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmq3 q vbp vdd vdd sg13_lv_pmos w=2u l=10u
 * Q5: nullor follower at 2 Iq, two separate units, so that the input node rests
 * at S + VBE(Iq, one unit), which the VCM replica copies
-xq5a vdd iin x vss npn13G2 Nx=1 selft=0
-xq5b vdd iin x vss npn13G2 Nx=1 selft=0
+xq5a vdd b5 x vss npn13G2 Nx=1 selft=0
+xq5b vdd b5 x vss npn13G2 Nx=1 selft=0
+* loop probe: 10 kohm rppd (38 squares) in Q5's base lead, the point where the
+* loops bench measures this nullor's return ratio; 0.2 nA of base current
+* drops 2 uV across it
+xrlg iin b5 vss rppd w=0.5u l=19u b=0
 * X tail: three NMOS units (VDS down to 0.12 V at X's lowest); at X's 0.26 V a
 * unit reads about 20% under IP, so Q5 carries about 1.4 Iq at rest
 xmt1 x vbn vss vss sg13_lv_nmos w=2u l=10u
@@ -21,12 +25,13 @@ xmt2 x vbn vss vss sg13_lv_nmos w=2u l=10u
 xmt3 x vbn vss vss sg13_lv_nmos w=2u l=10u
 * I2 mirror (PMOS, the I2 path's one mirror): diode on Q2's collector,
 * outputs to the input node (I1 = Iin + I2), to the return mirror and to the divider.
-* w=4u l=4u: VSG 0.30 V at 30 nA; W*L = 16 um2, sigma(dI/I) about 2% a pair;
-* four gates about 0.25 pF: pole near 150 kHz at the 7 nA trough (R9)
-xm8 c2 c2 vdd vdd sg13_lv_pmos w=4u l=4u
-xm9 iin c2 vdd vdd sg13_lv_pmos w=4u l=4u
-xm10 n6 c2 vdd vdd sg13_lv_pmos w=4u l=4u
-xm11 i2out c2 vdd vdd sg13_lv_pmos w=4u l=4u
+* w=8u l=8u: W*L = 64 um2 for less flicker (R5; below fc these mirrors lead
+* the noise), sigma(dI/I) about 1% a pair; four gates near 0.6 pF put the 7 nA
+* trough's pole near 40 kHz, under R9's 100 kHz: THD at 120 nA peak is the check
+xm8 c2 c2 vdd vdd sg13_lv_pmos w=8u l=8u
+xm9 iin c2 vdd vdd sg13_lv_pmos w=8u l=8u
+xm10 n6 c2 vdd vdd sg13_lv_pmos w=8u l=8u
+xm11 i2out c2 vdd vdd sg13_lv_pmos w=8u l=8u
 * return mirror (NMOS): sinks the I2 copy from X, so Q5 stays at 2 Iq
 xm6 n6 n6 vss vss sg13_lv_nmos w=2u l=10u
 xm7 x n6 vss vss sg13_lv_nmos w=2u l=10u

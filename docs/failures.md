@@ -1,0 +1,104 @@
+# PERLOG design failures
+
+Each failure met while building, with its cause and its fix. Figures name the
+run that showed them (bench, corner, schematic).
+
+## Divider nullor latched with Q12 saturated
+- Seen: first operating point of the whole circuit (tt, schematic, ideal bias
+  in a development deck): the In node at 0.30 V, Q16 off, Q12 saturated and the
+  outputs at twice In I/Id.
+- Cause: the first divider had Q12 (In) as the nullor's input device with the
+  follower driving its emitter node X while Q14 (Id) set its base. X up cut Q12,
+  its collector rose and the follower lifted X further: positive feedback, with
+  a stable state in saturation.
+- Fix: the roles swapped. Q14 takes Id as the nullor's input device on S, Q12 is
+  a diode at In from Q14's base down to X; X up now lifts Q14's base, Q14 draws
+  more and pulls the follower down. The loop holds X at S + VBE(Id) - VBE(In).
+
+## The supply ramp also set the operating point
+- Seen: the first fc search read -60 dB at 10 Hz at every ITUNE (func, tt).
+- Cause: the bench supply was only a PWL ramp from 0 V, and op and .ac take a
+  source's value at time zero: the whole circuit sat at 0 V.
+- Fix: the harness's supply, load supply and EN have a dc value as well; the
+  ramp applies to transients only.
+
+## Control-script state lost between analyses
+- Seen: the fc search's bisection failed with "RHS invalid" (func, tt).
+- Cause: a sourced fragment with a title line replaced the circuit, and vectors
+  made while an op or .ac plot was current vanished with the next analysis.
+- Fix: fragments start with *ng_script; state between analyses is kept in shell
+  variables.
+
+## Dynamic range: 55.6 dB against 66 (attempt 1 of 3)
+- Run: noise bench, tt, schematic: 119 pA integrated output noise, 100 Hz to 8 kHz,
+  against 72.8 nA rms of signal.
+- Cause, from .noise's per-device contributions: above fc, the PTAT's noise on
+  vbp reached the integrator's reference VR through VR's PMOS source (a relative
+  current noise moves VR by (1+n) VT dI/I at any current), together with that
+  source's own channel and flicker noise and the NMOS diode of VR: all of it is
+  Vin noise, which reaches the output times Id/VT, high-passed at fc. The two
+  buffers at 30 nA added their VBE noise. Below fc, flicker of the PMOS signal
+  mirrors (divider Iout2 mirror, I- and I+ mirrors, splitter I2 copies) led.
+- Lesson: the plan's budget (R5) counted the buffer and the reference as
+  low-passed; they are high-passed at full weight.
+
+## Dynamic range: 62.8 dB against 66 (attempt 2 of 3)
+- Change: VR fed from vdd through 4.2 Mohm of rhigh (no vbp noise), at 120 nA
+  with four NPN units; both buffers at 120 nA (Ib1 and the replica's), the
+  base-current canceller at the same current.
+- Run: noise bench, tt, schematic: 52.6 pA integrated, 72.8 nA rms signal.
+- What is left, from .noise: the PMOS signal mirrors' flicker (divider Iout2
+  mirror 21 pA a device, I- mirror 20 pA a device, I+ mirror and the splitter's
+  I2 copies 12 pA a device), VR's NMOS diode 14 pA, the Ir sources 13 pA each,
+  the buffers' sources 13 pA each and their Q19s 11 pA each.
+- A first pseudo-resistor filter (anti-series PMOS, 5 pF) on VR's gate made
+  the whole circuit's op fail to converge and was dropped for the rhigh feed.
+
+## V'C in saturation at fast_hot
+- Seen: func at fast_hot: op failed at ITUNE 100 nA; the settled transient had
+  V'C at 0.09 V (Q20 saturated) and 11 nA at the output.
+- Cause: VR's NMOS diode, widened to w=4u for noise, sat at 0.14 V at 70 C and
+  ff, so V'C = VR - VBE(Q19) fell under Q20's saturation.
+- Fix: VR's NMOS diode back to w=1u l=10u (0.22 V at fast_hot): func passes at
+  all three corners (0.09, 0.12 and 0.28 dB, schematic).
+
+## Discharge switch leakage
+- Seen: startup_rest at fast_hot, 10.2 nA against 10 (first full sign-off run,
+  schematic).
+- Cause: the discharge switch (w=0.5u l=2u) leaks 6.4 nA off at ff 70 C, and
+  what leaks from C reaches the output times Id/In.
+- Fix: two minimum NMOS in series: 0.08 nA at ff 70 C.
+
+## Bias block (ptat) while it was built
+- A series NMOS stack for In0 gave 0.23 of IP, not 0.30: NMOS stacks are no
+  ratio here; In0 is three strings of ten series PMOS units.
+- A plain NMOS diode reference read 20 to 30% low for consumers at mid-rail
+  (3.6% per 100 mV of VDS at l=10u): the NMOS references are held at
+  VGS + VBE by an npn follower.
+- A separate ITUNE copy leaked at VGS near 0 (-4.7% at 3.3 nA, fast_hot): In0 is
+  summed into the ITUNE input diode.
+- The followers' caps kept them on after EN fell (184 nA off): collector
+  switches.
+- Minimum-length PMOS off switches leaked 0.44 nA onto the outputs: l=2u.
+- With the start-up removed, the dead loop idled at 0.8 nA through its 8x gain:
+  a pull-down on the Q1/Q2 bases.
+
+## Dynamic range: 64.0 dB against 66 (attempt 3 of 3)
+- Change: the signal PMOS mirrors (I- and I+ mirrors, the splitter's I2 mirror,
+  the divider's Iout2 mirror) from w=4u l=4u to w=8u l=8u (four times the area,
+  half the flicker); the Ir sources and the buffers' sources at the unit's W/L
+  with four times its area; VR's NMOS diode w=4u l=40u.
+- Run: noise bench, tt, schematic: 64.0 dB. The larger mirrors put the 7 nA
+  trough's node poles near 30 to 40 kHz, under R9's 100 kHz; THD at 120 nA peak
+  went from 0.53% to 0.27% (thd bench, tt, schematic), so R9's bound is not
+  what limits THD here.
+- Source degeneration of the mirrors was weighed and not taken: at the 127 nA
+  class-AB peak a resistor large enough to quiet flicker at 30 nA (3.4 Mohm)
+  drops 0.43 V, more than the 1.2 V supply leaves.
+- What is left is the structure: with Iq = Ir = 30 nA, every device at tens of
+  nA in the Vin path (buffer, reference, Ir sources) or in a signal mirror adds
+  10 to 20 pA. The second review's proposal (sinking copies straight from
+  K-unit HBT arrays, no turnarounds) is in place for the sinking copies; the
+  sourcing copies need a PMOS mirror each. Closing the last 2 dB needs a change
+  of structure (fewer PMOS stages in the signal path, or the reference and the
+  buffer out of Vin), which is the next issue's work.
