@@ -31,6 +31,14 @@ meas ac fu when tmag=1 fall=1
 if fu > 0
   meas ac phu find tph at=fu
   let pm = 180 + phu
+* the continuous phase starts on the principal branch at 100 Hz: bring the
+* margin into (-180, 180]
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm <= -180
+    let pm = pm + 360
+  end
   set lg_pm = "$&pm"
   set lg_ok = 1
   let t0 = tmag[0]
