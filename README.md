@@ -42,14 +42,35 @@ the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP IOUTN).
 
 ## Results
 
-From `signoff run signoff/perlog.toml`, every block as transistors from its
-schematic (no layout yet), benches in `benches/`. "tt" is typical process,
+From one `signoff run signoff/perlog.toml` (verdict SIGNOFF OPEN: every miss is
+in `signoff/pending`), every block as transistors from its schematic with
+estimated wire loads (no layout yet), benches in `benches/` as named in each
+row. "tt" is typical process,
 1.3 V, 27 C; the worst is over tt, slow_cold (ss, wcs, 1.2 V, 0 C) and fast_hot
 (ff, bcs, 1.4 V, 70 C), as the locked limits define them.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
-RESULTS_TABLE
+| function_tt: largest tone-gain deviation from an ideal 1.6 kHz low-pass (func) | at most 1 dB | 0.09 dB | 0.09 dB (tt) | met |
+| function: the same at every corner (func) | at most 1 dB | 0.09 dB | 0.21 dB (fast_hot) | met |
+| dynamic_range: 1 kHz 120 nA peak over .noise 100 Hz-8 kHz (noise) | at least 66 dB | 64.0 dB | 63.6 dB (slow_cold) | open: pending, three attempts recorded |
+| dynamic_range_stretch (noise) | at least 72 dB | 64.0 dB | 63.6 dB (slow_cold) | stretch, missed |
+| thd: 1 kHz, fc 1.6 kHz, 120 nA peak (thd) | at most 2% | 0.27% | 1.27% (fast_hot) | met |
+| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.99% | 5.17% (fast_hot) | stretch, missed at fast_hot |
+| tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.06 kHz | 1.49 kHz (fast_hot) | met |
+| tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 14.1 kHz | 11.7 kHz (fast_hot) | met |
+| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.63 (0 C), 1.70 (70 C) | met |
+| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | 8.5 nA worst, 4.1 nA rms | 27 of 30 samples gave a figure | open: pending |
+| startup: supply current within 2% after the ramp, C from 0 V (startup) | at most 2 ms | 0.61 ms | 0.62 ms (slow_cold) | met |
+| startup_alive: final supply current (startup) | at least 0.3 uA | 1.14 uA | 1.09 uA (slow_cold) | met |
+| startup_rest: final output magnitude (startup) | at most 10 nA | 0.80 nA | 1.21 nA (slow_cold) | met |
+| startup_enable: settling after EN rises (startup) | at most 2 ms | 0.61 ms | 0.62 ms (slow_cold) | met |
+| step_overshoot: 20 nA step at the 8 kHz setting (step) | at most 5% | 0.011% | 0.011% (slow_cold) | met |
+| quiescent_current: fc 1.6 kHz, ITUNE included (iq, tt) | at most 2.0 uA | 1.17 uA | (tt only) | met |
+| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 93.6 deg | 91.0 deg (slow_cold) | met |
+| loop_divider (loops) | at least 45 deg | 84.4 deg | 83.2 deg (slow_cold) | met |
+| loop_buffer (loops) | at least 45 deg | 55.6 deg | 54.9 deg (slow_cold) | met |
+| model_thd: model against transistor THD (model) | at most 0.5 pp | not built | | open: pending |
 
 Rows that are open stand in `signoff/pending` with their reason; the review
 findings and their state are in `docs/review.md`, each design failure with its

@@ -102,3 +102,27 @@ run that showed them (bench, corner, schematic).
   sourcing copies need a PMOS mirror each. Closing the last 2 dB needs a change
   of structure (fewer PMOS stages in the signal path, or the reference and the
   buffer out of Vin), which is the next issue's work.
+
+## ngspice's op found no solution, or the PTAT's dead one
+- Seen: in full sign-off runs, a few benches (some offset samples, tune at
+  slow_cold, loops at fast_hot) stopped at "Transient op failed", or their fc
+  search read -104 dB: the op's transient fallback had started from rest with
+  the supplies at their dc value, and the PTAT generator stayed in its
+  zero-current state (R7's trap). A first fix, an ideal ITUNE source forcing
+  100 nA at 0 V supply, had also left the transient's first point unsolvable.
+- Fix: the bench's ITUNE source follows the supply below 1 V; the harness gives
+  starting guesses for the PTAT's nodes (.nodeset, released after the first
+  iterations); gmin 1e-11; the op's last resort is a 2 ms transient with a
+  10 us supply ramp (optran), as at power-up, where the start-up branch works.
+  Every op that a figure uses is still checked against a settled transient.
+- Still open: 3 of 30 offset samples took a wrong op in their fc search and
+  gave no figure (offset bench, tt, schematic); listed with the offset row.
+
+## Planted start-up fault not caught
+- Seen: with the PTAT's start-up injector wired to the wrong net
+  (tests/faults/ptat_startup_open.patch), startup_alive still passed at every
+  corner (full sign-off run, schematic): 1.09 to 1.25 uA after the ramp.
+- Cause: in the whole circuit the 10 us supply ramp couples the PTAT loop on
+  without its start-up branch; the block bench alone stays dead at tt (0.04 nA).
+- State: the fault stays in, listed as not caught; a bench in which the branch
+  is needed (a slow ramp, a brown-out) is the part that would catch it.
