@@ -1,6 +1,7 @@
 perlog noise: dynamic range at fc 1.6 kHz (rows dynamic_range, dynamic_range_stretch)
 * .noise of v(nout) (the output current through the noiseless CCVS, R6) from
-* the ac 1 input iac, 100 Hz to 8 kHz, on an op checked against a settled
+* the ac 1 input iac, 100 Hz to 8 kHz in 800 linear steps (a decade sweep
+* would end at 7.94 kHz, short of the band), on an op checked against a settled
 * transient (R7); onoise_total is the integrated output noise in A rms (1 V/A).
 * Signal: 1 kHz, 120 nA peak through the same source network, output rms over
 * five whole periods after settling (the signal starts at 2 ms, after the
@@ -14,10 +15,11 @@ bsig 0 ns i = (time>2m)*120n*sin(2*pi*1000*(time-2m))
 set fc_target = 1600
 source benches/fc_search.ctl
 if $fc_ok = 1
+  set itune_now = $itune_set
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1
-    noise v(nout) iac dec 20 100 8k
+    noise v(nout) iac lin 800 100 8k
     let nt = onoise_total
     set nrms = "$&nt"
     echo "integrated output noise, 100 Hz to 8 kHz: $nrms A rms (schematic)"

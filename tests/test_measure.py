@@ -698,3 +698,22 @@ def test_read_raw_name_with_spaces(tmp_path, binary):
     got = read_raw(path)[0]
     assert [v for v, _ in got.variables] == ["frequency", name, "onoise_spectrum"]
     assert np.allclose(got.data[name], 1e-9 / np.sqrt(f), rtol=1e-14, atol=0)
+
+
+def test_ccvs_output_reads_two_resistors_noise(tmp_path):
+    """R6: the benches' output (a noiseless CCVS of I(IOUTP) - I(IOUTN)) read by
+    .noise gives the current noise of both shorted 10 Mohm resistors, 8kT/R."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed: the CCVS noise test cannot run")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    shutil.copy(CASES / "ccvs_noise.sp", tmp_path / "ccvs.sp")
+    proc = subprocess.run([ngspice, "-b", "-r", "ccvs.raw", "ccvs.sp"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120, check=False)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    spec = find_plot(read_raw(tmp_path / "ccvs.raw"), "Noise Spectral")
+    density = np.asarray(spec["onoise_spectrum"])
+    expected = math.sqrt(8 * KB * T27 / 10e6)                       # 57.6 fA/rtHz
+    assert np.allclose(density, expected, rtol=1e-3)
+    rms_noise = integrated_noise(spec.scale, density, 100.0, 8000.0)
+    assert rms_noise == pytest.approx(expected * math.sqrt(7900.0), rel=1e-3)
