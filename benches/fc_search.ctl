@@ -6,17 +6,7 @@
 * Bisection on ITUNE, each step an op and an .ac sweep. State is kept in shell
 * variables, which outlive the op and .ac plots (vectors do not). A failed
 * meas keeps its old value, so each is preset to -1 in its own plot and checked.
-* The ops start from the last point of a 0.9 ms transient at ITUNE 0, zero
-* input (op_guess.ctl). With the shell variable fc_at27 set, the search runs
-* at 27 C (op_guess's reset returns the run's temperature).
 .control
-set itune_now = 0
-alter vitset dc = 0
-tran 1u 0.9m 0 1u
-source benches/op_guess.ctl
-if $?fc_at27
-  option temp=27
-end
 set fc_ok = 0
 set itune_set = 0
 set fc_found = 0

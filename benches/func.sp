@@ -36,7 +36,6 @@ if $rest_ok = 1
   source benches/fc_search.ctl
   if $fc_ok = 1
     echo "fc setting: ITUNE $itune_set A gives $fc_found Hz"
-    set itune_now = $itune_set
     alter vitset dc = $itune_set
     source benches/op_check.ctl
     if $op_ok = 1

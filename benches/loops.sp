@@ -27,11 +27,8 @@ set pm_2 = 1000
 set pm_3 = 1000
 set n_ok = 0
 foreach it 0 100e-9
-  set itune_now = $it
   alter vitset dc = $it
   source benches/op_check.ctl
-* op_check's reset restored the .ac input's magnitude: silence it again
-  alter iac acmag = 0
   if $op_ok = 1
     let rv = v(nref) / 1e-6
     set lg_r = "$&rv"

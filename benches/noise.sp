@@ -15,7 +15,6 @@ bsig 0 ns i = (time>2m)*120n*sin(2*pi*1000*(time-2m))
 set fc_target = 1600
 source benches/fc_search.ctl
 if $fc_ok = 1
-  set itune_now = $itune_set
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1

@@ -3,8 +3,6 @@
 * run op; op_ok = 1 only when the op's supply current agrees with the settled
 * transient's within 2% and the PTAT bias vbp within 0.7 mV (2% of IP in weak
 * inversion). A small-signal analysis that follows uses this op.
-* The transient's last point becomes the op's starting guess (op_guess.ctl).
-* In: shell variable itune_now, the present ITUNE setting.
 * Out: shell variables op_ok, idd_tr (A), vbp_tr (V).
 .control
 set op_ok = 0
@@ -14,7 +12,6 @@ meas tran vtr avg v(xdut.vbp) from=1.2m to=1.5m
 let iddp = -itr
 set idd_tr = "$&iddp"
 set vbp_tr = "$&vtr"
-source benches/op_guess.ctl
 op
 let idd_op = -i(vdd)
 let vbp_op = v(xdut.vbp)

@@ -10,14 +10,11 @@ bsig 0 ns i = 0
 .control
 set trun = $temp
 option temp=27
-set fc_at27 = 1
 set fc_target = 1600
 source benches/fc_search.ctl
-unset fc_at27
 if $fc_ok = 1
   echo "1.6 kHz setting at 27 C: ITUNE $itune_set A; run temperature $trun C"
   option temp=$trun
-  set itune_now = $itune_set
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1

@@ -10,7 +10,6 @@ bsig 0 ns i = 0
 .control
 set k = 0
 foreach it 0 50e-9 100e-9
-  set itune_now = $it
   alter vitset dc = $it
   source benches/op_check.ctl
   if $op_ok = 1

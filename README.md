@@ -71,6 +71,10 @@ row. "tt" is typical process,
 | loop_divider (loops) | at least 45 deg | 84.4 deg | 83.2 deg (slow_cold) | met |
 | loop_buffer (loops) | at least 45 deg | 55.6 deg | 54.9 deg (slow_cold) | met |
 | model_thd: model against transistor THD (model) | at most 0.5 pp | not built | | open: pending |
+| overload_recovery (project row): settling after a -350 nA overload at ITUNE 0 (startup) | at most 2 ms | 0.41 ms | | met at tt |
+| overload_rest (project row): output 7 ms after the overload (startup) | at most 10 nA | 0.80 nA | | met at tt |
+| tune_low_mismatch (project row): lowest fc, 30 samples at slow_cold (tune) | at most 1.6 kHz | | 1.45 kHz worst sample | met |
+| tune_high_mismatch (project row): highest fc, 30 samples at fast_hot (tune) | at least 8 kHz | | 8.9 kHz worst of 21 samples | open: 9 samples' ops refused, pending |
 
 Rows that are open stand in `signoff/pending` with their reason; the review
 findings and their state are in `docs/review.md`, each design failure with its

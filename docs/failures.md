@@ -115,8 +115,14 @@ run that showed them (bench, corner, schematic).
   iterations); gmin 1e-11; the op's last resort is a 2 ms transient with a
   10 us supply ramp (optran), as at power-up, where the start-up branch works.
   Every op that a figure uses is still checked against a settled transient.
-- Still open: 3 of 30 offset samples took a wrong op in their fc search and
-  gave no figure (offset bench, tt, schematic); listed with the offset row.
+- Tried and dropped: guesses for 27 nodes taken from the last point of a
+  settled transient (alterparam and reset before each search and op check).
+  The last-resort transient op then returned an all-zero solution more often
+  (tune at fast_hot, tempco at 0 C lost their figures in a full run), and a
+  reset also restores the netlist's sources and temperature.
+- Still open: 3 of 30 offset samples and 9 of 30 tuning samples at fast_hot
+  (ITUNE 100 nA) took a wrong op, which the op check or the fc search refused,
+  and gave no figure (schematic); listed with their rows.
 
 ## Planted start-up fault not caught
 - Seen: with the PTAT's start-up injector wired to the wrong net
