@@ -3,9 +3,8 @@
 * In: shell variable fc_target. Out: shell variables itune_set (A), fc_found
 * (Hz) and fc_ok (1 only when the bracket held, fc(0) <= target <= fc(100 nA),
 * every meas succeeded and the corner lies within 0.5% of the target).
-* Bisection on ITUNE, each step an op and an .ac sweep. State is kept in shell
-* variables, which outlive the op and .ac plots (vectors do not). A failed
-* meas keeps its old value, so each is preset to -1 in its own plot and checked.
+* Bisection on ITUNE, each step an op and an .ac sweep (fc_meas.ctl). State is
+* kept in shell variables, which outlive the op and .ac plots (vectors do not).
 .control
 set fc_ok = 0
 set itune_set = 0
@@ -14,23 +13,19 @@ set lo = 0
 set hi = 100e-9
 set nbad = 0
 * the two ends first: the bracket
-set fc_end = ( -1 -1 )
 set k = 0
 foreach iend 0 100e-9
   alter vitset dc = $iend
   op
-  ac dec 40 10 1meg
-  let fce = -1
-  meas ac g0 find vdb(nout) at=10
-  let g3 = g0 - 3
-  meas ac fce when vdb(nout)=g3 fall=1
+  source benches/fc_meas.ctl
+  let fce = $fc_hz
   if fce < 0
     set nbad = 1
   end
   if $k = 0
-    set fc_lo = "$&fce"
+    set fc_lo = $fc_hz
   else
-    set fc_hi = "$&fce"
+    set fc_hi = $fc_hz
   end
   set k = 1
 end
@@ -43,11 +38,8 @@ if $nbad = 0
       set mid = "$&midv"
       alter vitset dc = $mid
       op
-      ac dec 40 10 1meg
-      let fcm = -1
-      meas ac gm find vdb(nout) at=10
-      let g3 = gm - 3
-      meas ac fcm when vdb(nout)=g3 fall=1
+      source benches/fc_meas.ctl
+      let fcm = $fc_hz
       if fcm < 0
         set nbad = 1
         break

@@ -4,8 +4,9 @@
 * signal flowing from a to b). A current source across R (source $lg_p, from a
 * to b) is a series voltage of I R at R's b end: Tv = -(v(b) - I R)/v(b). A
 * current into b (source $lg_z): Ti = -iy/ix with iy = (v(a) - v(b))/R and
-* ix = iy + 1. T = (Tv Ti - 1)/(Tv + Ti + 2), checked here against an analytic
-* loop to 1e-13. Phase margin = 180 + phase(T) at |T| = 1.
+* ix = iy + 1. T = (Tv Ti - 1)/(Tv + Ti + 2). Phase margin = 180 + phase(T) at
+* |T| = 1. pytest runs this fragment on a loop with a known return ratio
+* (tests/cases/loop_toy.sp): its margin agrees within 0.5 degree.
 * Every other ac source of the deck must be silent.
 * In: shell variables lg_p, lg_z, lg_a, lg_b, lg_r (ohm). Out: lg_ok, lg_pm (deg).
 .control

@@ -32,7 +32,6 @@ foreach it 0 100e-9
   if $op_ok = 1
     let rv = v(nref) / 1e-6
     set lg_r = "$&rv"
-    set k = 1
     set la = ( iin xdut.id xdut.xint.n1 )
     set lb = ( xdut.xsplit.b5 xdut.xdiv.b16 xdut.xint.b20 )
     foreach k 1 2 3

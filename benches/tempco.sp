@@ -18,11 +18,8 @@ if $fc_ok = 1
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1
-    ac dec 40 10 1meg
-    let fce = -1
-    meas ac g0 find vdb(nout) at=10
-    let g3 = g0 - 3
-    meas ac fce when vdb(nout)=g3 fall=1
+    source benches/fc_meas.ctl
+    let fce = $fc_hz
     if fce > 0
       let fck = fce / 1000
       echo "fc_khz = $&fck"

@@ -1,6 +1,6 @@
 perlog tune: fc at the ends of the control range (rows tune_low, tune_high)
 * ITUNE 0, 50 and 100 nA: each an op checked against a settled transient (R7),
-* then .ac; fc is the -3 dB corner against the 10 Hz gain. Prints fc_min_khz
+* then .ac (fc_meas.ctl); fc is the -3 dB corner against the 10 Hz gain. Prints fc_min_khz
 * (ITUNE 0) and fc_max_khz (ITUNE 100 nA); the middle point is only echoed.
 .include cells/perlog.spice
 .include cells/splitter.spice
@@ -13,11 +13,8 @@ foreach it 0 50e-9 100e-9
   alter vitset dc = $it
   source benches/op_check.ctl
   if $op_ok = 1
-    ac dec 40 10 1meg
-    let fce = -1
-    meas ac g0 find vdb(nout) at=10
-    let g3 = g0 - 3
-    meas ac fce when vdb(nout)=g3 fall=1
+    source benches/fc_meas.ctl
+    let fce = $fc_hz
     if fce > 0
       let fck = fce / 1000
       if $k = 0

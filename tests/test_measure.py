@@ -717,3 +717,31 @@ def test_ccvs_output_reads_two_resistors_noise(tmp_path):
     assert np.allclose(density, expected, rtol=1e-3)
     rms_noise = integrated_noise(spec.scale, density, 100.0, 8000.0)
     assert rms_noise == pytest.approx(expected * math.sqrt(7900.0), rel=1e-3)
+
+
+def test_loop_gain_fragment_on_a_known_loop(tmp_path):
+    """benches/loop_gain.ctl (double injection at a probe resistor) on a loop
+    whose return ratio is known: its phase margin matches the analytic one."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed: the loop-gain test cannot run")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "loop_gain.ctl", tmp_path / "benches")
+    shutil.copy(CASES / "loop_toy.sp", tmp_path / "toy.sp")
+    proc = subprocess.run([ngspice, "-b", "toy.sp"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120, check=False)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    m = re.search(r"^lg_pm = (\S+)", proc.stdout, re.M)
+    assert m, proc.stdout
+    # the same loop, analytically, on a fine grid
+    f = np.logspace(2, 9, 200001)
+    s = 2j * np.pi * f
+    za = 1 / (1 / 1e6 + s * 1e-12)
+    zb = 1 / (s * 10e-12)
+    r = 10e3
+    t = 1e-3 * (1 / (1 / za + 1 / (r + zb))) * zb / (r + zb)
+    k = np.argmax(np.abs(t) < 1)                 # first point under unity
+    pm = 180 + np.degrees(np.angle(t[k]))
+    assert 0 < pm < 180
+    assert float(m.group(1)) == pytest.approx(pm, abs=0.5)

@@ -99,7 +99,7 @@ everything that failed is listed in `signoff/pending`; it is not a sign-off.
 
     cells/      one subcircuit a file, sizes with their reasons beside the devices
     benches/    plain ngspice decks, one a bench; harness.spice (source, load, output),
-                fc_search.ctl, op_check.ctl, loop_gain.ctl (control fragments)
+                fc_search.ctl, fc_meas.ctl, op_check.ctl, loop_gain.ctl (control fragments)
     perlog/     measure.py: raw files in, figures out (THD, tone gains, corner, noise, settling, overshoot)
     signoff/    perlog.toml, perlog.limits.toml (the locked limits), pending
     tests/      pytest; cases/ (inputs written here), faults/ (deliberate test-bug patches)
