@@ -23,15 +23,17 @@ xq19 n1 vc vcp vss npn13G2 Nx=1 selft=0
 xq20 vcp b20 vss vss npn13G2 Nx=1 selft=0
 * loop probe: 10 kohm rppd in Q20's base lead (loops bench)
 xrlg n1 b20 vss rppd w=0.5u l=19u b=0
-* reference VR: an NPN diode (four units) on an NMOS diode (w=4u l=40u: VGS
-* about 0.3 V at 120 nA, 0.22 V at ff 70 C), about 0.85 V (tt); sets the rest
-* voltage of C, which keeps Q15a out of saturation and Q20 above 0.15 V
-* (V'C = VR - VBE(Q19) at 120 nA: 0.18 V at fast_hot, where w=4u gave 0.09 V). Its noise is Vin noise (R5), so it is fed from vdd through rhigh, not
-* from vbp: the PTAT's own noise on vbp would move VR by (1+n) VT dI/I whatever
-* the current. 4.2 Mohm (rhigh w=0.5u, 1.4 mm in ten legs) gives about 120 nA
-* at 1.3 V (95 nA at 1.2 V): the diodes' shot noise is half that at 30 nA and
-* the resistor's thermal current noise is 63 fA/rtHz. The PMOS switch (on while
-* enb is low) opens the branch when EN is low.
+* reference VR: an NPN diode (four units) on an NMOS diode, about 0.85 V (tt);
+* sets the rest voltage of C, which keeps Q15a out of saturation and Q20 above
+* 0.15 V. NMOS W/L = 0.1 (VGS about 0.3 V at 120 nA, 0.22 V at ff 70 C, so
+* V'C = VR - VBE(Q19) stays near 0.18 V at fast_hot; w=4u l=10u gave 0.09 V),
+* at w=4u l=40u for less flicker. Its noise is Vin noise (R5), so VR is fed
+* from vdd through rhigh, not from vbp: the PTAT's own noise on vbp would move
+* VR by (1+n) VT dI/I whatever the current. 4.2 Mohm (rhigh w=0.5u, 1.4 mm in
+* ten legs) gives about 120 nA at 1.3 V (95 nA at 1.2 V): the diodes' shot
+* noise is half that at 30 nA and the resistor's thermal current noise is
+* 63 fA/rtHz. The PMOS switch (on while enb is low) opens the branch when EN
+* is low.
 xmrs nrs enb vdd vdd sg13_lv_pmos w=1u l=0.5u
 xrr nrs vr vss rhigh w=0.5u l=142u b=9
 xqra vr vr nr vss npn13G2 Nx=1 selft=0
