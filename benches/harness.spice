@@ -11,10 +11,11 @@
 * above 1 V and scales down with the supply below that, as a host's source on
 * the same supply would (an ideal 100 nA forced at 0 V supply left the
 * transient's first point without a solution).
-* The supply ramps in 10 us in a transient (EN follows it); op and .ac take the dc value.
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vddl vddl 0 dc {vdd} pwl(0 0 10u {vdd})
-ven en 0 dc {vdd} pwl(0 0 10u {vdd})
+* Supply, load supply and EN sit flat at the supply; a bench that needs a
+* power-up ramps them with power_up.ctl.
+vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vddl vddl 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+ven en 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vitset itset 0 dc 0
 bitune vdd itune i = v(itset) * min(max(v(vdd), 0), 1)
 xdut vdd 0 en itune iin vcm ioutp ioutn perlog

@@ -1,14 +1,18 @@
 *ng_script
-* op_check (R7): settle a transient at the present settings, zero input, then
-* run op; op_ok = 1 only when the op's supply current agrees with the settled
+* op_check (R7): settle a transient from power-up (10 us supply ramp) at the
+* present settings, zero input, then run op; op_ok = 1 only when the op's supply current agrees with the settled
 * transient's within 2% and the PTAT bias vbp within 0.7 mV (2% of IP in weak
 * inversion). A small-signal analysis that follows uses this op.
 * Out: shell variables op_ok, idd_tr (A), vbp_tr (V).
 .control
 set op_ok = 0
+set pu_ramp = 1
+source benches/power_up.ctl
 tran 1u 1.5m 0 1u
 meas tran itr avg i(vdd) from=1.2m to=1.5m
 meas tran vtr avg v(xdut.vbp) from=1.2m to=1.5m
+set pu_ramp = 0
+source benches/power_up.ctl
 let iddp = -itr
 set idd_tr = "$&iddp"
 set vbp_tr = "$&vtr"

@@ -1,54 +1,121 @@
-* div_loop: the two one-quadrant translinear dividers (Section 3.2), sharing
-* one In device (Q12) and one Id device (Q14).
-* Q14 (Id, the nullor's input device, on S) and Q12 (diode at In, from Q14's
-* base down to X) put the floating node X at
-*   X = S + VBE(Id) - VBE(In),
-* so each output device with its emitter on X gives
-*   Iout1 = I1 In/Id   (Q15a: base on Q, i.e. the splitter's Q4 = S + VBE(I1))
-*   Iout2 = I2 In/Id   (Q15b: base on Q13b's diode, S + VBE(I2)).
-* The I1 term is read straight off the splitter's Q4 (same S), so the I1 path
-* has no mirror and no extra device; the I2 path has the splitter's I2 mirror.
-* pins: d (Id in: Q14's collector), c12 (In in: Q12's diode, Q14's base), q (splitter's Q node), bb (I2 in),
-*       c15b (Iout2 out, sinking, to the PMOS mirror onto C), vc (C: Iout1 sunk here),
-*       x (floating emitters), s (shift node), vss
-.subckt div_loop d c12 q bb c15b vc x s vss
-* Q14: Id input device, 8 separate units: Id/In sets fc, so Q12/Q14 are equal arrays (fc spread 5%, not 14%)
-xq14a d c12 s vss npn13G2 Nx=1 selft=0
-xq14b d c12 s vss npn13G2 Nx=1 selft=0
-xq14c d c12 s vss npn13G2 Nx=1 selft=0
-xq14d d c12 s vss npn13G2 Nx=1 selft=0
-xq14e d c12 s vss npn13G2 Nx=1 selft=0
-xq14f d c12 s vss npn13G2 Nx=1 selft=0
-xq14g d c12 s vss npn13G2 Nx=1 selft=0
-xq14h d c12 s vss npn13G2 Nx=1 selft=0
-* Q12: In diode from Q14's base to X, 8 separate units (equal to Q14)
-xq12a c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12b c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12c c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12d c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12e c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12f c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12g c12 c12 x vss npn13G2 Nx=1 selft=0
-xq12h c12 c12 x vss npn13G2 Nx=1 selft=0
-* Q13b: I2 diode, K = 4 units (matched with the splitter's Q4 array)
-xq13ba bb bb s vss npn13G2 Nx=1 selft=0
-xq13bb bb bb s vss npn13G2 Nx=1 selft=0
-xq13bc bb bb s vss npn13G2 Nx=1 selft=0
-xq13bd bb bb s vss npn13G2 Nx=1 selft=0
-* Q15a: Iout1 output, K = 4 units, collector on C (sinks Iout1: R1 sign)
-xq15aa vc q x vss npn13G2 Nx=1 selft=0
-xq15ab vc q x vss npn13G2 Nx=1 selft=0
-xq15ac vc q x vss npn13G2 Nx=1 selft=0
-xq15ad vc q x vss npn13G2 Nx=1 selft=0
-* Q15b: Iout2 output, K = 4 units, to the PMOS mirror that sources it onto C
-xq15ba c15b bb x vss npn13G2 Nx=1 selft=0
-xq15bb c15b bb x vss npn13G2 Nx=1 selft=0
-xq15bc c15b bb x vss npn13G2 Nx=1 selft=0
-xq15bd c15b bb x vss npn13G2 Nx=1 selft=0
-* wire load estimate: 5 fF a net until drawn
-cw1 d vss 5f
-cw2 c12 vss 5f
-cw3 bb vss 5f
-cw4 x vss 5f
-cw5 c15b vss 5f
+* Divider translinear loops
+.subckt div_loop d c12 q bb c15a vc x s vss
+* Q14: Id device, 8 units; Id/In sets fc, so Q12 and Q14 are equal arrays (fc spread 5%)
+xq14_01 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_02 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_03 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_04 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_05 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_06 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_07 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_08 d c12 s vss npn13G2 Nx=1 selft=0
+* Q12: In diode from Q14's base to X, 8 units
+xq12_01 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_02 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_03 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_04 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_05 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_06 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_07 c12 c12 x vss npn13G2 Nx=1 selft=0
+xq12_08 c12 c12 x vss npn13G2 Nx=1 selft=0
+* Q13b: I2 diode, 32 units, the pair of Q15b (offset 0.75 nA)
+xq13b_01 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_02 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_03 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_04 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_05 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_06 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_07 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_08 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_09 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_10 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_11 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_12 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_13 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_14 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_15 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_16 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_17 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_18 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_19 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_20 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_21 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_22 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_23 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_24 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_25 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_26 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_27 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_28 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_29 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_30 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_31 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_32 bb bb s vss npn13G2 Nx=1 selft=0
+* Q15a: Iout1 = In I1/Id, 32 units, base on the splitter's Q4 (Q node);
+* collector to the PMOS mirror that sources it onto C
+xq15a_01 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_02 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_03 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_04 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_05 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_06 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_07 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_08 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_09 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_10 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_11 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_12 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_13 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_14 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_15 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_16 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_17 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_18 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_19 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_20 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_21 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_22 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_23 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_24 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_25 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_26 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_27 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_28 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_29 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_30 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_31 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_32 c15a q x vss npn13G2 Nx=1 selft=0
+* Q15b: Iout2 = In I2/Id, 32 units, sinks from C directly
+xq15b_01 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_02 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_03 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_04 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_05 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_06 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_07 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_08 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_09 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_10 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_11 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_12 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_13 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_14 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_15 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_16 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_17 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_18 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_19 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_20 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_21 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_22 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_23 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_24 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_25 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_26 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_27 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_28 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_29 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_30 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_31 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_32 vc bb x vss npn13G2 Nx=1 selft=0
 .ends div_loop

@@ -25,11 +25,11 @@ xmt1 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt2 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt3 x vnn vss vss sg13_lv_nmos w=2u l=10u
 xmt4 x vnn vss vss sg13_lv_nmos w=2u l=10u
-* Iout2 mirror (PMOS) sources Iout2 onto C; w=8u l=8u, as the splitter's I2
-* mirror: its flicker is referred to the input times Id/In (R5)
-xm17 c15b c15b vdd vdd sg13_lv_pmos w=8u l=8u
-xm18 vc c15b vdd vdd sg13_lv_pmos w=8u l=8u
-xloop id c12 q i2 c15b vc x s vss div_loop
+* Iout1 mirror (PMOS) sources Iout1 onto C, the I1 path's one mirror (the I2
+* path's is the splitter's); its noise is referred to the input times Id/In
+xm17 c15a c15a vdd vdd sg13_lv_pmos w=8u l=8u
+xm18 vc c15a vdd vdd sg13_lv_pmos w=8u l=8u
+xloop id c12 q i2 c15a vc x s vss div_loop
 * wire load estimate: 5 fF a net until drawn
-cw1 c15b vss 5f
+cw1 c15a vss 5f
 .ends divider

@@ -38,21 +38,21 @@ xq24d cp b23 s4 vss npn13G2 Nx=1 selft=0
 * under R9's 100 kHz: THD at 120 nA peak is the check
 xmm0 cm cm vdd vdd sg13_lv_pmos w=8u l=8u
 xmm1 id cm vdd vdd sg13_lv_pmos w=8u l=8u
-xmm2 ioutp cm vdd vdd sg13_lv_pmos w=8u l=8u
+xmm2 iin cm vdd vdd sg13_lv_pmos w=8u l=8u
 * I+ mirror: Id share and +I+ into the input node
 xmp0 cp cp vdd vdd sg13_lv_pmos w=8u l=8u
 xmp1 id cp vdd vdd sg13_lv_pmos w=8u l=8u
-xmp2 iin cp vdd vdd sg13_lv_pmos w=8u l=8u
+xmp2 ioutp cp vdd vdd sg13_lv_pmos w=8u l=8u
 * sinking copies, 4-unit NPN arrays matched to Q22 and Q24: -I- from the input
 * node, -I+ from IOUTN
-xq25a iin r4 vcp vss npn13G2 Nx=1 selft=0
-xq25b iin r4 vcp vss npn13G2 Nx=1 selft=0
-xq25c iin r4 vcp vss npn13G2 Nx=1 selft=0
-xq25d iin r4 vcp vss npn13G2 Nx=1 selft=0
-xq26a ioutn b23 s4 vss npn13G2 Nx=1 selft=0
-xq26b ioutn b23 s4 vss npn13G2 Nx=1 selft=0
-xq26c ioutn b23 s4 vss npn13G2 Nx=1 selft=0
-xq26d ioutn b23 s4 vss npn13G2 Nx=1 selft=0
+xq25a ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25b ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25c ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25d ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq26a iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26b iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26c iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26d iin b23 s4 vss npn13G2 Nx=1 selft=0
 * slew boost: Id/10 (w=0.8u copies of each mirror) against one Ir unit sink;
 * the excess flows in diode Mb1 and is copied: 1x into the In node, 3x as tail
 xmbm nb cm vdd vdd sg13_lv_pmos w=0.8u l=8u

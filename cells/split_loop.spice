@@ -1,31 +1,53 @@
-* split_loop: the geometric-mean translinear loop of the splitter (Q1-Q4)
-* Up-down loop: Q1 and Q4 stand on the shift node S, Q2 and Q3 on the
-* floating node X, so VBE1 - VBE2 + VBE3 - VBE4 = 0 and
-*   I(Q2) I(Q4) = I(Q1) I(Q3) (A2 A4)/(A1 A3) = Iq^2,   I(Q4) = I1, I(Q2) = I2.
-* S is common to Q1 and Q4 and cancels; it keeps X = S + VT ln(I1/Iq) above
-* ground down to I1 = Iq/2000 (Section 3.1 of the source paper).
-* pins: p (Iq into Q1), q (Iq into Q3; base of Q4, read by the divider),
-*       c2 (I2 out, sinking), c4 (I1 in: the filter's input node),
-*       x (floating emitters, driven by the nullor), s (shift node), vss
+* Splitter translinear loop
 .subckt split_loop p q c2 c4 x s vss
-* Q1: diode at Iq, one unit: sets P = S + VBE(Iq); only bias, so one draw will do
-xq1 p p s vss npn13G2 Nx=1 selft=0
-* Q2: I2 = Iq^2/I1, one unit (its area sets the product, not the offset)
-xq2 c2 p x vss npn13G2 Nx=1 selft=0
-* Q3: diode at Iq, 4 separate units so that X sits VT ln(I1/Iq) above S (areas equal to Q4)
-xq3a q q x vss npn13G2 Nx=1 selft=0
-xq3b q q x vss npn13G2 Nx=1 selft=0
-xq3c q q x vss npn13G2 Nx=1 selft=0
-xq3d q q x vss npn13G2 Nx=1 selft=0
-* Q4: the I1 input device; its VBE is the I1 term of the divider (Q15a reads Q),
-* so it is a K = 4 array of separate units matched with Q13b (first cut; R4 wants more)
-xq4a c4 q s vss npn13G2 Nx=1 selft=0
-xq4b c4 q s vss npn13G2 Nx=1 selft=0
-xq4c c4 q s vss npn13G2 Nx=1 selft=0
-xq4d c4 q s vss npn13G2 Nx=1 selft=0
-* wire load estimate: 5 fF a net until drawn
-cw1 p vss 5f
-cw2 q vss 5f
-cw3 x vss 5f
-cw4 c2 vss 5f
+* Q1 diode at Iq, 4 units: with Q3 at 8 and Q4 at 32, A2 A4 = A1 A3, so I1 I2 = Iq^2
+xq1_01 p p s vss npn13G2 Nx=1 selft=0
+xq1_02 p p s vss npn13G2 Nx=1 selft=0
+xq1_03 p p s vss npn13G2 Nx=1 selft=0
+xq1_04 p p s vss npn13G2 Nx=1 selft=0
+* Q2: I2 out, one unit (sets the product only)
+xq2_01 c2 p x vss npn13G2 Nx=1 selft=0
+* Q3 diode at Iq, 8 units: X = S + VT ln(I1/Iq) - VT ln 4, 0.15 V at I1 = Iq/8 (240 nA peak)
+xq3_01 q q x vss npn13G2 Nx=1 selft=0
+xq3_02 q q x vss npn13G2 Nx=1 selft=0
+xq3_03 q q x vss npn13G2 Nx=1 selft=0
+xq3_04 q q x vss npn13G2 Nx=1 selft=0
+xq3_05 q q x vss npn13G2 Nx=1 selft=0
+xq3_06 q q x vss npn13G2 Nx=1 selft=0
+xq3_07 q q x vss npn13G2 Nx=1 selft=0
+xq3_08 q q x vss npn13G2 Nx=1 selft=0
+* Q4: I1 input, 32 units; its VBE is read by the divider's Q15a, so Q4/Q15a
+* is an offset pair: 10% sqrt(2/32) = 2.5%, 0.75 nA at the output
+xq4_01 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_02 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_03 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_04 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_05 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_06 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_07 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_08 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_09 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_10 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_11 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_12 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_13 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_14 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_15 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_16 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_17 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_18 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_19 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_20 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_21 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_22 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_23 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_24 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_25 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_26 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_27 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_28 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_29 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_30 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_31 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_32 c4 q s vss npn13G2 Nx=1 selft=0
 .ends split_loop
