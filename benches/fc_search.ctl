@@ -3,16 +3,17 @@
 * In: shell variable fc_target. Out: shell variables itune_set (A), fc_found
 * (Hz) and fc_ok (1 only when the bracket held, fc(0) <= target <= fc(100 nA),
 * every meas succeeded and the corner lies within 0.5% of the target).
-* Bisection on ITUNE, each step an op and an .ac sweep (fc_meas.ctl). State is
-* kept in shell variables, which outlive the op and .ac plots (vectors do not).
+* fc is close to linear in ITUNE (In = In0 + ITUNE), so a secant step from
+* the bracket's ends lands within a few tenths of a percent; at most six
+* steps, each an op and an .ac sweep (fc_meas.ctl), each kept inside the
+* bracket. State is kept in shell variables, which outlive the plots.
 .control
 set fc_ok = 0
 set itune_set = 0
 set fc_found = 0
-set lo = 0
-set hi = 100e-9
 set nbad = 0
-* the two ends first: the bracket
+
+* the bracket: ITUNE 0 and 100 nA
 set k = 0
 foreach iend 0 100e-9
   alter vitset dc = $iend
@@ -29,12 +30,18 @@ foreach iend 0 100e-9
   end
   set k = 1
 end
-set k = 0
+
+* secant steps between the nearest points on either side
 if $nbad = 0
   let inside = ($fc_lo <= $fc_target) & ($fc_hi >= $fc_target)
   if inside = 1
-    while $k < 24
-      let midv = ($lo + $hi) / 2
+    set ia = 0
+    set fa = $fc_lo
+    set ib = 100e-9
+    set fb = $fc_hi
+    set k = 0
+    while $k < 6
+      let midv = $ia + ($ib - $ia) * ($fc_target - $fa) / ($fb - $fa)
       set mid = "$&midv"
       alter vitset dc = $mid
       op
@@ -45,14 +52,16 @@ if $nbad = 0
         break
       end
       set fcv = "$&fcm"
-      if fcm < $fc_target
-        set lo = $mid
-      else
-        set hi = $mid
-      end
       let err = abs(fcm / $fc_target - 1)
       if err < 0.001
         break
+      end
+      if fcm < $fc_target
+        set ia = $mid
+        set fa = $fcv
+      else
+        set ib = $mid
+        set fb = $fcv
       end
       let kk = $k + 1
       set k = "$&kk"

@@ -6,6 +6,9 @@ perlog noise: dynamic range at fc 1.6 kHz (rows dynamic_range, dynamic_range_str
 * Signal: 1 kHz, 120 nA peak through the same source network, output rms over
 * five whole periods after settling (the signal starts at 2 ms, after the
 * op check's zero-input transient), mean removed. dr_db = 20 log10(signal/noise).
+* The .noise keeps every noise source's integrated output (its points-per-summary
+* argument) and writes them to noise_src.raw, from which the post prints the
+* ten largest devices (perlog.measure contributors).
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
@@ -18,7 +21,8 @@ if $fc_ok = 1
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1
-    noise v(nout) iac lin 800 100 8k
+    noise v(nout) iac lin 800 100 8k 1
+    write noise_src.raw
     let nt = onoise_total
     set nrms = "$&nt"
     echo "integrated output noise, 100 Hz to 8 kHz: $nrms A rms (schematic)"

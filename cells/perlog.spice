@@ -1,6 +1,4 @@
-* perlog: class-AB companding current-mode first-order low-pass (top, wiring only)
-*   Iout = I(IOUTP) - I(IOUTN) = Iin / (1 + s VT C / In),  fc = In / (2 pi VT C)
-* pins: VDD VSS EN ITUNE IIN VCM IOUTP IOUTN
+* PERLOG top
 .subckt perlog vdd vss en itune iin vcm ioutp ioutn
 xbias vdd vss en itune vbp vbn vpn vnn enb ptat
 xsplit vdd vss vbp vbn iin vcm i2 q s splitter

@@ -1,68 +1,227 @@
-* sinhcosh: the F and F' circuit (Section 3.4)
-*   I+ = Ir exp(Vin/VT), I- = Ir exp(-Vin/VT), Vin = V'C - S4
-*   Iout = I- - I+ = -2 Ir sinh(Vin/VT),  Id = I+ + I- = 2 Ir cosh(Vin/VT)
-* Both Id and Iout are made of the same two currents, so Id = -VT dIout/dVin.
-* Outputs: Id (PMOS copies of I+ and I-) to the divider; -Iout = I+ - I- into the
-* input node (PMOS copy of I+ in, NPN copy of I- out); IOUTP sources a PMOS copy
-* of I-, IOUTN sinks an NPN copy of I+. Slew boost (R2): adds to the divider's
-* In, and to its tail, only by the excess of Id/10 over Ir, i.e. above Id = 10 Ir.
-* pins: vdd vss vbp vbn (bias), vcp (V'C), s4 (shift), id (Id out, sourced),
-*       iin (input node), ioutp, ioutn, bstp (boost into the divider's In node),
-*       bstn (boost tail, sinks from the divider's X)
+* Sinh/cosh stage
 .subckt sinhcosh vdd vss vbp vbn vcp s4 id iin ioutp ioutn bstp bstn
-* I- loop: Q21 diode at Ir on S4 (4 units), Q22 (4 units) from R4 to V'C
-* Ir sources: w=4u l=20u, the unit's W/L at four times its area, for less
-* flicker: an Ir source's own noise moves one of I+ and I- alone (R5)
-xm21 r4 vbp vdd vdd sg13_lv_pmos w=4u l=20u
-xq21a r4 r4 s4 vss npn13G2 Nx=1 selft=0
-xq21b r4 r4 s4 vss npn13G2 Nx=1 selft=0
-xq21c r4 r4 s4 vss npn13G2 Nx=1 selft=0
-xq21d r4 r4 s4 vss npn13G2 Nx=1 selft=0
-xq22a cm r4 vcp vss npn13G2 Nx=1 selft=0
-xq22b cm r4 vcp vss npn13G2 Nx=1 selft=0
-xq22c cm r4 vcp vss npn13G2 Nx=1 selft=0
-xq22d cm r4 vcp vss npn13G2 Nx=1 selft=0
-* I+ loop: Q23 diode at Ir on V'C (4 units), Q24 (4 units) from B23 to S4
-xm23 b23 vbp vdd vdd sg13_lv_pmos w=4u l=20u
-xq23a b23 b23 vcp vss npn13G2 Nx=1 selft=0
-xq23b b23 b23 vcp vss npn13G2 Nx=1 selft=0
-xq23c b23 b23 vcp vss npn13G2 Nx=1 selft=0
-xq23d b23 b23 vcp vss npn13G2 Nx=1 selft=0
-xq24a cp b23 s4 vss npn13G2 Nx=1 selft=0
-xq24b cp b23 s4 vss npn13G2 Nx=1 selft=0
-xq24c cp b23 s4 vss npn13G2 Nx=1 selft=0
-xq24d cp b23 s4 vss npn13G2 Nx=1 selft=0
-* I- mirror: Id share and IOUTP. PMOS w=8u l=8u: below fc the signal mirrors'
-* flicker leads the output noise (R5), so 64 um2 a device; the gate load
-* (about 0.5 pF with Q22's collectors) puts the 7 nA trough's pole near 30 kHz,
-* under R9's 100 kHz: THD at 120 nA peak is the check
-xmm0 cm cm vdd vdd sg13_lv_pmos w=8u l=8u
-xmm1 id cm vdd vdd sg13_lv_pmos w=8u l=8u
-xmm2 iin cm vdd vdd sg13_lv_pmos w=8u l=8u
-* I+ mirror: Id share and +I+ into the input node
-xmp0 cp cp vdd vdd sg13_lv_pmos w=8u l=8u
-xmp1 id cp vdd vdd sg13_lv_pmos w=8u l=8u
-xmp2 ioutp cp vdd vdd sg13_lv_pmos w=8u l=8u
-* sinking copies, 4-unit NPN arrays matched to Q22 and Q24: -I- from the input
-* node, -I+ from IOUTN
-xq25a ioutn r4 vcp vss npn13G2 Nx=1 selft=0
-xq25b ioutn r4 vcp vss npn13G2 Nx=1 selft=0
-xq25c ioutn r4 vcp vss npn13G2 Nx=1 selft=0
-xq25d ioutn r4 vcp vss npn13G2 Nx=1 selft=0
-xq26a iin b23 s4 vss npn13G2 Nx=1 selft=0
-xq26b iin b23 s4 vss npn13G2 Nx=1 selft=0
-xq26c iin b23 s4 vss npn13G2 Nx=1 selft=0
-xq26d iin b23 s4 vss npn13G2 Nx=1 selft=0
-* slew boost: Id/10 (w=0.8u copies of each mirror) against one Ir unit sink;
-* the excess flows in diode Mb1 and is copied: 1x into the In node, 3x as tail
-xmbm nb cm vdd vdd sg13_lv_pmos w=0.8u l=8u
-xmbp nb cp vdd vdd sg13_lv_pmos w=0.8u l=8u
-xmbs nb vbn vss vss sg13_lv_nmos w=2u l=10u
+
+* bias reference for the degenerated Ir sources
+* 0.1 V across 3.3 Mohm at IP: gm R about 3, so each source's own noise is
+* about a fifth of a plain unit's, and the reference's noise is common to I+ and I-
+xmrf vbd vbd srf vdd sg13_lv_pmos w=4u l=20u
+xrrf vdd srf vss rhigh w=0.5u l=121u b=9
+xmrn vbd vbn vss vss sg13_lv_nmos w=2u l=10u
+
+* I- loop
+* Q21 diode at 4 Ir (16 x Nx=8, four times Q22's area): its VBE noise and its
+* source's are a quarter of the power at Ir; Q21 is shared by I- and its copies,
+* so its area draw is no offset term
+xm21 r4 vbd s21 vdd sg13_lv_pmos w=4u l=20u m=4
+xr21 vdd s21 vss rhigh w=0.5u l=152u b=1
+xq21_01 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_02 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_03 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_04 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_05 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_06 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_07 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_08 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_09 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_10 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_11 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_12 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_13 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_14 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_15 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_16 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+* Q22: I- = Ir exp(-Vin/VT), 32 units, the pair of the output copy Q25
+xq22_01 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_02 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_03 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_04 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_05 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_06 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_07 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_08 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_09 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_10 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_11 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_12 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_13 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_14 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_15 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_16 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_17 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_18 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_19 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_20 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_21 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_22 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_23 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_24 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_25 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_26 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_27 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_28 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_29 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_30 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_31 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_32 cm r4 vcp vss npn13G2 Nx=1 selft=0
+
+* I+ loop, as the I- loop with V'C and S4 exchanged
+xm23 b23 vbd s23 vdd sg13_lv_pmos w=4u l=20u m=4
+xr23 vdd s23 vss rhigh w=0.5u l=152u b=1
+xq23_01 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_02 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_03 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_04 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_05 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_06 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_07 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_08 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_09 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_10 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_11 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_12 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_13 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_14 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_15 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_16 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+* Q24: I+ = Ir exp(Vin/VT), 32 units, the pair of the feedback copy Q26
+xq24_01 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_02 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_03 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_04 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_05 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_06 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_07 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_08 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_09 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_10 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_11 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_12 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_13 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_14 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_15 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_16 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_17 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_18 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_19 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_20 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_21 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_22 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_23 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_24 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_25 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_26 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_27 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_28 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_29 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_30 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_31 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_32 cp b23 s4 vss npn13G2 Nx=1 selft=0
+
+* I- mirror: Id share and -Iout feedback (I- sourced into the input node).
+* 1.5 Mohm degeneration: 45 mV at rest, 0.19 V at the 127 nA peak of I+ or
+* I-, which leaves Q22 and Q24 0.2 V of VCE at 1.2 V; each device's noise
+* power falls about 2.5 times. W/L = 4 gives back about 50 mV of VSG.
+xmm0 cm cm smm0 vdd sg13_lv_pmos w=16u l=4u
+xrmm0 vdd smm0 vss rhigh w=0.5u l=92u b=5
+xmm1 id cm smm1 vdd sg13_lv_pmos w=16u l=4u
+xrmm1 vdd smm1 vss rhigh w=0.5u l=92u b=5
+xmm2 iin cm smm2 vdd sg13_lv_pmos w=16u l=4u
+xrmm2 vdd smm2 vss rhigh w=0.5u l=92u b=5
+
+* I+ mirror: Id share and IOUTP (I+ sourced to the next stage)
+xmp0 cp cp smp0 vdd sg13_lv_pmos w=16u l=4u
+xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
+xmp1 id cp smp1 vdd sg13_lv_pmos w=16u l=4u
+xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
+xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
+xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
+
+* output copy of I- (IOUTN sinks it), 32 units against Q22: 0.75 nA sigma
+xq25_01 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_02 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_03 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_04 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_05 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_06 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_07 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_08 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_09 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_10 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_11 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_12 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_13 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_14 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_15 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_16 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_17 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_18 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_19 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_20 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_21 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_22 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_23 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_24 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_25 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_26 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_27 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_28 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_29 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_30 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_31 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_32 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+* feedback copy of I+ (sunk from the input node), 32 units against Q24
+xq26_01 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_02 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_03 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_04 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_05 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_06 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_07 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_08 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_09 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_10 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_11 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_12 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_13 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_14 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_15 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_16 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_17 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_18 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_19 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_20 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_21 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_22 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_23 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_24 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_25 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_26 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_27 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_28 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_29 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_30 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_31 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_32 iin b23 s4 vss npn13G2 Nx=1 selft=0
+
+* slew boost sense: Id/4, from quarter copies of the mirrors with four times
+* their degeneration, so that the copy follows the mirrors at every current;
+* small gates keep the signal mirrors' trough pole (R9)
+xmbm nb cm sbm vdd sg13_lv_pmos w=4u l=4u
+xrbm vdd sbm vss rhigh w=0.5u l=184u b=11
+xmbp nb cp sbp vdd sg13_lv_pmos w=4u l=4u
+xrbp vdd sbp vss rhigh w=0.5u l=184u b=11
+* threshold: three IP units; below Id = 12 Ir the sink holds nb near 0 V
+xmbs nb vbn vss vss sg13_lv_nmos w=2u l=10u m=3
+* excess above the threshold: diode Mb1, copied into the In node and the tail
 xmb1 nb nb vss vss sg13_lv_nmos w=1u l=2u
 xmb2 nbp nb vss vss sg13_lv_nmos w=1u l=2u
-xmb3 nbp nbp vdd vdd sg13_lv_pmos w=2u l=2u
-xmb4 bstp nbp vdd vdd sg13_lv_pmos w=2u l=2u
 xmb5 bstn nb vss vss sg13_lv_nmos w=3u l=2u
+* Mb2 leaks nA at ff 70 C (V2): an IP bleed into nbp keeps Mb3 and Mb4 off
+* until Mb2 carries more than IP/3; l=4u PMOS leak under 0.1 nA at VSG = 0
+xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=30u
+xmb3 nbp nbp vdd vdd sg13_lv_pmos w=1u l=4u
+xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=4u
+
 * wire load estimate: 5 fF a net until drawn
 cw1 r4 vss 5f
 cw2 b23 vss 5f

@@ -19,12 +19,15 @@ dynamic_range_db(signal_rms, noise_rms)
 settle_time(t, y, tol, final)       time after which y stays within tol of final
 overshoot_pct(t, y, t_step, direction)
 worst(values, key)                  the worst figure and its index
+device_noise(names, values)         integrated output noise of each device
+ranked(power, count)                the largest devices, largest first
 
 Command line
 ------------
     python3 -m perlog.measure KIND RAWFILE [options]
 
-It prints only `name = value` lines, and only when every step succeeded;
+It prints only `name = value` lines (contributors: plain lines that hold no
+'='), and only when every step succeeded;
 otherwise it prints one error line on stderr (containing no '=') and exits 1
 (2 for a bad command line). Vector names are matched without regard to case;
 a bare node name `nout` also finds `v(nout)`. A plot is chosen with
@@ -61,6 +64,15 @@ noise      --sig V --f0 HZ --periods N --onoise V [--f1 100] [--f2 8000]
            ending at t1. Noise: the .noise output density V integrated from
            f1 to f2 (from --noise-raw if the .noise run wrote its own file).
            Prints dr_db.
+
+contributors  [--top 10] [--tol 0.01] [--plot N]
+           The integrated .noise plot (.noise with a points-per-summary
+           argument, written whole) summed device by device from each device's
+           own sources; ngspice's total of an OSDI device (PSP, r3_cmc) is
+           wrong and is skipped. Fails unless the root-sum-square of every
+           source lies within --tol of onoise_total. Prints that check, then
+           the --top largest devices in A rms (the benches' 1 V/A output)
+           with their share of the power, as `contributor NAME: ...` lines.
 """
 
 import argparse
@@ -74,7 +86,8 @@ import numpy as np
 __all__ = [
     "MeasureError", "Plot", "read_raw", "find_plot", "thd_pct", "tone_amplitude",
     "gain_error_db", "corner_freq", "rms", "integrated_noise",
-    "lowpass_gain_db", "dynamic_range_db", "settle_time", "overshoot_pct", "worst", "main",
+    "lowpass_gain_db", "dynamic_range_db", "settle_time", "overshoot_pct", "worst",
+    "device_noise", "ranked", "main",
 ]
 
 
@@ -139,8 +152,9 @@ _DATA_LINE = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.M | re.I)   # ends 
 _TEXT_LINE = re.compile(rb"^[ \t]*[A-Za-z]", re.M)       # ends an ASCII values block
 
 
-def _parse_header(lines, where):
-    """Header lines, then the variable lines: (head, flags, dims, variables, npoints)."""
+def _parse_header(lines, where, repeats=False):
+    """Header lines, then the variable lines: (head, flags, dims, variables, npoints).
+    With repeats, the k-th copy of a repeated name (k >= 2) is renamed NAME#k."""
     head = {"title": "", "date": "", "command": [], "option": []}
     seen = set()
     it = iter(lines)
@@ -198,6 +212,12 @@ def _parse_header(lines, where):
         variables.append((m.group(2), m.group(3).lower()))
     if len(variables) != nvars:
         raise MeasureError(f"{where}: {len(variables)} variable lines, header says {nvars}")
+    if repeats:
+        seen = {}
+        for i, (vname, vtype) in enumerate(variables):
+            k = seen[vname.lower()] = seen.get(vname.lower(), 0) + 1
+            if k > 1:
+                variables[i] = (f"{vname}#{k}", vtype)
     if len({v.lower() for v, _ in variables}) != nvars:
         raise MeasureError(f"{where}: repeated variable names")
     return head, flags, dims, variables, npoints
@@ -229,10 +249,13 @@ def _values_ascii(text, nvars, npoints, cplx, where):
         raise MeasureError(f"{where}: garbled number in the values") from None
 
 
-def read_raw(path):
+def read_raw(path, repeats=False):
     """Read an ngspice raw file (binary or ASCII, real or complex, one or more
     plots) and return a list of Plot. Raises MeasureError on a missing file, a
-    garbled header, or data shorter or longer than the header says."""
+    garbled header, or data shorter or longer than the header says. A repeated
+    vector name is garbled too, unless repeats is set: PSP names two of its
+    noise sources `_flicker`, so the integrated noise plot repeats names, and
+    the k-th copy is then kept as NAME#k."""
     try:
         with open(path, "rb") as fh:
             blob = fh.read()
@@ -256,7 +279,7 @@ def read_raw(path):
         except UnicodeDecodeError:
             raise MeasureError(f"{where}: garbled header (not text)") from None
         head, flags, dims, variables, npoints = _parse_header(
-            header_text.splitlines(), where)
+            header_text.splitlines(), where, repeats)
         nvars = len(variables)
         cplx = "complex" in flags
         start = m.end()
@@ -651,6 +674,84 @@ def worst(values, key=abs):
 
 
 # ---------------------------------------------------------------------------
+# noise contributors
+# ---------------------------------------------------------------------------
+
+_OUTPUT_NOISE = re.compile(r"^(?:v\()?onoise_total(?:_(.+?))?\)?(?:#\d+)?$", re.I)
+
+
+def device_noise(names, values):
+    """Integrated output noise of each device from the entries of an
+    integrated .noise plot (names as ngspice writes them: onoise_total, and
+    onoise_total_DEVICE with onoise_total_DEVICE_SOURCE for each of its
+    sources). Returns (onoise_total, {device: power}, number of sources).
+
+    A device is an entry whose name, followed by '_', begins other entries;
+    those are its sources, and each source goes to the longest such device.
+    The device entries themselves are skipped: an OSDI device's is wrong in
+    ngspice. Input-referred entries (inoise_...) are ignored."""
+    total = None
+    entries = []
+    for name, value in zip(names, values):
+        m = _OUTPUT_NOISE.match(name.strip())
+        if not m:
+            continue
+        value = float(np.real(value))
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"{name} is {value}, not a noise figure")
+        if m.group(1) is None:
+            if total is not None:
+                raise MeasureError("the plot holds onoise_total twice")
+            total = value
+        else:
+            entries.append((m.group(1), value))
+    if total is None or not total > 0:
+        raise MeasureError("no onoise_total above zero: not an integrated .noise plot "
+                           "written whole")
+
+    # find the devices: entries that prefix others
+    keys = {key for key, _ in entries}
+    devices = set()
+    for key in keys:
+        parts = key.split("_")
+        for j in range(1, len(parts)):
+            head = "_".join(parts[:j])
+            if head in keys:
+                devices.add(head)
+    if not devices:
+        raise MeasureError("no per-source noise entries (run .noise with a "
+                           "points-per-summary argument)")
+
+    # add each source's power to its device
+    power = {}
+    sources = 0
+    for key, value in entries:
+        if key in devices:
+            continue
+        parts = key.split("_")
+        owner = next(("_".join(parts[:j]) for j in range(len(parts) - 1, 0, -1)
+                      if "_".join(parts[:j]) in devices), None)
+        if owner is None:
+            raise MeasureError(f"noise source {key} belongs to no device")
+        power[owner] = power.get(owner, 0.0) + value ** 2
+        sources += 1
+    return total, power, sources
+
+
+def ranked(power, count):
+    """The `count` largest devices, largest first, as [(device, power)];
+    equal powers in name order."""
+    if count < 1:
+        raise MeasureError("count must be at least 1")
+    return sorted(power.items(), key=lambda item: (-item[1], item[0]))[:count]
+
+
+def _instance(device):
+    """ngspice's flat device name without its type letter: n.xdut.xm1.n1 -> xdut.xm1.n1."""
+    return re.sub(r"^[a-z]\.(?=x)", "", device, flags=re.I)
+
+
+# ---------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------
 
@@ -660,6 +761,7 @@ FIGURES = {
     "settle": ("settle_ms", "en_settle_ms", "ovl_settle_ms"),
     "overshoot": ("overshoot_pct",),
     "noise": ("dr_db",),
+    "contributors": (),
 }
 
 
@@ -750,6 +852,28 @@ def _cmd_noise(args):
     return {"dr_db": dynamic_range_db(sig, noise)}
 
 
+def _cmd_contributors(args):
+    plots = read_raw(args.rawfile, repeats=True)
+    pl = find_plot(plots, "Integrated Noise", args.plot)
+    total, power, sources = device_noise([v for v, _ in pl.variables],
+                                         [pl.data[v][-1] for v, _ in pl.variables])
+
+    # check the sources against ngspice's own total first
+    rss = math.sqrt(sum(power.values()))
+    check = (f"root-sum-square of {sources} sources in {len(power)} devices "
+             f"{rss:.4e} A rms, onoise_total {total:.4e} A rms "
+             f"({100 * (rss / total - 1):+.2f}%, limit {100 * args.tol:g}%)")
+    if not abs(rss / total - 1) <= args.tol:
+        raise MeasureError(f"{check}: no contributor list")
+    lines = [f"noise check passed: {check}"]
+
+    # list the largest devices
+    for device, pw in ranked(power, args.top):
+        lines.append(f"contributor {_instance(device)}: {math.sqrt(pw):.2e} A rms "
+                     f"({100 * pw / rss ** 2:.1f}% of power)")
+    return lines
+
+
 def _floats(text, what):
     try:
         vals = [float(x) for x in text.split(",") if x.strip()]
@@ -815,29 +939,43 @@ def _parser():
     s.add_argument("--plot", type=int)
     s.add_argument("--noise-raw")
     s.add_argument("--noise-plot", type=int)
+
+    s = common(sub.add_parser("contributors"))
+    s.add_argument("--top", type=int, default=10)
+    s.add_argument("--tol", type=float, default=0.01)
+    s.add_argument("--plot", type=int)
     return p
 
 
 _COMMANDS = {"thd": _cmd_thd, "func": _cmd_func, "settle": _cmd_settle,
-             "overshoot": _cmd_overshoot, "noise": _cmd_noise}
+             "overshoot": _cmd_overshoot, "noise": _cmd_noise,
+             "contributors": _cmd_contributors}
 
 
 def main(argv=None):
-    """Run one KIND; print its figures, or one error line (no '=') and return 1."""
+    """Run one KIND; print its figures (contributors: its lines), or one error
+    line (no '=') and return 1."""
     args = _parser().parse_args(argv)
     try:
-        figures = _COMMANDS[args.kind](args)
-        for name, value in figures.items():
-            if name not in FIGURES[args.kind] or not math.isfinite(value):
-                raise MeasureError(f"{name} is not a finite figure")
+        result = _COMMANDS[args.kind](args)
+        if args.kind == "contributors":
+            # a device name holding '=' would make its line a figure
+            if any("=" in line for line in result):
+                raise MeasureError("a contributor line would read as a figure")
+            lines = result
+        else:
+            for name, value in result.items():
+                if name not in FIGURES[args.kind] or not math.isfinite(value):
+                    raise MeasureError(f"{name} is not a finite figure")
+            lines = [f"{name} = {value:.6g}" for name, value in result.items()]
     except Exception as exc:                    # noqa: BLE001 - any failure is a failure
         # '=' is kept out so that no error line can be read as a figure
         msg = str(exc).replace("=", " is ").replace("\n", " ")
         kind = "" if isinstance(exc, MeasureError) else f"{type(exc).__name__}: "
         print(f"perlog.measure {args.kind}: failed: {kind}{msg}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for line in lines:
+        print(line)
     return 0
 
 

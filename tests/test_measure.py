@@ -20,8 +20,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from perlog.measure import (  # noqa: E402
-    MeasureError, corner_freq, dynamic_range_db, find_plot, gain_error_db,
-    integrated_noise, overshoot_pct, read_raw, rms, settle_time, thd_pct,
+    MeasureError, corner_freq, device_noise, dynamic_range_db, find_plot, gain_error_db,
+    integrated_noise, overshoot_pct, ranked, read_raw, rms, settle_time, thd_pct,
     tone_amplitude, worst,
 )
 
@@ -745,3 +745,158 @@ def test_loop_gain_fragment_on_a_known_loop(tmp_path):
     pm = 180 + np.degrees(np.angle(t[k]))
     assert 0 < pm < 180
     assert float(m.group(1)) == pytest.approx(pm, abs=0.5)
+
+
+# ---------------------------------------------------------------------------
+# noise contributors
+# ---------------------------------------------------------------------------
+
+# three devices as ngspice names them, each source's integrated output in A rms;
+# PSP writes two sources named _flicker, and its own total is a wrong copy
+NOISE_DEVICES = {
+    "n.xdut.xdiv.xm17.nsg13_lv_pmos": (9e-11, {"idid": 4e-12, "igig": 2e-12,
+                                                "flicker": 0.0, "flicker#": 1e-12}),
+    "q.xdut.xint.xq19.qnpn13g2": (math.sqrt(11) * 1e-12, {"ic": 3e-12, "ib": 1e-12,
+                                                          "rb": 1e-12}),
+    "n.xdut.xint.xrr.nr1": (7e-11, {"body thermal noise": 2e-12, "body 1/f noise": 1e-12}),
+}
+NOISE_POWER = {"xdut.xdiv.xm17.nsg13_lv_pmos": 21e-24, "xdut.xint.xq19.qnpn13g2": 11e-24,
+               "xdut.xint.xrr.nr1": 5e-24}
+
+
+def integrated_plot(devices, total=None, reverse=False):
+    """An integrated .noise plot (points-per-summary) of `devices`, with the
+    input-referred copies that ngspice writes beside the output entries."""
+    names, values = [], []
+    power = 0.0
+    for device, (own_total, sources) in devices.items():
+        names.append(f"onoise_total_{device}")
+        values.append(own_total)
+        for source, value in sources.items():
+            names.append(f"onoise_total_{device}_{source.rstrip('#')}")
+            values.append(value)
+            power += value ** 2
+    if reverse:
+        names, values = names[::-1], values[::-1]
+    names = ["onoise_total"] + names
+    values = [math.sqrt(power) if total is None else total] + values
+    variables = [(f"v({n})", "voltage") for n in names]
+    variables += [(f"i({n.replace('onoise', 'inoise')})", "current") for n in names]
+    columns = [np.array([v]) for v in values] + [np.array([v * 1e3]) for v in values]
+    return ("Integrated Noise", variables, columns)
+
+
+def contributor_lines(proc):
+    """The check line and the contributor lines: (rss, total, [(name, rms, pct)])."""
+    assert proc.returncode == 0, proc.stderr
+    assert not FIGURE_LINE.search(proc.stdout), proc.stdout
+    lines = proc.stdout.splitlines()
+    check = re.match(r"noise check passed: .* (\S+) A rms, onoise_total (\S+) A rms", lines[0])
+    assert check, lines[0]
+    rows = []
+    for line in lines[1:]:
+        m = re.fullmatch(r"contributor (\S+): (\S+) A rms \((\S+)% of power\)", line)
+        assert m, line
+        rows.append((m.group(1), float(m.group(2)), float(m.group(3))))
+    return float(check.group(1)), float(check.group(2)), rows
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_contributors_known_answer(tmp_path, reverse):
+    path = tmp_path / "noise_src.raw"
+    write_raw(path, [integrated_plot(NOISE_DEVICES, reverse=reverse)])
+    rss, total, rows = contributor_lines(cli("contributors", path))
+    assert rss == pytest.approx(math.sqrt(37e-24), rel=1e-4)
+    assert total == pytest.approx(math.sqrt(37e-24), rel=1e-4)
+    want = sorted(NOISE_POWER, key=NOISE_POWER.get, reverse=True)
+    assert [name for name, _, _ in rows] == want
+    for name, value, pct in rows:
+        assert value == pytest.approx(math.sqrt(NOISE_POWER[name]), rel=5e-3)
+        assert pct == pytest.approx(100 * NOISE_POWER[name] / 37e-24, abs=0.05)
+    _, _, rows = contributor_lines(cli("contributors", path, "--top", 2))
+    assert [name for name, _, _ in rows] == want[:2]
+
+
+def test_contributors_rss_check(tmp_path):
+    # onoise_total 0.5% off passes; 2% off prints the check and no list
+    good, bad = tmp_path / "good.raw", tmp_path / "bad.raw"
+    write_raw(good, [integrated_plot(NOISE_DEVICES, total=1.005 * math.sqrt(37e-24))])
+    write_raw(bad, [integrated_plot(NOISE_DEVICES, total=1.02 * math.sqrt(37e-24))])
+    assert len(contributor_lines(cli("contributors", good))[2]) == 3
+    proc = cli("contributors", bad)
+    assert_failed(proc)
+    assert "onoise_total" in proc.stderr and "no contributor list" in proc.stderr
+
+
+def test_contributors_missing_or_garbled(tmp_path):
+    path = tmp_path / "noise_src.raw"
+    assert_failed(cli("contributors", path))
+    write_raw(path, [integrated_plot(NOISE_DEVICES)])
+    data = path.read_bytes()
+    for name, cut in truncations(data, binary=True).items():
+        bad = tmp_path / f"{name}.raw"
+        bad.write_bytes(cut)
+        assert_failed(cli("contributors", bad))
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_bytes(data.replace(b"Flags: real", b"Flags: rael", 1))
+    assert_failed(cli("contributors", garbled))
+    # a .noise without points-per-summary: onoise_total alone
+    plain = tmp_path / "plain.raw"
+    write_raw(plain, [("Integrated Noise", [("v(onoise_total)", "voltage"),
+                                            ("i(inoise_total)", "current")],
+                       [np.array([1e-11]), np.array([1e-8])])])
+    assert_failed(cli("contributors", plain))
+    # a spectral plot is not the integrated one
+    spectral = tmp_path / "spectral.raw"
+    f = np.linspace(100, 8000, 11)
+    write_raw(spectral, [("Noise Spectral Density Curves",
+                          [("frequency", "frequency"), ("onoise_spectrum", "voltage")],
+                          [f, np.full_like(f, 1e-12)])])
+    assert_failed(cli("contributors", spectral))
+
+
+def test_device_noise_refuses():
+    names = ["onoise_total", "onoise_total_r1", "onoise_total_r1_thermal"]
+    with pytest.raises(MeasureError):
+        device_noise(names, [1e-12, 1e-12, float("nan")])
+    with pytest.raises(MeasureError):
+        device_noise(names, [0.0, 0.0, 0.0])                       # no total
+    with pytest.raises(MeasureError):
+        device_noise(names[1:], [1e-12, 1e-12])                    # no onoise_total
+    with pytest.raises(MeasureError):                               # a source of no device
+        device_noise(names + ["onoise_total_r2.x_thermal"], [1e-12, 1e-12, 1e-12, 1e-12])
+
+
+def test_device_noise_longest_device_both_orders():
+    # r1 and r1_a are both devices: each source goes to the longer name it starts with
+    entries = [("onoise_total", 5e-12), ("onoise_total_r1", 3e-12),
+               ("onoise_total_r1_thermal", 3e-12), ("onoise_total_r1_a", 4e-12),
+               ("onoise_total_r1_a_thermal", 4e-12), ("inoise_total_r1_thermal", 1.0)]
+    for order in (entries, entries[::-1]):
+        total, power, sources = device_noise(*zip(*order))
+        assert total == 5e-12 and sources == 2
+        assert power == pytest.approx({"r1": 9e-24, "r1_a": 16e-24})
+
+
+def test_ranked_both_orders():
+    for power in ({"a": 1.0, "b": 4.0, "c": 2.0}, {"c": 2.0, "b": 4.0, "a": 1.0}):
+        assert ranked(power, 1) == [("b", 4.0)]
+        assert ranked(power, 2) == [("b", 4.0), ("c", 2.0)]
+        assert ranked(power, 10) == [("b", 4.0), ("c", 2.0), ("a", 1.0)]
+    assert ranked({"b": 1.0, "a": 1.0}, 1) == [("a", 1.0)]          # equals by name
+    with pytest.raises(MeasureError):
+        ranked({"a": 1.0}, 0)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_read_raw_repeated_names(tmp_path, binary):
+    path = tmp_path / "rep.raw"
+    name = "v(onoise_total_n.x1.nsg13_lv_nmos_flicker)"
+    write_raw(path, [("Integrated Noise", [(name, "voltage"), (name, "voltage")],
+                      [np.array([0.0]), np.array([2e-12])])], binary=binary)
+    with pytest.raises(MeasureError):
+        read_raw(path)
+    got = read_raw(path, repeats=True)[0]
+    assert [v for v, _ in got.variables] == [name, name + "#2"]
+    assert got.data[name + "#2"][0] == 2e-12
+
