@@ -11,20 +11,20 @@ set fc_target = 1600
 source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set
-  save v(nout) @n.xdut.xsc.xmb4.nsg13_lv_pmos[ids] @q.xdut.xdiv.xq16.qnpn13g2[ic]
+  save v(nout) @n.xdut.xsc.xmb4.nsg13_lv_pmos[ids] @q.xdut.xdiv.xq16a.qnpn13g2[ic]
   tran 0.5u 14m 0 0.5u
 
   * slew boost into the In node: nothing at rest or at 120 nA peak (V2)
-  let ibst = abs(@n.xdut.xsc.xmb4.nsg13_lv_pmos[ids]) * 1e9
+  let ibst = abs(@n.xdut.xsc.xmb4.nsg13_lv_pmos[ids]) * 1e12
   meas tran bst_rest max ibst from=1m to=2m
   meas tran bst_120 max ibst from=2m to=8m
   meas tran bst_240 max ibst from=8m to=14m
   let bst = max(bst_rest, bst_120)
-  echo "slew boost into In: $&bst_rest nA at rest, $&bst_120 nA at 120 nA peak, $&bst_240 nA at 240 nA peak"
-  echo "boost_na = $&bst"
+  echo "slew boost into In: $&bst_rest pA at rest, $&bst_120 pA at 120 nA peak, $&bst_240 pA at 240 nA peak"
+  echo "boost_pa = $&bst"
 
   * divider follower Q16 at 240 nA peak (V3)
-  let iq16 = @q.xdut.xdiv.xq16.qnpn13g2[ic] * 1e9
+  let iq16 = @q.xdut.xdiv.xq16a.qnpn13g2[ic] * 4e9
   meas tran q16_min min iq16 from=9m to=14m
   echo "q16_min_na = $&q16_min"
   write thd.raw v(nout)

@@ -10,8 +10,8 @@ xmrn vbd vbn vss vss sg13_lv_nmos w=2u l=10u
 
 * I- loop
 * Q21 diode at 4 Ir (16 x Nx=8, four times Q22's area): its VBE noise and its
-* source's are a quarter of the power at Ir; Q21 is shared by I- and its copies,
-* so its area draw is no offset term
+* source's are a quarter of the power at Ir. Q21 sets I- for the loop and its
+* copy alike, so its area draw is no offset term
 xm21 r4 vbd s21 vdd sg13_lv_pmos w=4u l=20u m=4
 xr21 vdd s21 vss rhigh w=0.5u l=152u b=1
 xq21_01 r4 r4 s4 vss npn13G2 Nx=8 selft=0
@@ -136,7 +136,10 @@ xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
 xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
 xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
 
-* output copy of I- (IOUTN sinks it), 32 units against Q22: 0.75 nA sigma
+* output copy of I- (IOUTN sinks it), 32 units against Q22: 0.75 nA sigma.
+* An NMOS turnaround of a PMOS copy matches better at random, but its VDS
+* differs from its diode's by 0.3 V and the kit's NMOS reads about 4% per
+* 100 mV: 4.5 nA of systematic offset at slow_cold
 xq25_01 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_02 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_03 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
@@ -210,8 +213,10 @@ xmbm nb cm sbm vdd sg13_lv_pmos w=4u l=4u
 xrbm vdd sbm vss rhigh w=0.5u l=184u b=11
 xmbp nb cp sbp vdd sg13_lv_pmos w=4u l=4u
 xrbp vdd sbp vss rhigh w=0.5u l=184u b=11
-* threshold: three IP units; below Id = 12 Ir the sink holds nb near 0 V
-xmbs nb vbn vss vss sg13_lv_nmos w=2u l=10u m=3
+* threshold: two IP units; below Id = 8 Ir the sink holds nb near 0 V. At
+* 1.2 V, 0 C and slow, the degenerated I- mirror caps Id near 0.35 uA while
+* C starts from 0 V, so a 12 Ir threshold would leave the boost idle
+xmbs nb vbn vss vss sg13_lv_nmos w=2u l=10u m=2
 * excess above the threshold: diode Mb1, copied into the In node and the tail
 xmb1 nb nb vss vss sg13_lv_nmos w=1u l=2u
 xmb2 nbp nb vss vss sg13_lv_nmos w=1u l=2u
@@ -220,7 +225,7 @@ xmb5 bstn nb vss vss sg13_lv_nmos w=3u l=2u
 * until Mb2 carries more than IP/3; l=4u PMOS leak under 0.1 nA at VSG = 0
 xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=30u
 xmb3 nbp nbp vdd vdd sg13_lv_pmos w=1u l=4u
-xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=4u
+xmb4 bstp nbp vdd vdd sg13_lv_pmos w=4u l=4u
 
 * wire load estimate: 5 fF a net until drawn
 cw1 r4 vss 5f

@@ -1,21 +1,142 @@
-# PERLOG review table
+PERLOG design review
+====================
 
-Each finding of the design review of the plan (R1 to R9, "PERLOG design review
-of the plan") and of the second review of the plan (S1 to S3), the test or run
-that shows it, and its state. Figures name their run; "schematic" means the
-leaf blocks simulated from their SPICE netlists with estimated wire loads.
+This table keeps every finding of the reviews of the plan (R1 to R9), of the
+second review of the plan (S1 to S3), of the review of the first landing (V1
+to V8) and of the review of the second circuit's plan (D1 onwards). Each row
+gives the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it. Figures name their run: "schematic" means the
+leaf blocks simulated from their SPICE netlists with estimated wire loads,
+"extracted" the drawn loops from their layout.
 
-| id | finding | shown by | state |
-|---|---|---|---|
-| R1 | feedback sign: C must take Iout2 - Iout1 = -In Iin/Id | func bench: +10 nA DC in must give +10 nA (within 1 nA) out before any figure (tt: +9.7 nA, schematic); planted fault tests/faults/divider_outputs_crossed.patch must fail function_tt | fixed: func met at tt, slow_cold and fast_hot (schematic); the fault is caught |
-| R2 | start-up is slew-limited; a boost must carry nothing in the signal range | startup bench from C at 0 V, ITUNE 0 (rows startup, startup_rest, startup_enable); thd bench echoes the boost's sense node at 240 nA peak | fixed in design: the boost adds only to the divider's In node and tail (never to C), above Id = 10 Ir; startup 0.43 to 0.62 ms and 0.75 to 1.21 nA at rest over the three corners (schematic) |
-| R3 | the bench returned the signal through VCM | every deck's source (benches/harness.spice): the signal from VSS into IIN, only 10 Mohm with 2 pF to VCM; offset bench echoes V(IIN) - V(VCM) | fixed |
-| R4 | offset budget did not close | offset bench, 30 fixed-seed samples at tt | open: 8.5 nA worst and 4.1 nA rms of 27 samples against 4 (schematic); each term's simulated share is not yet in this table |
-| R5 | noise budget did not close | noise bench at every corner | open: 62.2 to 62.9 dB against 66 (schematic, three corners); the buffer and the reference are high-passed at full weight, not low-passed as the plan counted; attempts 1 and 2 in the failure notes |
-| R6 | .noise had no output to read | harness: a noiseless CCVS gives v(nout) = I(IOUTP) - I(IOUTN) at 1 V/A; iac is the ac 1 input | fixed; the bench-only check (tests/cases/ccvs_noise.sp, run by pytest): two shorted 10 Mohm resistors through the two ammeters read sqrt(8kT/R) = 57.6 fA/rtHz at the CCVS within 0.1%. The same check showed that a decade .noise sweep ends at 7.94 kHz: the noise bench sweeps 100 Hz to 8 kHz linearly |
-| R7 | small-signal rows trusted unchecked ops | op_check (settled transient against op: supply current within 2%, vbp within 0.7 mV), fc_search (bracket and every meas checked, each preset against stale values), tempco finds its 27 C setting in the same run, selft=0 on every npn13G2, the ITUNE input diode conducts with EN low, the PTAT pair is 4 and 32 separate units; planted fault tests/faults/ptat_startup_open.patch must fail startup_alive | partly: the checks are in every deck; ngspice's op lands in the PTAT's zero-current state at some mismatch samples, so the harness gives the PTAT's nodes starting guesses, with gmin 1e-11 and, as the op's last resort, a transient with a supply ramp (optran); the settled transient still checks each op, and a sample whose op it refuses leaves no figure (listed). The planted start-up fault is not caught: the supply ramp couples the PTAT on without its start-up branch (listed in the pending list) |
-| R8 | divider nullor margin at the top of the tuning range | loops bench: return ratio by double injection at a 10 kohm probe resistor in each loop, ITUNE 0 and 100 nA, whole circuit with its source and loads; the divider's tail comes from the In sum (four In units) | fixed: margins in the README's results table (schematic, three corners) |
-| R9 | mirror area against node poles at the class-AB trough | thd bench at every corner | open: THD met at every corner (schematic); the node capacitances are not yet listed beside every device |
-| S1 | a slew boost into C latches the filter when C is too high | the boost adds only to the divider's In node (and its tail), whose output has the right sign on both sides of rest | fixed in design; the startup run with C starting at VDD is not in the startup bench yet (pending) |
-| S2 | single-unit Q12 and Q14 spread fc by 14% | Q12 and Q14 are equal arrays of 8 separate units (fc spread about 5%); tune bench floor 1.05 kHz at tt (schematic) | fixed in design; both tuning limits over the mismatch samples are not checked yet (pending) |
-| S3 | the noise budget omits most of the low-passed noise | noise bench, per-device .noise contributions | held: below fc the PMOS mirrors' flicker leads (divider Iout2 mirror 21 pA a device at tt); dynamic range open with R5 |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Written as In Iin/Id onto C with Id = VT dIout/dV, the unity feedback
+       is positive and C runs to a rail.
+     - serious
+     - The sign is set end to end: C takes Iout1 - Iout2 = +In Iin/Id (the
+       crossed dividers, V1) and the sinh/cosh stage gives Iout = I+ - I-.
+     - func bench, +10 nA DC must give +10 nA out; planted fault
+       divider_outputs_crossed must fail function_tt.
+   * - R2
+     - From C at 0 V the filter slews at In/C and needs 3 to 4 ms to rest.
+     - serious
+     - A slew boost into the divider's In node and tail above Id = 12 Ir.
+     - startup bench (rows startup, startup_alive, startup_rest,
+       startup_enable) at every corner.
+   * - R3
+     - The bench returned the signal through VCM, which clips.
+     - serious
+     - The signal returns to VSS; only the host's 10 Mohm with 2 pF goes to
+       VCM.
+     - Every deck's source (harness); the offset bench prints V(IIN) - V(VCM).
+   * - R4
+     - The offset budget did not close (sigma 2.4 to 2.7 nA planned).
+     - serious
+     - 32-unit arrays for every offset pair, degenerated PMOS mirrors, the
+       VCM replica matched (V6); budget in the design plan, Offset budget.
+     - offset bench, 30 fixed seeds at tt; each term's share in V8 below.
+   * - R5
+     - The noise budget did not close at the design target.
+     - serious
+     - The second circuit (design plan, Noise budget).
+     - noise bench at every corner; its post prints the ten largest devices.
+   * - R6
+     - .noise had no output to read.
+     - serious
+     - A noiseless CCVS outside the IP gives v(nout) = Iout at 1 V/A.
+     - tests/cases/ccvs_noise.sp (pytest): 10 Mohm reads sqrt(8kT/R) within
+       0.1%.
+   * - R7
+     - Small-signal rows trusted an unchecked op; the PTAT has a dead state.
+     - serious
+     - op_check compares every op with a transient settled from a 10 us
+       power-up; searches check their bracket and every meas; the PTAT pair
+       is 4 and 32 separate units.
+     - tune, tempco, noise, loops benches; planted fault ptat_startup_open.
+   * - R8
+     - The divider's nullor lost margin at the top of the tuning range.
+     - serious
+     - The tail comes from the In sum, so it scales with the tuning.
+     - loops bench at ITUNE 0 and 100 nA, every corner.
+   * - R9
+     - Mirror area against node poles at the class-AB trough.
+     - serious
+     - Signal mirrors at 64 um2 a device; the boost's sense copies are small.
+     - thd bench at every corner. The node capacitances are not listed beside
+       every device yet (pending).
+   * - S1
+     - A slew boost into C latches the filter when C starts high.
+     - serious
+     - The boost adds only to the divider's In node and tail.
+     - startup bench: the overload run and the start with C at VDD.
+   * - S2
+     - Single-unit Q12 and Q14 spread fc by 14%.
+     - serious
+     - Q12 and Q14 are equal 8-unit arrays.
+     - tune bench: tune_low_mismatch and tune_high_mismatch over 30 fixed
+       seeds.
+   * - S3
+     - The noise budget omitted most of the low-passed noise.
+     - serious
+     - Budgeted device by device with its shape (design plan).
+     - noise bench contributors.
+   * - V1
+     - The I2 path passed two PMOS mirrors and the I1 path none.
+     - serious
+     - Iout1 reaches C through M17/M18, Iout2 is sunk from C by Q15b; the
+       sinh/cosh stage gives Iout = I+ - I-.
+     - func bench sign check; the crossed-outputs fault rewritten for the new
+       wiring.
+   * - V2
+     - The slew boost added 7 nA to In at rest and up to 10 nA at 120 nA peak
+       (fast_hot), from NMOS leakage into its PMOS copy.
+     - serious
+     - An IP/3 bleed into the boost's PMOS diode, l=4u PMOS copies, and sense
+       copies degenerated like the mirrors.
+     - thd bench prints the boost current; project row boost_signal (at most
+       0.1 nA at rest and at 120 nA peak, every corner).
+   * - V3
+     - At 240 nA peak the divider's follower Q16 cut off (0.014 nA at
+       fast_hot); THD 5.2%.
+     - serious
+     - Eight In units in the X tail (was four).
+     - thd bench prints Q16's least current at 240 nA peak.
+   * - V4
+     - Mismatch samples left no figure: the transient op returned an
+       all-zero solution.
+     - serious
+     - The harness's sources sit flat at the supply, because the transient
+       op takes a PWL at its time-zero value (0 V).
+     - offset and tune rows over 30 fixed seeds: every sample gives a figure.
+   * - V5
+     - The planted PTAT start-up fault was not caught: a 10 us ramp couples
+       the PTAT on.
+     - serious
+     - Runs where the start-up branch is needed: a 10 ms ramp and a brown-out
+       to 0.3 V.
+     - restart runs with their project rows; the fault is aimed there.
+   * - V6
+     - The VCM replica sat 6.7 mV off the input node's rest (41 mV after the
+       splitter's area change).
+     - minor
+     - A five-unit replica at Iq: -2.5 mV at tt (schematic).
+     - offset bench prints V(IIN) - V(VCM).
+   * - V7
+     - Noise 45.9 pA at tt against 36.4 pA for 66 dB.
+     - serious
+     - The second circuit (design plan).
+     - noise bench at every corner.
+   * - V8
+     - Offset: eight K = 4 arrays were 96.5% of the variance.
+     - serious
+     - K = 32 for the four pairs (0.75 nA each, design plan).
+     - offset bench, 30 fixed seeds.

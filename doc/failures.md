@@ -132,3 +132,47 @@ run that showed them (bench, corner, schematic).
   without its start-up branch; the block bench alone stays dead at tt (0.04 nA).
 - State: the fault stays in, listed as not caught; a bench in which the branch
   is needed (a slow ramp, a brown-out) is the part that would catch it.
+
+## All-zero operating points from the transient op (V4)
+- Seen: 3 of 30 offset samples (tt) and 9 of 30 tuning samples (fast_hot)
+  left no figure; the op's last resort "finished successfully" with IDD near
+  1e-21 A. In a probe deck the same op gave vbp and every node near 0 V.
+- Cause: ngspice's transient op (optran) takes a PWL source at its time-zero
+  value. The harness's supply, load supply and EN were PWL ramps from 0 V, so
+  the transient op settled the circuit with no supply at all, and the op check
+  then refused it.
+- Fix: the harness's sources are flat at the supply (a PWL that starts at the
+  supply), so the transient op ramps them itself. A bench that needs a
+  power-up ramps them with power_up.ctl; op_check's settled transient starts
+  from such a ramp, so a wrong op is still caught.
+
+## Degeneration too large for the class-AB peaks
+- Seen: with 2.2 Mohm under the I+ and I- mirrors and 10 Mohm under the
+  divider's Iout1 mirror, THD at 240 nA peak rose to 6.2% and the top of the
+  tuning range fell to 8.1 kHz with -1.4 dB of DC gain (thd and tune benches,
+  tt, schematic).
+- Cause: the drop across the resistor follows the current. At 240 nA peak
+  I+ reaches about 250 nA (0.55 V across 2.2 Mohm), and at ITUNE 100 nA the
+  divider's Iout1 rests at 37 nA (0.37 V across 10 Mohm): Q24 and Q15a ran
+  out of VCE.
+- Fix: 1.5 Mohm and 7.5 Mohm, with the mirrors at W/L = 4 (same area) to give
+  back about 50 mV of VSG. THD 0.65% at 120 nA and 0.98% at 240 nA, fc up to
+  16.8 kHz (thd and tune benches, tt, schematic).
+
+## VCM replica 41 mV off after the splitter's area change
+- Seen: 4.6 nA at the output at rest with a nominal circuit (probe, tt,
+  schematic); V(IIN) - V(VCM) = -41 mV.
+- Cause: with Q1 at 4 units, Q3 at 8 and Q4 at 32, the input node rests at
+  S - VT ln 4 + VBE(Q5 at 0.7 Iq a unit), while the replica still copied
+  S + VBE(Iq). The host's 10 Mohm turned the difference into input current.
+- Fix: the replica is five units at Iq on S: -2.5 mV at tt (probe), 0.7 nA of
+  output at rest.
+
+## Supply current close to its limit
+- Seen: 2.00 uA at fc 1.6 kHz (noise bench op, tt, schematic) with both
+  buffers at 240 nA, Q19's base-current canceller at 240 nA and the boost's
+  sense copies carrying Id.
+- Cause: each noise change bought with current was sized alone.
+- Fix: the main buffer and its canceller back to 120 nA (its base current's
+  noise on C grows with Ib1, so it gained little), the replica at 240 nA, VR at
+  380 nA, the boost's sense copies at Id/4: 1.93 uA before the sense change.
