@@ -13,6 +13,9 @@ fi
 
 python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
 
+# klayout.db draws the leaves (perlog/layout.py)
+python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check klayout
+
 for t in ngspice signoff; do
   command -v "$t" >/dev/null 2>&1 || { echo "setup: $t is not on this machine" >&2; exit 1; }
 done
