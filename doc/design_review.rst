@@ -138,5 +138,47 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
    * - V8
      - Offset: eight K = 4 arrays were 96.5% of the variance.
      - serious
-     - K = 32 for the four pairs (0.75 nA each, design plan).
-     - offset bench, 30 fixed seeds.
+     - K = 32 for the four pairs (0.75 nA each, design plan). Simulated
+       shares, from each pair's output sensitivity (0 V source in series with
+       one side's bases or gate, 0.1 Hz .ac, tt, schematic) times the kit's
+       sigma: Q4/Q15a 0.74 nA, Q13b/Q15b 0.77 nA, Q22/Q25 0.72 nA, Q24/Q26
+       0.77 nA, M17/M18 0.16 nA, M8/M11 0.16 nA, M8/M9 0.15 nA, mp0/mp2
+       0.12 nA, mm0/mm2 0.12 nA, VCM replica 0.20 nA, every other source
+       under 0.05 nA; RSS 1.55 nA. The 30 samples gave 1.44 nA sigma about a
+       mean of +2.0 nA: the systematic part, not the random part, breaks the
+       row.
+     - offset bench, 30 fixed seeds: 5.25 nA worst (open, pending).
+   * - D1
+     - The Id node (X + VBE(Q16), about 1.0 V at 1.2 V, 0 C, slow) leaves the
+       degenerated I+ and I- copies no VSD at the 127 nA peak.
+     - serious
+     - Q16 of four units (36 mV lower), mirror degeneration 1.5 Mohm (was 2.2)
+       at W/L = 4.
+     - thd bench at slow_cold: 0.64% at 120 nA peak (schematic). At 240 nA
+       peak (stretch) 5.9%: the copies still run out of VSD there.
+   * - D2
+     - M18 onto C cuts off at ITUNE 100 nA, where Iout1 rests at 55 nA
+       (0.41 V across 7.5 Mohm, with VC at 0.86 V).
+     - serious
+     - 5 Mohm: 0.07 V of VSD left at 1.2 V, 0 C, slow, ITUNE 100 nA.
+     - tune bench at every corner.
+   * - D3
+     - From C at 0 V at 1.2 V, 0 C, slow, the degenerated I- mirror caps Id
+       near 0.35 uA, under the 12 Ir boost threshold: C slews at In alone.
+     - serious
+     - Threshold at 8 Ir and a four times stronger boost copy.
+     - startup and restart benches at slow_cold.
+   * - D4
+     - The supply budget summed to over 2.0 uA.
+     - serious
+     - Measured branch by branch: main buffer and its base-current canceller
+       back to 120 nA, boost sense at Id/4. 1.88 uA (iq bench, tt,
+       schematic).
+     - iq bench.
+   * - D5
+     - The plan's worst of 30 (3.4 nA) understated the quantile: sigma
+       1.62 nA gives 3.7 nA median worst of 30 and a 34% chance over 4 nA.
+     - serious
+     - Not fixed: the measured random part (1.44 nA) matches the plan, but a
+       +2.0 nA systematic part showed up; both are open under offset.
+     - offset bench, 30 fixed seeds (pending).
