@@ -1,29 +1,21 @@
-"""PERLOG measurements: ngspice raw files in, figures out.
+"""PERLOG measurements"""
 
-The benches (plain ngspice decks in benches/) write raw files; this module
-reads them and computes the figures that the specification holds: THD, tone
-gains against an ideal first-order low-pass, the -3 dB corner, rms and
-integrated noise, dynamic range, settling time and step overshoot. Every
-function raises MeasureError rather than return a figure it could not measure.
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass, field
 
-Functions
----------
-read_raw(path)                      plots of an ngspice raw file (binary or ASCII)
-thd_pct(t, y, f0, periods, nharm)   THD over whole periods at the end of a record
-tone_amplitude(t, y, f, periods)    peak amplitude and phase of one tone
-gain_error_db(tones, gains, fc)     worst deviation from 1/sqrt(1 + (f/fc)^2), dB
-corner_freq(f, mag, ref)            -3 dB (half-power) frequency of a low-pass
-rms(t, y, t0, t1, remove_mean)      rms on a non-uniform grid (trapezoid)
-integrated_noise(f, density, f1, f2)   rms of a V/sqrt(Hz) density over f1..f2
-dynamic_range_db(signal_rms, noise_rms)
-settle_time(t, y, tol, final)       time after which y stays within tol of final
-overshoot_pct(t, y, t_step, direction)
-worst(values, key)                  the worst figure and its index
-device_noise(names, values)         integrated output noise of each device
-ranked(power, count)                the largest devices, largest first
+import numpy as np
 
-Command line
-------------
+__all__ = [
+    "MeasureError", "Plot", "read_raw", "find_plot", "thd_pct", "tone_amplitude",
+    "gain_error_db", "corner_freq", "rms", "integrated_noise",
+    "lowpass_gain_db", "dynamic_range_db", "settle_time", "overshoot_pct", "worst",
+    "device_noise", "ranked", "main",
+]
+
+USAGE = """\
     python3 -m perlog.measure KIND RAWFILE [options]
 
 It prints only `name = value` lines (contributors: plain lines that hold no
@@ -74,22 +66,6 @@ contributors  [--top 10] [--tol 0.01] [--plot N]
            the --top largest devices in A rms (the benches' 1 V/A output)
            with their share of the power, as `contributor NAME: ...` lines.
 """
-
-import argparse
-import math
-import re
-import sys
-from dataclasses import dataclass, field
-
-import numpy as np
-
-__all__ = [
-    "MeasureError", "Plot", "read_raw", "find_plot", "thd_pct", "tone_amplitude",
-    "gain_error_db", "corner_freq", "rms", "integrated_noise",
-    "lowpass_gain_db", "dynamic_range_db", "settle_time", "overshoot_pct", "worst",
-    "device_noise", "ranked", "main",
-]
-
 
 class MeasureError(Exception):
     """A figure could not be measured: bad input, or a failed condition."""
@@ -887,7 +863,9 @@ def _floats(text, what):
 def _parser():
     p = argparse.ArgumentParser(
         prog="python3 -m perlog.measure",
-        description="PERLOG figures from an ngspice raw file (see the module docstring).")
+        description="PERLOG figures from an ngspice raw file.",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog=USAGE)
     sub = p.add_subparsers(dest="kind", required=True)
 
     def common(sp):

@@ -176,3 +176,36 @@ run that showed them (bench, corner, schematic).
 - Fix: the main buffer and its canceller back to 120 nA (its base current's
   noise on C grows with Ib1, so it gained little), the replica at 240 nA, VR at
   380 nA, the boost's sense copies at Id/4: 1.93 uA before the sense change.
+
+## Buffer loop at 25 degrees
+- Seen: loop_buffer 25 degrees at every corner against 45 (loops bench,
+  schematic, second circuit).
+- Cause: the I+ and I- loops' emitters on V'C grew with the second circuit
+  (Q23 at four times Q24's area, the 32-unit Q22 and Q25), about 0.6 pF on
+  the buffer's output, which pulled its second pole under the crossover.
+- Fix: 1 pF cap_cmim on Q20's base (and Q20r's): 69 degrees at slow_cold
+  (2 pF gave 77).
+
+## Offset: 5.25 nA worst of 30 against 4 (attempt 2)
+- Run: offset bench, tt, 30 fixed seeds, schematic, second circuit with
+  32-unit pairs: 1.44 nA sigma about a mean of +2.0 nA, 3 samples over 4 nA;
+  one sample's fc search met an op that only the transient fallback found,
+  and that op was not settled (2 ms), so it left no figure.
+- Cause, from 0 V sources in series with each pair's bases or gates (0.1 Hz
+  .ac, tt): the four npn13G2 pairs give 0.72 to 0.77 nA each, every other
+  source under 0.2 nA, 1.55 nA together, as planned. The mean came from the
+  simulator: gmin = 1e-11 puts its conductance across every junction, about
+  30 pA/V a unit, and the 32 units of Q15a sit 0.25 to 0.6 V higher than Q15b's
+  (collector at the mirror diode against C). The unit bench reproduced it:
+  0.143 against 0.151 nA at the same VBE for 0.48 and 0.73 V on the collector.
+- Fix: gmin back to ngspice's 1e-12. The mean at the nominal point fell from
+  +2.18 to +0.61 nA at tt and from +3.73 to +1.07 nA at fast_hot (ammeters in
+  every pair's collectors, tt and fast_hot, schematic). The transient
+  fallback now runs 5 ms, longer than C needs to slew from 0 V.
+
+## Offset: 4.76 nA worst of 30 (attempt 3)
+- Run: offset bench, tt, 30 fixed seeds, schematic, still with gmin = 1e-11,
+  the signal mirrors at l=8u and the divider's I2 copy 2.5% wider to offset the
+  Q13b and Q15b base currents: 1.35 nA sigma, 2 samples over 4 nA.
+- Lesson: the two compensations chased what was mostly the gmin artefact;
+  they were not kept.
