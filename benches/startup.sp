@@ -1,23 +1,26 @@
-perlog startup: supply ramp and enable, C from 0 V, ITUNE 0 (rows startup*)
-* Run 1: the supply ramps in 10 us, C starts at 0 V, ITUNE 0, 10 ms; the post
-* script finds when IDD stays within 2% of its final value (settle_ms); the
-* deck prints idd_final_ua and iout_final_na (mean of the last 0.5 ms).
-* Run 2: supply up, EN low to 1 ms (C emptied by the switch), EN rising in
-* 10 us at 1 ms; en_settle_ms counted from the EN edge.
-* Run 3 (second review, case 1): EN up with the supply, ITUNE 0, a -350 nA
-* input overload from 1 to 3 ms drives C above its rest (Id past 10 Ir, where
-* the slew boost acts); ovl_settle_ms counts from its end until IDD stays
-* within 2% of its final value, and ovl_iout_na is the output's magnitude over
-* the last 0.5 ms: the filter must come back to rest, not stay latched.
+perlog startup: power-up, enable, overload and C from VDD, ITUNE 0
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
 .include benches/harness.spice
 bsig 0 ns i = -350n*v(novl)
-* overload gate for run 3 (0 V in runs 1 and 2): 10 us edges at 1 and 3 ms
+* overload gate for run 3, 0 V elsewhere
 vovl novl 0 dc 0 pwl(0 0 1 0)
+* C's start: 0 V in runs 1 to 3 (their sources give no other), VDD in run 4
+.param vcstart = 0
+.ic v(xdut.vc) = {vcstart}
 .control
+* Set gmin to 1e-15 S. At the options' 1e-11 S the 32 Q2 base-collector
+* junctions of a PTAT that is off feed about 0.4 nA into its base node, which
+* starts the bias loop without its start-up branch.
+option gmin=1e-15
 alter vitset dc = 0
+let vset = @vdd[dc]
+set vsup = "$&vset"
+
+* run 1: power-up in 10 us, C from 0 V
+set pu_ramp = 1
+source benches/power_up.ctl
 tran 2u 10m 0 2u
 meas tran itr avg i(vdd) from=9.5m to=10m
 meas tran io avg v(nout) from=9.5m to=10m
@@ -26,13 +29,17 @@ let ina = abs(io) * 1e9
 echo "idd_final_ua = $&iua"
 echo "iout_final_na = $&ina"
 write startup.raw i(vdd)
-let vset = @vdd[dc]
-set vsup = "$&vset"
-set enpwl = "0 0 1e-3 0 1.01e-3 $vsup"
-alter @ven[pwl] = [ $enpwl ]
+
+* run 2: supply up, EN low to 1 ms (C emptied by the switch), then rising
+set pu_ramp = 0
+source benches/power_up.ctl
+alter @ven[pwl] = [ 0 0 1e-3 0 1.01e-3 $vsup ]
 tran 2u 11m 0 2u
 write startup_en.raw i(vdd)
-alter @ven[pwl] = [ 0 0 10e-6 $vsup ]
+
+* run 3: power-up, then -350 nA from 1 to 3 ms drives C above its rest
+set pu_ramp = 1
+source benches/power_up.ctl
 alter @vovl[pwl] = [ 0 0 1e-3 0 1.01e-3 1 3e-3 1 3.01e-3 0 ]
 tran 2u 10m 0 2u
 meas tran io3 avg v(nout) from=9.5m to=10m
@@ -41,5 +48,25 @@ let ina3 = abs(io3) * 1e9
 echo "output during the overload: $&iovl A"
 echo "ovl_iout_na = $&ina3"
 write startup_ovl.raw i(vdd)
+
+* run 4: supply and EN up, C at VDD at time zero. The reset restores the
+* flat sources and the options, so gmin is set again.
+alterparam vcstart = $vsup
+reset
+option gmin=1e-15
+tran 2u 5m 0 2u
+let vc0 = v(xdut.vc)[0]
+let ne0 = v(xdut.xbias.ne)[0]
+echo "run 4 starts with C at $&vc0 V, the PTAT resistor at $&ne0 V"
+meas tran io4 avg v(nout) from=4.5m to=5m
+let ina4 = abs(io4) * 1e9
+
+* judge run 4 only if C starts within 10 mV of VDD with the PTAT running
+if abs(vc0 - $vsup) < 10e-3 & ne0 > 25e-3
+  echo "pre_iout_na = $&ina4"
+  write startup_pre.raw i(vdd)
+else
+  echo "no run 4 figures: it does not start with C at VDD and the PTAT running"
+end
 .endc
 .end

@@ -125,13 +125,19 @@ run that showed them (bench, corner, schematic).
   and gave no figure (schematic); listed with their rows.
 
 ## Planted start-up fault not caught
-- Seen: with the PTAT's start-up injector wired to the wrong net
-  (tests/faults/ptat_startup_open.patch), startup_alive still passed at every
-  corner (full sign-off run, schematic): 1.09 to 1.25 uA after the ramp.
-- Cause: in the whole circuit the 10 us supply ramp couples the PTAT loop on
-  without its start-up branch; the block bench alone stays dead at tt (0.04 nA).
-- State: the fault stays in, listed as not caught; a bench in which the branch
-  is needed (a slow ramp, a brown-out) is the part that would catch it.
+- Seen: with the start-up injector wired to the wrong net, every start-up row
+  passed at every corner.
+- Cause: at gmin 1e-11 S the 32 Q2 base-collector junctions feed about 0.4 nA
+  into the PTAT's base node while it is off, which starts the loop without
+  its branch. In the whole circuit a 10 ms ramp also starts it at tt and
+  fast_hot, and a 1 ms brown-out to 0.3 V leaves its gate node charged, so it
+  restarts by itself at every corner.
+- Fix: the start-up benches run at gmin 1e-15 S (the whole configuration now
+  uses ngspice's 1e-12). The restart bench prints its final supply current
+  only while the PTAT's resistor carries more than 25 mV, because the signal
+  path draws 1.1 uA at tt with the bias dead. The fault now fails
+  slow_ramp_alive at slow_cold; at tt and fast_hot the faulted bias still
+  starts by itself.
 
 ## All-zero operating points from the transient op (V4)
 - Seen: 3 of 30 offset samples (tt) and 9 of 30 tuning samples (fast_hot)
