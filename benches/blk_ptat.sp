@@ -5,9 +5,8 @@ ptat block bench: start-up after a 10 us ramp, unit currents, ITUNE steps, EN lo
 * one on vnn are second probes with the drain at 0.25 V. The block's supply
 * goes through its own ammeter (vblk); ITUNE comes from a current source on
 * vdd, outside it.
-* Corner: edit the four .lib lines, .temp and vsup (tt 27 C 1.3 V here;
-* slow_cold: mos_ss hbt_wcs res_bcs cap_bcs, 0 C, 1.2 V;
-* fast_hot: mos_ff hbt_bcs res_wcs cap_wcs, 70 C, 1.4 V).
+* Models, corner and {vdd} come from signoff. The deck sets no .temp or
+* supply value, because its own would override the corner's.
 * Time plan: 0-10 us supply ramp with en tied to it; settled by 400 us (ITUNE 0);
 * ITUNE 3.3, 10, 30, 100 nA for 200 us each from 400 us; en low 1.400 ms to
 * 1.600 ms (1 us edges); en back up, run to 2.0 ms.
@@ -27,19 +26,13 @@ ptat block bench: start-up after a 10 us ramp, unit currents, ITUNE steps, EN lo
 *               into the pin from the host)
 *   en_start_us from en rising until IP stays within 2 % of ip_na
 .include ../cells/ptat.spice
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.3
 .options method=gear reltol=1e-4
 
 * supply: 10 us ramp; the block draws through vblk
-vsup vdd 0 pwl(0 0 10u {vsup})
+vsup vdd 0 pwl(0 0 10u {vdd})
 vblk vdd vddb 0
 * en tied to the supply, then low from 1.400 to 1.600 ms
-ven  en 0 pwl(0 0 10u {vsup} 1400u {vsup} 1401u 0 1600u 0 1601u {vsup})
+ven  en 0 pwl(0 0 10u {vdd} 1400u {vdd} 1401u 0 1600u 0 1601u {vdd})
 * host's tuning current from vdd (1 us edges)
 iit  vdd itune pwl(0 0 400u 0 401u 3.3n 600u 3.3n 601u 10n 800u 10n 801u 30n
 + 1000u 30n 1001u 100n 2000u 100n)
