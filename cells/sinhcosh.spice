@@ -213,19 +213,20 @@ xmbm nb cm sbm vdd sg13_lv_pmos w=4u l=4u
 xrbm vdd sbm vss rhigh w=0.5u l=184u b=11
 xmbp nb cp sbp vdd sg13_lv_pmos w=4u l=4u
 xrbp vdd sbp vss rhigh w=0.5u l=184u b=11
-* threshold: two IP units; below Id = 8 Ir the sink holds nb near 0 V. At
-* 1.2 V, 0 C and slow, the degenerated I- mirror caps Id near 0.35 uA while
-* C starts from 0 V, so a 12 Ir threshold would leave the boost idle
+* threshold: two IP units here and the IP bleed below, Id = 12 Ir: above the
+* 7 Ir of the 240 nA peak, and under the 0.35 uA that the degenerated I- mirror
+* allows while C starts from 0 V at 1.2 V, 0 C, slow
 xmbs nb vbn vss vss sg13_lv_nmos w=2u l=10u m=2
 * excess above the threshold: diode Mb1, copied into the In node and the tail
-xmb1 nb nb vss vss sg13_lv_nmos w=1u l=2u
-xmb2 nbp nb vss vss sg13_lv_nmos w=1u l=2u
-xmb5 bstn nb vss vss sg13_lv_nmos w=3u l=2u
+xmb1 nb nb vss vss sg13_lv_nmos w=1u l=10u
+xmb2 nbp nb vss vss sg13_lv_nmos w=1u l=10u
+xmb5 bstn nb vss vss sg13_lv_nmos w=3u l=10u
 * Mb2 leaks nA at ff 70 C (V2): an IP bleed into nbp keeps Mb3 and Mb4 off
-* until Mb2 carries more than IP/3; l=4u PMOS leak under 0.1 nA at VSG = 0
-xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=30u
-xmb3 nbp nbp vdd vdd sg13_lv_pmos w=1u l=4u
-xmb4 bstp nbp vdd vdd sg13_lv_pmos w=4u l=4u
+* until Mb2 carries more than IP. Mb4 copies Mb3 twice at W/L = 0.1, so its
+* own leak at VSG = 0 stays near 10 pA at ff 70 C
+xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmb3 nbp nbp vdd vdd sg13_lv_pmos w=0.5u l=10u
+xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=10u
 
 * wire load estimate: 5 fF a net until drawn
 cw1 r4 vss 5f

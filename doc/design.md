@@ -24,8 +24,8 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 |---|---|---|
 | ptat | delta-VBE 4:32 units on rppd, PMOS mirrors, start-up, EN; In = 0.30 IP + ITUNE | 300 nA |
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x8, Q4 x32), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
-| divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x32), follower Q16 on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
-| integrator | C, buffer Q19/Q20 and replica Q19r/Q20r on degenerated sources, VR, Q19 base-current cancellation | 600 to 840 nA |
+| divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x32), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
+| integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
 | sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 32-unit output and feedback copies, slew boost | 460 nA |
 
 ## Noise budget
@@ -46,17 +46,19 @@ in Vin. Four changes carry the second circuit:
   device's noise power by (1 + gm R)^2 and adds less than that as 4kT/R. The
   signal mirrors take R sized for the headroom at their peak current: 1 Mohm
   in the splitter (Iq), 1.5 Mohm in the sinh/cosh mirrors (I+ and I- reach
-  127 nA at 120 nA peak), and 7.5 Mohm on the divider's Iout1 mirror (6.5 nA
-  at rest, 20 nA at peak, 37 nA at rest at ITUNE 100 nA). The mirrors are
-  W/L = 4 to give back the VSG that R takes.
+  127 nA at 120 nA peak), and 5 Mohm on the divider's Iout1 mirror (6.5 nA
+  at rest, 55 nA at rest at ITUNE 100 nA, where M18 must still clear VC).
+  The sinh/cosh and divider mirrors are W/L = 4 to give back the VSG that R
+  takes.
 - Degenerated static sources. The Ir sources and the buffer sources hang from
   a local degenerated reference (0.1 V at IP). Their noise power falls about
   five times; the reference's own noise is common to I+ and I-, and to the
   buffer and its replica, so it cancels in Iout at rest and in Vin.
 - Loop diodes at 4 Ir. Q21 and Q23 carry 120 nA at four times Q22's and Q24's
   area, so their VBE noise and their sources' noise are a quarter of the power.
-- More current where shot noise falls with it: VR at 360 nA, the replica
-  buffer at 240 nA.
+- More current where shot noise falls with it: VR at 380 nA, the replica
+  buffer at 240 nA. The main buffer stays at 120 nA, because its base
+  current's noise lands on C and grows with its current.
 
 Budget at tt, device by device (pA rms over 100 Hz to 8 kHz). "floor" marks
 the devices whose noise the structure fixes for the specified Iq, Ir, C and
@@ -112,16 +114,20 @@ One VBE and one mirror or source a branch. The tight nodes:
 | c15a (Iout1 mirror diode, Q15a collector) | VDD - R17 Iout1 - VSG, about 0.55 V at 20 nA peak | X of the divider (0.35 V) by 0.15 V |
 | cp (I+ mirror diode, Q24 collector) | VDD - R I+ - VSG, about 0.5 V at 127 nA | S4 (0.2 V) by 0.2 V |
 | r4, b23 (Ir source drains) | S4 or V'C + VBE(120 nA), about 0.92 V | VDD less 0.1 V of degeneration and 0.15 V of VSD |
+| id (Id copies' drains) | X + VBE(Q16, four units), about 0.95 V | the I+ and I- copies' sources, VDD - 1.5 Mohm x I, 1.01 V at the 127 nA peak |
+| vc (M18's drain) | about 0.86 V | M18's source, VDD - 5 Mohm x Iout1, 0.93 V at ITUNE 100 nA |
 | X of the splitter | S + VT ln(I1/Iq) - VT ln 4, 0.2 V at I1 = Iq/8 | the tail units' VDS |
 | n1 (buffer) | VBE(Q20), about 0.7 V | VDD less 0.1 V and 0.15 V |
 
 ## Start-up and the slew boost
 
 C slews at In/C alone, too slowly for 2 ms from 0 V, so a boost adds current
-to the divider's In node and tail while Id exceeds 12 Ir. The boost senses
-Id with W/L = 4 copies of the I+ and I- mirrors, degenerated like them, so
-that the sensed copy follows the mirrors at every current; the copy is held
-against twelve IP units. An IP/3 bleed into the boost's PMOS diode absorbs the
+to the divider's In node and tail while Id exceeds 8 Ir. The boost senses
+Id/4 with quarter copies of the I+ and I- mirrors, degenerated four times as
+much, so that the sensed copy follows the mirrors at every current; the copy
+is held against two IP units. The threshold sits under the 0.35 uA that the
+degenerated I- mirror allows while C starts from 0 V at 1.2 V, 0 C, slow, and
+above the 4.5 Ir of the 120 nA peak. An IP/3 bleed into the boost's PMOS diode absorbs the
 NMOS leakage that fed the In node at fast_hot in the first circuit; the
 boost's current at rest and at 120 nA peak is held at most 0.1 nA.
 
@@ -129,4 +135,6 @@ boost's current at rest and at 120 nA peak is held at most 0.1 nA.
 
 The splitter's and the divider's followers and the buffer loop keep at least
 45 degrees at every corner at ITUNE 0 and 100 nA. The divider's tail grew to
-eight In units (V3), which raises Q16's current and its pole.
+eight In units (V3), which raises Q16's current and its pole. The emitters of
+the I+ and I- loops put about 0.6 pF on V'C and S4, so each buffer carries
+1 pF on its output device's base.
