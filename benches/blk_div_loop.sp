@@ -4,7 +4,7 @@ div_loop block bench: Iout = In I / Id for both outputs over the signal range
 * Id is forced into d and a follower from d onto X (the divider's Q16, here a
 * bench fixture) closes the loop; its tail is 2 In plus copies of both
 * outputs, so it carries about In whatever the outputs are. I1 flows into q
-* through a 32-unit diode array to S (bench fixture, m=32), which stands in
+* through a 64-unit diode array to S (bench fixture, m=64), which stands in
 * for the splitter's Q4. I2 flows into bb (Q13b's diode). c15a and vc are
 * held at 0.9 V.
 * Sweep: I1 from 7 to 130 nA with I2 = (30 nA)^2 / I1, so both stay within
@@ -30,7 +30,7 @@ vs s 0 0.26
 * I1 never falls below 7 nA in the sweep.
 ii1 0 n1 30n
 vi1 n1 q 0
-xq4 q q s 0 npn13G2 Nx=1 selft=0 m=32
+xq4 q q s 0 npn13G2 Nx=1 selft=0 m=64
 bi2 0 bb i=900e-18/max(i(vi1), 1n)
 
 * outputs

@@ -18,7 +18,7 @@ xq12_05 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_06 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_07 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_08 c12 c12 x vss npn13G2 Nx=1 selft=0
-* Q13b: I2 diode, 32 units, the pair of Q15b (offset 0.75 nA)
+* Q13b: I2 diode, 64 units, the pair of Q15b (offset 0.53 nA)
 xq13b_01 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_02 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_03 bb bb s vss npn13G2 Nx=1 selft=0
@@ -51,7 +51,39 @@ xq13b_29 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_30 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_31 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_32 bb bb s vss npn13G2 Nx=1 selft=0
-* Q15a: Iout1 = In I1/Id, 32 units, base on the splitter's Q4 (Q node);
+xq13b_33 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_34 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_35 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_36 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_37 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_38 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_39 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_40 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_41 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_42 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_43 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_44 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_45 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_46 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_47 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_48 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_49 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_50 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_51 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_52 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_53 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_54 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_55 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_56 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_57 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_58 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_59 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_60 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_61 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_62 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_63 bb bb s vss npn13G2 Nx=1 selft=0
+xq13b_64 bb bb s vss npn13G2 Nx=1 selft=0
+* Q15a: Iout1 = In I1/Id, 64 units, base on the splitter's Q4 (Q node);
 * collector to the PMOS mirror that sources it onto C
 xq15a_01 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_02 c15a q x vss npn13G2 Nx=1 selft=0
@@ -85,7 +117,39 @@ xq15a_29 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_30 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_31 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_32 c15a q x vss npn13G2 Nx=1 selft=0
-* Q15b: Iout2 = In I2/Id, 32 units, sinks from C directly
+xq15a_33 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_34 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_35 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_36 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_37 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_38 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_39 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_40 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_41 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_42 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_43 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_44 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_45 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_46 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_47 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_48 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_49 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_50 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_51 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_52 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_53 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_54 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_55 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_56 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_57 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_58 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_59 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_60 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_61 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_62 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_63 c15a q x vss npn13G2 Nx=1 selft=0
+xq15a_64 c15a q x vss npn13G2 Nx=1 selft=0
+* Q15b: Iout2 = In I2/Id, 64 units, sinks from C directly
 xq15b_01 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_02 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_03 vc bb x vss npn13G2 Nx=1 selft=0
@@ -118,4 +182,36 @@ xq15b_29 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_30 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_31 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_32 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_33 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_34 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_35 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_36 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_37 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_38 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_39 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_40 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_41 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_42 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_43 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_44 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_45 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_46 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_47 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_48 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_49 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_50 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_51 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_52 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_53 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_54 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_55 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_56 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_57 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_58 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_59 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_60 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_61 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_62 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_63 vc bb x vss npn13G2 Nx=1 selft=0
+xq15b_64 vc bb x vss npn13G2 Nx=1 selft=0
 .ends div_loop

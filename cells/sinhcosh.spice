@@ -9,7 +9,7 @@ xrrf vdd srf vss rhigh w=0.5u l=121u b=9
 xmrn vbd vbn vss vss sg13_lv_nmos w=2u l=10u
 
 * I- loop
-* Q21 diode at 4 Ir (16 x Nx=8, four times Q22's area): its VBE noise and its
+* Q21 diode at 4 Ir (32 x Nx=8, four times Q22's area): its VBE noise and its
 * source's are a quarter of the power at Ir. Q21 sets I- for the loop and its
 * copy alike, so its area draw is no offset term
 xm21 r4 vbd s21 vdd sg13_lv_pmos w=4u l=20u m=4
@@ -30,7 +30,23 @@ xq21_13 r4 r4 s4 vss npn13G2 Nx=8 selft=0
 xq21_14 r4 r4 s4 vss npn13G2 Nx=8 selft=0
 xq21_15 r4 r4 s4 vss npn13G2 Nx=8 selft=0
 xq21_16 r4 r4 s4 vss npn13G2 Nx=8 selft=0
-* Q22: I- = Ir exp(-Vin/VT), 32 units, the pair of the output copy Q25
+xq21_17 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_18 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_19 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_20 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_21 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_22 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_23 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_24 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_25 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_26 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_27 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_28 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_29 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_30 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_31 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+xq21_32 r4 r4 s4 vss npn13G2 Nx=8 selft=0
+* Q22: I- = Ir exp(-Vin/VT), 64 units, the pair of the output copy Q25
 xq22_01 cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22_02 cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22_03 cm r4 vcp vss npn13G2 Nx=1 selft=0
@@ -63,6 +79,38 @@ xq22_29 cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22_30 cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22_31 cm r4 vcp vss npn13G2 Nx=1 selft=0
 xq22_32 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_33 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_34 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_35 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_36 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_37 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_38 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_39 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_40 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_41 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_42 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_43 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_44 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_45 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_46 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_47 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_48 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_49 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_50 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_51 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_52 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_53 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_54 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_55 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_56 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_57 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_58 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_59 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_60 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_61 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_62 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_63 cm r4 vcp vss npn13G2 Nx=1 selft=0
+xq22_64 cm r4 vcp vss npn13G2 Nx=1 selft=0
 
 * I+ loop, as the I- loop with V'C and S4 exchanged
 xm23 b23 vbd s23 vdd sg13_lv_pmos w=4u l=20u m=4
@@ -83,7 +131,23 @@ xq23_13 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_14 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_15 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_16 b23 b23 vcp vss npn13G2 Nx=8 selft=0
-* Q24: I+ = Ir exp(Vin/VT), 32 units, the pair of the feedback copy Q26
+xq23_17 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_18 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_19 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_20 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_21 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_22 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_23 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_24 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_25 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_26 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_27 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_28 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_29 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_30 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_31 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+xq23_32 b23 b23 vcp vss npn13G2 Nx=8 selft=0
+* Q24: I+ = Ir exp(Vin/VT), 64 units, the pair of the feedback copy Q26
 xq24_01 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_02 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_03 cp b23 s4 vss npn13G2 Nx=1 selft=0
@@ -116,6 +180,38 @@ xq24_29 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_30 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_31 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_32 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_33 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_34 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_35 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_36 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_37 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_38 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_39 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_40 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_41 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_42 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_43 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_44 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_45 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_46 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_47 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_48 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_49 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_50 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_51 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_52 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_53 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_54 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_55 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_56 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_57 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_58 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_59 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_60 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_61 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_62 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_63 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_64 cp b23 s4 vss npn13G2 Nx=1 selft=0
 
 * I- mirror: Id share and -Iout feedback (I- sourced into the input node).
 * 1.5 Mohm degeneration: 45 mV at rest, 0.19 V at the 127 nA peak of I+ or
@@ -136,7 +232,7 @@ xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
 xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
 xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
 
-* output copy of I- (IOUTN sinks it), 32 units against Q22: 0.75 nA sigma.
+* output copy of I- (IOUTN sinks it), 64 units against Q22: 0.53 nA sigma.
 * An NMOS turnaround of a PMOS copy matches better at random, but its VDS
 * differs from its diode's by 0.3 V and the kit's NMOS reads about 4% per
 * 100 mV: 4.5 nA of systematic offset at slow_cold
@@ -172,7 +268,39 @@ xq25_29 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_30 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_31 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_32 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
-* feedback copy of I+ (sunk from the input node), 32 units against Q24
+xq25_33 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_34 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_35 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_36 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_37 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_38 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_39 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_40 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_41 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_42 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_43 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_44 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_45 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_46 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_47 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_48 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_49 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_50 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_51 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_52 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_53 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_54 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_55 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_56 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_57 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_58 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_59 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_60 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_61 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_62 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_63 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+xq25_64 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
+* feedback copy of I+ (sunk from the input node), 64 units against Q24
 xq26_01 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_02 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_03 iin b23 s4 vss npn13G2 Nx=1 selft=0
@@ -205,6 +333,38 @@ xq26_29 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_30 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_31 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_32 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_33 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_34 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_35 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_36 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_37 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_38 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_39 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_40 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_41 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_42 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_43 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_44 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_45 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_46 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_47 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_48 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_49 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_50 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_51 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_52 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_53 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_54 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_55 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_56 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_57 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_58 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_59 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_60 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_61 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_62 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_63 iin b23 s4 vss npn13G2 Nx=1 selft=0
+xq26_64 iin b23 s4 vss npn13G2 Nx=1 selft=0
 
 * slew boost sense: Id/4, from quarter copies of the mirrors with four times
 * their degeneration, so that the copy follows the mirrors at every current;

@@ -1,13 +1,13 @@
 * Splitter translinear loop
 .subckt split_loop p q c2 c4 x s vss
-* Q1 diode at Iq, 4 units: with Q3 at 8 and Q4 at 32, A2 A4 = A1 A3, so I1 I2 = Iq^2
+* Q1 diode at Iq, 4 units: with Q3 at 16 and Q4 at 64, A2 A4 = A1 A3, so I1 I2 = Iq^2
 xq1_01 p p s vss npn13G2 Nx=1 selft=0
 xq1_02 p p s vss npn13G2 Nx=1 selft=0
 xq1_03 p p s vss npn13G2 Nx=1 selft=0
 xq1_04 p p s vss npn13G2 Nx=1 selft=0
 * Q2: I2 out, one unit (sets the product only)
 xq2_01 c2 p x vss npn13G2 Nx=1 selft=0
-* Q3 diode at Iq, 8 units: X = S + VT ln(I1/Iq) - VT ln 4, 0.15 V at I1 = Iq/8 (240 nA peak)
+* Q3 diode at Iq, 16 units: X = S + VT ln(I1/Iq) - VT ln 4, 0.15 V at I1 = Iq/8 (240 nA peak)
 xq3_01 q q x vss npn13G2 Nx=1 selft=0
 xq3_02 q q x vss npn13G2 Nx=1 selft=0
 xq3_03 q q x vss npn13G2 Nx=1 selft=0
@@ -16,8 +16,16 @@ xq3_05 q q x vss npn13G2 Nx=1 selft=0
 xq3_06 q q x vss npn13G2 Nx=1 selft=0
 xq3_07 q q x vss npn13G2 Nx=1 selft=0
 xq3_08 q q x vss npn13G2 Nx=1 selft=0
-* Q4: I1 input, 32 units; its VBE is read by the divider's Q15a, so Q4/Q15a
-* is an offset pair: 10% sqrt(2/32) = 2.5%, 0.75 nA at the output
+xq3_09 q q x vss npn13G2 Nx=1 selft=0
+xq3_10 q q x vss npn13G2 Nx=1 selft=0
+xq3_11 q q x vss npn13G2 Nx=1 selft=0
+xq3_12 q q x vss npn13G2 Nx=1 selft=0
+xq3_13 q q x vss npn13G2 Nx=1 selft=0
+xq3_14 q q x vss npn13G2 Nx=1 selft=0
+xq3_15 q q x vss npn13G2 Nx=1 selft=0
+xq3_16 q q x vss npn13G2 Nx=1 selft=0
+* Q4: I1 input, 64 units; its VBE is read by the divider's Q15a, so Q4/Q15a
+* is an offset pair: 10% sqrt(2/64) = 1.8%, 0.53 nA at the output
 xq4_01 c4 q s vss npn13G2 Nx=1 selft=0
 xq4_02 c4 q s vss npn13G2 Nx=1 selft=0
 xq4_03 c4 q s vss npn13G2 Nx=1 selft=0
@@ -50,4 +58,36 @@ xq4_29 c4 q s vss npn13G2 Nx=1 selft=0
 xq4_30 c4 q s vss npn13G2 Nx=1 selft=0
 xq4_31 c4 q s vss npn13G2 Nx=1 selft=0
 xq4_32 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_33 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_34 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_35 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_36 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_37 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_38 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_39 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_40 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_41 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_42 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_43 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_44 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_45 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_46 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_47 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_48 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_49 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_50 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_51 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_52 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_53 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_54 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_55 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_56 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_57 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_58 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_59 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_60 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_61 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_62 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_63 c4 q s vss npn13G2 Nx=1 selft=0
+xq4_64 c4 q s vss npn13G2 Nx=1 selft=0
 .ends split_loop

@@ -138,16 +138,17 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
    * - V8
      - Offset: eight K = 4 arrays were 96.5% of the variance.
      - serious
-     - K = 32 for the four pairs (0.75 nA each, design plan). Simulated
-       shares, from each pair's output sensitivity (0 V source in series with
-       one side's bases or gate, 0.1 Hz .ac, tt, schematic) times the kit's
-       sigma: Q4/Q15a 0.74 nA, Q13b/Q15b 0.77 nA, Q22/Q25 0.72 nA, Q24/Q26
-       0.77 nA, M17/M18 0.16 nA, M8/M11 0.16 nA, M8/M9 0.15 nA, mp0/mp2
-       0.12 nA, mm0/mm2 0.12 nA, VCM replica 0.20 nA, every other source
-       under 0.05 nA; RSS 1.55 nA. The 30 samples gave 1.44 nA sigma about a
-       mean of +2.0 nA: the systematic part, not the random part, breaks the
-       row.
-     - offset bench, 30 fixed seeds: 5.25 nA worst (open, pending).
+     - K = 64 for the four pairs (0.53 nA each, design plan). Simulated
+       shares at K = 32, from each pair's output sensitivity (0 V source in
+       series with one side's bases or gate, 0.1 Hz .ac, tt, schematic)
+       times the kit's sigma: Q4/Q15a 0.74 nA, Q13b/Q15b 0.77 nA, Q22/Q25
+       0.72 nA, Q24/Q26 0.77 nA, M17/M18 0.16 nA, M8/M11 0.16 nA, M8/M9
+       0.15 nA, mp0/mp2 0.12 nA, mm0/mm2 0.12 nA, VCM replica 0.20 nA, every
+       other source under 0.07 nA; RSS 1.55 nA, matching the 1.44 to 1.61 nA
+       that the 30 samples gave at K = 32. A +2.0 nA mean at K = 32 was the
+       simulator's gmin (1e-11) across the arrays' junctions; at the default
+       gmin it is +0.4 to +0.9 nA.
+     - offset bench, 30 fixed seeds at tt (figures in the README).
    * - D1
      - The Id node (X + VBE(Q16), about 1.0 V at 1.2 V, 0 C, slow) leaves the
        degenerated I+ and I- copies no VSD at the 127 nA peak.
@@ -179,6 +180,6 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The plan's worst of 30 (3.4 nA) understated the quantile: sigma
        1.62 nA gives 3.7 nA median worst of 30 and a 34% chance over 4 nA.
      - serious
-     - Not fixed: the measured random part (1.44 nA) matches the plan, but a
-       +2.0 nA systematic part showed up; both are open under offset.
-     - offset bench, 30 fixed seeds (pending).
+     - Fixed: K = 32 gave 5.27 nA worst of 30 with the leaves extracted
+       (1.61 nA sigma), as predicted; the four pairs went to 64 units.
+     - offset bench, 30 fixed seeds.

@@ -36,8 +36,8 @@ BUS_GAP = 1.2
 
 # Placement tables, drawn as seen from above (first string is the top row).
 # Every array is point-symmetric about the centre, so each device's centroid
-# sits there. Row ends hold dummies (D), and every unit has the same
-# orientation, so each half of a matched pair is wired alike.
+# sits there. Row ends and corners hold dummies (D), and every unit has the
+# same orientation, so each half of a matched pair is wired alike.
 SPLIT_LOOP = {
     "ports": ["p", "q", "c2", "c4", "x", "s", "vss"],
     "devices": {
@@ -48,13 +48,15 @@ SPLIT_LOOP = {
         "D": ("dummy", "vss", "vss", "vss"),
     },
     "rows": [
-        "DDAAAAADD",
-        "DAAABAAAD",
-        "DAABCBAAD",
-        "DABCECBAD",
-        "DAABCBAAD",
-        "DAAABAAAD",
-        "DDAAAAADD",
+        "DDDAAAAAAADDD",
+        "DDAAAAAAAAADD",
+        "DAAAABBBAAAAD",
+        "DAAABBCBBAAAD",
+        "DDAABCECBAADD",
+        "DAAABBCBBAAAD",
+        "DAAAABBBAAAAD",
+        "DDAAAAAAAAADD",
+        "DDDAAAAAAADDD",
     ],
 }
 
@@ -71,14 +73,18 @@ DIV_LOOP = {
         "D": ("dummy", "vss", "vss", "vss"),
     },
     "rows": [
-        "DFGHFGHFGHFGHFGD",
-        "DHFGHFGHFGHFGHFD",
-        "DGHFGHJKJKFGHFGD",
-        "DHFGHFKJKJGHFGHD",
-        "DHGFHGJKJKFHGFHD",
-        "DGFHGFKJKJHGFHGD",
-        "DFHGFHGFHGFHGFHD",
-        "DGFHGFHGFHGFHGFD",
+        "DDDFGHFGHFGHFGHFGDDD",
+        "DGHFGHFGHFGHFGHFGHFD",
+        "DHFGHFGHFGHFGHFGHFGD",
+        "DFGHFGHFGHFGHFGHFGHD",
+        "DGHFGHFGJKJKHFGHFGHD",
+        "DHFGHFGHKJKJFGHFGHFD",
+        "DFHGFHGFJKJKHGFHGFHD",
+        "DHGFHGFHKJKJGFHGFHGD",
+        "DHGFHGFHGFHGFHGFHGFD",
+        "DGFHGFHGFHGFHGFHGFHD",
+        "DFHGFHGFHGFHGFHGFHGD",
+        "DDDGFHGFHGFHGFHGFDDD",
     ],
 }
 

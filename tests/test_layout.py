@@ -66,3 +66,13 @@ def test_gds_units_and_ports(cell, gds):
     assert sorted(labels) == sorted(leaf["ports"])
     for name, point in labels.items():
         assert not metal2.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty(), name
+
+
+@pytest.mark.parametrize("cell", sorted(LEAVES))
+def test_cells_are_roughly_square(cell, gds):
+    layout = db.Layout()
+    layout.read(str(gds / f"{cell}.gds"))
+    size = layout.top_cell().dbbox()
+    ratio = max(size.width(), size.height()) / min(size.width(), size.height())
+    print(f"{cell}: {size.width():.1f} x {size.height():.1f} um, aspect {ratio:.2f}")
+    assert ratio <= 2.0

@@ -47,7 +47,7 @@ of headroom.
 | ptat | blk_ptat | off_idd_na | ptat_off | at most 10 nA with EN low (the EN pin's limit in the plan) |
 | ptat | blk_ptat | in0_na, in_100_na | ptat_floor_*, ptat_reach_* | the In of 1.6 kHz and of 8 kHz at the crossing (below) |
 | split_loop | blk_split_loop | law_err_pct | split_law | at most 5% (as in `signoff/split_loop.toml`) |
-| div_loop | blk_div_loop | law_err_pct | div_law | at most 20% (as in `signoff/div_loop.toml`) |
+| div_loop | blk_div_loop | law_err_pct | div_law | at most 10% (as in `signoff/div_loop.toml`) |
 | splitter, divider, integrator, sinhcosh | func | err_db | function | at most 1 dB |
 | whole circuit | iq | idd_ua | quiescent_current | at most 2.0 uA |
 | whole circuit | tune | fc_min_khz, fc_max_khz, g0 | tune_low, tune_high, tune_gain | at most 1.6 kHz, at least 8 kHz, 10 Hz gain within 1 dB |
@@ -212,6 +212,14 @@ is named here. Except where a line says otherwise, they ran on the cells of
   without it, and one op of blk_div_loop at fast_hot_rc_low (I1 7 nA,
   Id 260 nA) both ways, on the cells of 6a52bac (the loop cells are the same
   in 0a79216).
+
+## After the record
+
+The recorded run used 32-unit pairs, gmin = 1e-11 in its first passes and the
+default gmin in the last. The circuit since has 64-unit pairs and runs at
+gmin = 1e-14 everywhere, and the div_law limit is 10%. The crossings were not
+rerun on that circuit; only the divider's mend below was checked at its
+crossing, on the 32-unit circuit.
 
 ## Open items
 

@@ -23,10 +23,10 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 | block | contents | rest current, tt |
 |---|---|---|
 | ptat | delta-VBE 4:32 units on rppd, PMOS mirrors, start-up, EN; In = 0.30 IP + ITUNE | 300 nA |
-| splitter | split_loop (Q1 x4, Q2 x1, Q3 x8, Q4 x32), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
-| divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x32), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
+| splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
+| divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
 | integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
-| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 32-unit output and feedback copies, slew boost | 460 nA |
+| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, slew boost | 460 nA |
 
 ## Noise budget
 
@@ -46,8 +46,9 @@ in Vin. Four changes carry the second circuit:
   device's noise power by (1 + gm R)^2 and adds less than that as 4kT/R. The
   signal mirrors take R sized for the headroom at their peak current: 1 Mohm
   in the splitter (Iq), 1.5 Mohm in the sinh/cosh mirrors (I+ and I- reach
-  127 nA at 120 nA peak), and 5 Mohm on the divider's Iout1 mirror (6.5 nA
-  at rest, 55 nA at rest at ITUNE 100 nA, where M18 must still clear VC).
+  127 nA at 120 nA peak), and 3 Mohm on the divider's Iout1 mirror (6.5 nA
+  at rest, 56 nA at rest at ITUNE 100 nA, where M18 must still clear VC with
+  rhigh at wcs and 0 C).
   The sinh/cosh and divider mirrors are W/L = 4 to give back the VSG that R
   takes.
 - Degenerated static sources. The Ir sources and the buffer sources hang from
@@ -85,19 +86,28 @@ about 32 pA at tt. The four floor devices alone give 18.9 pA (71.7 dB).
 ## Offset budget
 
 Each term is a relative mismatch times 30 nA, referred to the output by the
-loop. An npn13G2 pair of K-unit arrays errs by 10% sqrt(2/K); K = 32 gives
-2.5%, 0.75 nA.
+loop. An npn13G2 pair of K-unit arrays errs by 10% sqrt(2/K); K = 64 gives
+1.8%, 0.53 nA. The shares below were simulated with 32-unit arrays (a 0 V
+source in series with one side's bases or gate, 0.1 Hz .ac, tt, schematic,
+times the kit's sigma) and are scaled to 64 units for the pairs.
 
 | term | pair | sigma |
 |---|---|---|
-| divider I1 | Q4 against Q15a (32 each) | 0.75 nA |
-| divider I2 | Q13b against Q15b (32 each) | 0.75 nA |
-| output I- | Q22 against Q25 (32 each) | 0.75 nA |
-| feedback I+ | Q24 against Q26 (32 each) | 0.75 nA |
-| PMOS mirrors | M17/M18, mp0/mp2, mm0/mm2, M8/M9/M11, degenerated | about 0.35 nA |
-| VCM replica | 2.5 mV systematic at tt through 10 Mohm, plus its draw | about 0.3 nA |
-| base currents, rest | Q19 cancellation error, loop base currents | about 0.4 nA |
-| total | | about 1.6 nA, about 3.4 nA worst of 30 |
+| divider I1 | Q4 against Q15a (64 each) | 0.53 nA (0.74 at 32) |
+| divider I2 | Q13b against Q15b (64 each) | 0.55 nA (0.77 at 32) |
+| output I- | Q22 against Q25 (64 each) | 0.51 nA (0.72 at 32) |
+| feedback I+ | Q24 against Q26 (64 each) | 0.55 nA (0.77 at 32) |
+| PMOS mirrors | M17/M18, M8/M11, M8/M9, mp0/mp2, mm0/mm2 | 0.16, 0.16, 0.15, 0.12, 0.12 nA |
+| VCM replica | its five units against Q5 | 0.20 nA |
+| every other source | Q2, Q19, Q19r, the canceller, the Iq sources, the return mirror, the Ir sources | under 0.07 nA each |
+| total | | about 1.15 nA |
+
+The systematic part at the nominal point is +0.6 nA at tt and +1.1 nA at
+fast_hot (ammeters in each pair's collectors, 32-unit arrays, schematic). It
+comes from the base currents of Q13b and Q15b, which the I2 path feeds and
+the I1 path does not (0.2 nA), from the VCM replica's 3 mV across the host's
+10 Mohm (0.3 nA) and from the VSD of the I+ output mirror (0.1 nA). With 1.15 nA sigma and +0.6 nA, the
+median worst of 30 is about 3.2 nA.
 
 The divider's Q12 and Q14 are shared by both dividers and cancel at rest.
 Q21 and Q23 set I- and I+ for the output and the feedback alike, so their

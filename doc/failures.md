@@ -215,3 +215,14 @@ run that showed them (bench, corner, schematic).
   Q13b and Q15b base currents: 1.35 nA sigma, 2 samples over 4 nA.
 - Lesson: the two compensations chased what was mostly the gmin artefact;
   they were not kept.
+
+## Offset: 3.82 and 5.27 nA worst of 30 with 32-unit pairs (attempts 4 and 5)
+- Runs: offset bench, tt, 30 fixed seeds, default gmin: 3.82 nA worst (met,
+  schematic leaves), then 5.27 nA worst (missed, the leaves extracted, which
+  draw each unit's mismatch under other instance names): 1.59 and 1.61 nA
+  sigma about +0.4 and +0.7 nA.
+- Cause: with 1.6 nA sigma the worst of 30 samples lands above 4 nA about one
+  time in three; the second review of the plan had computed it.
+- Fix: 64 units for the four pairs (Q4, Q15a, Q13b, Q15b, Q22, Q25, Q24, Q26),
+  16 for Q3 to keep A2 A4 = A1 A3, and 32 instances of Nx=8 for the loop
+  diodes.
