@@ -1,31 +1,9 @@
-* ptat: PERLOG bias generator. Delta-VBE loop of 4 and 32 unit npn13G2 on an
-* rppd resistor gives the PTAT unit current IP = VT ln(8) / R (30 nA at 27 C);
-* the tuning current In = In0 + Ictl, In0 = 0.30 IP, Ictl = the host's ITUNE.
-* pins: vdd vss en itune vbp vbn vpn vnn enb
-*   vbp   PMOS gate: a sg13_lv_pmos w=2u l=10u unit from vdd carries IP
-*   vbn   NMOS gate: a sg13_lv_nmos w=2u l=10u unit to vss carries IP
-*   vpn   PMOS gate: the same PMOS unit carries In
-*   vnn   NMOS gate: the same NMOS unit carries In
-*   en    high: on; low: loop and outputs off (vbp, vpn at vdd; vbn, vnn at vss)
-*   enb   not en (CMOS inverter), for a discharge switch elsewhere
-*   itune host's tuning current (0 to 100 nA, from a source on vdd) into a
-*         stacked NMOS input diode that conducts whatever en is
-* Kit facts behind the sizes (probe decks run in /tmp/work_ptat):
-*   sg13_lv_nmos w=2u l=10u at 30 nA: VGS 0.17 V (tt 27 C), 0.10 V (ff 70 C),
-*   0.22 V (ss 0 C). Its drain current rises about 3.6 % per 100 mV of VDS
-*   near mid-rail (29 to 47 nA from VDS 0.1 to 1.4 V at VGS 0.17 V, tt), so
-*   a plain NMOS diode (VDS = VGS) under-reads a unit at mid-rail by 20-30 %.
-*   Here the NMOS references hold their unit at VDS = VGS + VBE (0.72 V tt,
-*   0.83 V slow_cold, 0.57 V fast_hot, ITUNE 0), and NMOS copies inside the
-*   cell are cascoded onto the VDS of their input. A consumer unit whose
-*   drain sits elsewhere reads 3.6 % per 100 mV off (see blk_ptat: ipn_na).
-*   sg13_lv_pmos w=2u l=10u: VSG 0.36 V at 30 nA tt; flat in VSD (0.5 %/V).
-*   Off leakage at ff 70 C, VGS = 0: NMOS 1 to 17 nA for l >= 0.5u but
-*   0.3 nA at w=0.15u l=0.13u (pocket implants); PMOS 0.4 to 1 nA at
-*   l=0.13u but 26 pA at w=0.3u l=2u. Hence the switch sizes below.
-* Mismatch (blk_ptat, tt, *_mismatch libraries, seeds 1-20): IP 4.3 % sigma,
-* In0/IP 2.6 %, (In - In0)/Ictl 1.7 %; start-up 62.6 to 64.9 us in all.
+* PTAT bias generator
 .subckt ptat vdd vss en itune vbp vbn vpn vnn enb
+* An NMOS unit (w=2u l=10u) reads about 3.6% more per 100 mV of VDS, so the
+* NMOS references hold their unit at VDS = VGS + VBE and the copies inside the
+* cell are cascoded onto their input's VDS; a consumer unit whose drain sits
+* elsewhere reads off by that slope (blk_ptat: ipn_na)
 
 * ---- enable inverter: static current is leakage only ----------------------
 * minimum devices: enb drives one small switch gate; l=0.13u NMOS leaks least
