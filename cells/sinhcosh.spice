@@ -14,6 +14,7 @@ xmrn vbd vbn vss vss sg13_lv_nmos w=2u l=10u
 * copy alike, so its area draw is no offset term
 xm21 r4 vbd s21 vdd sg13_lv_pmos w=4u l=20u m=4
 xr21 vdd s21 vss rhigh w=0.5u l=152u b=1
+* r4: 1.26 pF, pole 590 kHz at Q21's 120 nA, which does not fall
 xq21_01 r4 r4 s4 vss npn13G2 Nx=8 selft=0
 xq21_02 r4 r4 s4 vss npn13G2 Nx=8 selft=0
 xq21_03 r4 r4 s4 vss npn13G2 Nx=8 selft=0
@@ -115,6 +116,7 @@ xq22_64 cm r4 vcp vss npn13G2 Nx=1 selft=0
 * I+ loop, as the I- loop with V'C and S4 exchanged
 xm23 b23 vbd s23 vdd sg13_lv_pmos w=4u l=20u m=4
 xr23 vdd s23 vss rhigh w=0.5u l=152u b=1
+* b23: 1.26 pF, pole 590 kHz at Q23's 120 nA, which does not fall
 xq23_01 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_02 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_03 b23 b23 vcp vss npn13G2 Nx=8 selft=0
@@ -217,6 +219,7 @@ xq24_64 cp b23 s4 vss npn13G2 Nx=1 selft=0
 * 1.5 Mohm degeneration: 45 mV at rest, 0.19 V at the 127 nA peak of I+ or
 * I-, which leaves Q22 and Q24 0.2 V of VCE at 1.2 V; each device's noise
 * power falls about 2.5 times. W/L = 4 gives back about 50 mV of VSG.
+* cm: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz
 xmm0 cm cm smm0 vdd sg13_lv_pmos w=16u l=4u
 xrmm0 vdd smm0 vss rhigh w=0.5u l=92u b=5
 xmm1 id cm smm1 vdd sg13_lv_pmos w=16u l=4u
@@ -225,6 +228,7 @@ xmm2 iin cm smm2 vdd sg13_lv_pmos w=16u l=4u
 xrmm2 vdd smm2 vss rhigh w=0.5u l=92u b=5
 
 * I+ mirror: Id share and IOUTP (I+ sourced to the next stage)
+* cp: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz
 xmp0 cp cp smp0 vdd sg13_lv_pmos w=16u l=4u
 xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
 xmp1 id cp smp1 vdd sg13_lv_pmos w=16u l=4u

@@ -4,6 +4,8 @@
 xmq1 p vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmq3 q vbp vdd vdd sg13_lv_pmos w=2u l=10u
 * Q5: nullor follower, two units at about 1.4 Iq
+* iin: 0.34 pF on chip, pole 126 kHz at the 7 nA trough of I1. Extracted
+* 0.55 pF, 79 kHz, under R9's 100 kHz. The host's 2 pF takes it to 18 kHz
 xq5a vdd b5 x vss npn13G2 Nx=1 selft=0
 xq5b vdd b5 x vss npn13G2 Nx=1 selft=0
 * loop probe: 10 kohm rppd (38 squares) in Q5's base lead, the point where the
@@ -18,8 +20,9 @@ xmt3 x vbn vss vss sg13_lv_nmos w=2u l=10u
 * I2 mirror, the I2 path's one PMOS mirror: diode on Q2's collector, outputs
 * to the input node (I1 = Iin + I2), the return mirror and the divider.
 * W*L = 64 um2 for flicker and about 1% sigma a pair; 1 Mohm degeneration
-* (30 mV at Iq) halves each device's noise power. Four gates near 0.6 pF put
-* the 7 nA trough's pole near 40 kHz, under R9's 100 kHz: the thd bench checks it
+* (30 mV at Iq) halves each device's noise power. Its four gates put the
+* trough's pole under R9's 100 kHz: the thd bench checks it
+* c2: 0.84 pF, pole 31 kHz at the 7 nA trough (1.02 pF, 26 kHz extracted)
 xm8 c2 c2 s8 vdd sg13_lv_pmos w=8u l=8u
 xr8 vdd s8 vss rhigh w=0.5u l=92u b=3
 xm9 iin c2 s9 vdd sg13_lv_pmos w=8u l=8u
@@ -29,6 +32,7 @@ xr10 vdd s10 vss rhigh w=0.5u l=92u b=3
 xm11 i2out c2 s11 vdd sg13_lv_pmos w=8u l=8u
 xr11 vdd s11 vss rhigh w=0.5u l=92u b=3
 * return mirror (NMOS): sinks the I2 copy from X, so Q5 stays at 2 Iq
+* n6: 0.12 pF, pole 280 kHz at the 7 nA trough
 xm6 n6 n6 vss vss sg13_lv_nmos w=2u l=10u
 xm7 x n6 vss vss sg13_lv_nmos w=2u l=10u
 * VCM replica of the input node's rest, S - VT ln 4 + VBE(Q5): five units at

@@ -71,8 +71,12 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - Mirror area against node poles at the class-AB trough.
      - serious
      - Signal mirrors at 64 um2 a device; the boost's sense copies are small.
-     - thd bench at every corner. The node capacitances are not listed beside
-       every device yet (pending).
+       Not met as written: the node capacitances, listed beside the devices
+       and in the design plan, put cm and cp at 35 kHz, c2 at 31 kHz and c15a
+       at 17 kHz at their troughs on the schematic (c15a 8 kHz and iin 79 kHz
+       with the leaves extracted).
+     - thd bench at every corner: 1.3 to 1.4% at 120 nA peak with the leaves
+       extracted (met), against 0.4% on the schematic.
    * - S1
      - A slew boost into C latches the filter when C starts high.
      - serious

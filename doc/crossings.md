@@ -15,8 +15,8 @@ You run them with `make crossings`, which calls
 `signoff run -j 3 crossings/perlog_crossings.toml`. The configuration lies
 outside `signoff/`, so CI does not run it. It has the leaf cells and the
 `[spice]` settings of `signoff/perlog.toml`, its own corners and rows, and no
-locked limits file. A run takes about eight minutes on three cores and leaves
-each bench's deck and log in `build/signoff/perlog_crossings/spec/BENCH/CROSSING/`.
+locked limits file. A run took 8 to 30 minutes on three cores of a shared
+machine and leaves each bench's deck and log in `build/signoff/perlog_crossings/spec/BENCH/CROSSING/`.
 Every block is simulated from its schematic, with no mismatch sample and no
 extracted layout. While any row is missed the verdict is SIGNOFF FAIL and
 make exits with an error.
@@ -78,8 +78,8 @@ corner.
 
 ## Results
 
-The record comes from one `make crossings` on the cells of commit 0a79216
-(no cell edited in the work tree). It took 7 min 54 s of wall time and 23 min
+This first record comes from one `make crossings` on the cells of commit
+0a79216, with 32-unit pairs and no cell edited in the work tree. It took 7 min 54 s of wall time and 23 min
 of CPU time on three cores of a shared machine. The verdict was SIGNOFF FAIL,
 with 18 of 20 rows met and two missed (tune_gain and quiescent_current). Each
 line of the table is one run, named by its bench, its crossing and its
@@ -213,17 +213,31 @@ is named here. Except where a line says otherwise, they ran on the cells of
   Id 260 nA) both ways, on the cells of 6a52bac (the loop cells are the same
   in 0a79216).
 
-## After the record
+## Run on the second circuit
 
-The recorded run used 32-unit pairs, gmin = 1e-11 in its first passes and the
-default gmin in the last. The circuit since has 64-unit pairs and runs at
-gmin = 1e-14 everywhere, and the div_law limit is 10%. The crossings were not
-rerun on that circuit; only the divider's mend below was checked at its
-crossing, on the 32-unit circuit.
+`make crossings` was run again on the circuit that lands (64-unit pairs,
+gmin = 1e-14, the divider's mirror at 3 Mohm, the leaves from their
+schematics). It took 30 minutes of wall time on a shared machine (66 minutes
+of CPU) and ended SIGNOFF FAIL with 19 of 20 rows met: only the quiescent
+current at fast_hot_rc_low is over, which the specification binds at tt
+alone.
+
+| row | worst figure | where | verdict |
+|---|---|---|---|
+| function | 0.19 dB | slow_cold_rc_high | met |
+| quiescent_current | 2.69 uA (1.36 to 2.69) | fast_hot_rc_low | missed, recorded |
+| tune_low | 1.31 kHz | slow_cold_1v4 | met |
+| tune_high | 13.6 kHz | fast_hot_1v2 | met |
+| tune_gain | -0.002 to +0.010 dB | every crossing, ITUNE 0, 50 and 100 nA | met |
+| split_law | 3.2% | slow_cold_1v4 | met |
+| div_law | 6.1% | slow_cold_1v4 | met |
+| ptat_start, ptat_enable | 72 us, 66 us | slow_cold_rc_high | met |
+| ptat_off | 2.2 nA | fast_hot_rc_low | met |
+| ptat floor and reach | In0 7.4 to 11.4 nA, In at 100 nA 107.6 to 111.6 nA | every crossing | met |
 
 ## Open items
 
 | item | state |
 |---|---|
-| divider Iout1 mirror at ITUNE 100 nA | Mended: R17 and R18 went from 5 to 3 Mohm. The tune bench at slow_cold_rc_high then gives a 10 Hz gain of -0.003 to +0.003 dB and fc from 0.85 to 17.9 kHz (crossings configuration, schematic, rerun of that crossing alone). tune_gain stays as the row for the case. |
+| divider Iout1 mirror at ITUNE 100 nA | Mended: R17 and R18 went from 5 to 3 Mohm. tune_gain is met at every crossing in the run above, and stays as the row for the case. |
 | quiescent current | 2.71 uA at fast_hot_rc_low against 1.85 uA at tt. The VR branch grows most, because rhigh feeds it from VDD. The specification binds this row at tt only, so it is recorded, not mended. |

@@ -61,27 +61,33 @@ in Vin. Four changes carry the second circuit:
   buffer at 240 nA. The main buffer stays at 120 nA, because its base
   current's noise lands on C and grows with its current.
 
-Budget at tt, device by device (pA rms over 100 Hz to 8 kHz). "floor" marks
-the devices whose noise the structure fixes for the specified Iq, Ir, C and
-fc.
+Budget at tt, device by device (pA rms over 100 Hz to 8 kHz). The first
+circuit's figures come from the noise bench on the first landing's cells
+after the divider crossing (schematic); the second circuit's from the noise
+bench at tt with 64-unit pairs, split_loop and div_loop extracted, its post
+script's device list summed by array. "floor" marks devices whose noise the
+structure fixes for the specified Iq, Ir, C and fc.
 
-| device | role | shape | first circuit | plan |
+| device | role | shape | first circuit | second circuit |
 |---|---|---|---|---|
-| Q15a, Q15b | divider outputs on C | low-passed, times Id/In | 9.5, 9.6 | 9.9, 10.1 (floor) |
-| Q24 | I+ loop output, mirrored to IOUTP | flat | 4 x 4.6 | 9.1 (floor) |
-| Q25 | output copy of I- (IOUTN) | flat | 4 x 4.0 | 8.7 (floor) |
-| M17, M18 with R17, R18 | Iout1 mirror onto C | low-passed, times Id/In | 14.3, 14.3 | about 8 each |
-| mp0, mp2 with their R | I+ mirror to IOUTP | flat | 13.3, 13.1 | about 7 each |
-| VR (NMOS diode, rhigh) | replica reference, in Vin | high-passed | 11.3, 6.4 | about 7, 4 |
-| Q19, Q19r | buffer and replica, in Vin | high-passed | 7.9, 7.5 | about 8, 5.7 |
-| M21, M23 | Ir sources | high-passed | 8.3, 10.3 | under 2 |
-| Q21, Q23 | loop diodes | high-passed | 7.8, 8.3 | 3.8, 4.1 |
-| mb1, mb2 | buffer sources | high-passed | 9.2, 9.2 | under 2 |
-| the rest | | | about 20 | about 14 |
-| total | | | 46.8 | 32 to 33 |
+| div_loop (Q15a, Q15b, Q13b, Q12, Q14) | divider outputs on C | low-passed, times Id/In | 15.1 | 15.0 (floor) |
+| Q24 | I+ loop output, mirrored to IOUTP | flat | 9.1 | 9.2 (floor) |
+| Q25 | output copy of I- (IOUTN) | flat | 8.0 | 8.7 (floor) |
+| M17, M18 with R17, R18 | Iout1 mirror onto C | low-passed, times Id/In | 14.3, 14.3 | 10.5, 10.5 |
+| mp0, mp2 with their R | I+ mirror to IOUTP | flat | 13.3, 13.1 | 7.5, 7.2 |
+| VR (NMOS diode, rhigh) | replica reference, in Vin | high-passed | 11.3, 6.4 | 7.1, 4.2 |
+| Q19, Q19r | buffer and replica, in Vin | high-passed | 7.9, 7.5 | 8.7, 5.8 |
+| mb1, mb2 with their R | buffer sources | high-passed | 9.2, 9.2 | 4.8, 2.9 |
+| Q21, Q23 | loop diodes | high-passed | 7.8, 8.3 | 3.9, 4.2 |
+| M21, M23 | Ir sources | high-passed | 8.3, 10.3 | under 2.1 |
+| the rest | | | about 20 | about 13 |
+| total | | | 46.8 | 34.1 (66.6 dB) |
 
-Design target: at least 67 dB at tt and 66.5 dB at every corner, which needs
-about 32 pA at tt. The four floor devices alone give 18.9 pA (71.7 dB).
+The design target was at least 67 dB at tt and 66.5 dB at every corner. The
+second circuit gives 66.6 dB at tt: the divider's mirror had to take 3 Mohm
+instead of 7.5 for the headroom at ITUNE 100 nA (review D2 and the
+crossings), which costs about 0.4 dB. The three floor terms alone give
+19.6 pA (71.4 dB).
 
 ## Offset budget
 
@@ -146,5 +152,75 @@ boost's current at rest and at 120 nA peak is held at most 0.1 nA.
 The splitter's and the divider's followers and the buffer loop keep at least
 45 degrees at every corner at ITUNE 0 and 100 nA. The divider's tail grew to
 eight In units (V3), which raises Q16's current and its pole. The emitters of
-the I+ and I- loops put about 0.6 pF on V'C and S4, so each buffer carries
+the I+ and I- loops put about 0.9 pF on V'C and S4, so each buffer carries
 1 pF on its output device's base.
+
+## Node capacitances at the trough
+
+At 120 nA peak one of I+ and I- falls from its 30 nA rest to 7 nA, and I1
+and I2 in the splitter fall as far when the input lies well above fc. A node
+charged by such a current has its pole at gm/C = I/(n VT C), with n about 1.3
+for a MOS diode and 1 for an npn13G2 diode. A degenerated mirror's diode
+loses a further factor 1 + gm R (1.2 to 1.4 at the trough), which the poles
+below include. R9 asks for every signal node's pole to stay above 100 kHz,
+which allows about 0.4 pF at 7 nA.
+
+Each capacitance is the node's total to every other net at the rest
+operating point: the PSP intrinsic terms with the gate overlaps and the
+junctions, the npn13G2 charge terms (cbe, cbex, cbc, cbcx, cbep, cbcp), the
+cap_cmim and the 5 fF wire estimates. The figures come from `op` in a
+scratch deck run with `signoff sim` at tt (1.3 V, 27 C, ITUNE 0, schematic).
+The extracted column adds the wiring capacitance of the drawn split_loop and
+div_loop (`signoff extract`, every coupling counted to ground) on the nodes
+they reach. A driving-point `.ac` run on each node (Im(Y)/omega, 10 kHz to
+10 MHz) agrees within 3% on cm, cp, id, c12, n6 and n1 and within 9% on c15a
+(schematic), and within 8% on c15a, id and iin with the extracted leaves. On
+the other nodes the filter and buffer loops disturb that reading. The `.ac`
+reading was checked on an 18.26 um square cap_cmim in the same deck (0.500 pF
+by area), which it read as 0.503 pF, the model's own value. The trough
+currents of Iout1, Q16, Id and In were taken from a transient at fc 1.6 kHz
+with a 1 kHz, 120 nA peak input (tt, schematic).
+
+| node | devices on it | capacitance | extracted | trough current | pole | pole, extracted |
+|---|---|---|---|---|---|---|
+| cm (I- mirror gate) | mm0 to mm2 and mbm gates, Q22 collectors | 0.70 pF | | 7 nA (I-) | 35 kHz | |
+| cp (I+ mirror gate) | mp0 to mp2 and mbp gates, Q24 collectors | 0.70 pF | | 7 nA (I+) | 35 kHz | |
+| r4 (I- loop diode) | Q21, Q22 and Q25 bases, M21 drain | 1.26 pF | | 120 nA (Q21) | 590 kHz | |
+| b23 (I+ loop diode) | Q23, Q24 and Q26 bases, M23 drain | 1.26 pF | | 120 nA (Q23) | 590 kHz | |
+| vcp (V'C) | Q22, Q23 and Q25 emitters, Q19 emitter, Q20 collector | 0.89 pF | | buffer output, at least 7.7 uS | above 1.3 MHz | |
+| s4 (S4) | Q21, Q24 and Q26 emitters, Q19r emitter, Q20r collector | 0.89 pF | | replica output, at least 12 uS | above 2 MHz | |
+| c15a (Iout1 mirror gate) | M17 and M18 gates, Q15a collectors | 0.46 pF | 0.99 pF | 2.0 nA (Iout1) | 17 kHz | 8 kHz |
+| id | 2 pF compensation, Q14 collectors, Q16 bases, mm1 and mp1 drains | 2.06 pF | 2.39 pF | 61 nA (Id, its least) | 180 kHz | 160 kHz |
+| x (divider) | Q12, Q15a, Q15b and Q16 emitters, tail drains | 0.35 pF | 0.99 pF | 58 nA (Q16) | 1.0 MHz | 360 kHz |
+| c12 | Q12 diode, Q14 bases, In source | 60 fF | 0.56 pF | 13 nA (In) | 1.4 MHz | 150 kHz |
+| c2 (I2 mirror gate) | M8 to M11 gates, Q2 collector | 0.84 pF | 1.02 pF | 7 nA (I2) | 31 kHz | 26 kHz |
+| iin (input node) | Q4 and Q26 collectors, Q5 bases, M9 and mm2 drains | 0.34 pF | 0.55 pF | 7 nA (I1) | 126 kHz | 79 kHz |
+| n6 | M6 and M7 gates, M10 drain | 0.12 pF | | 7 nA (I2 copy) | 280 kHz | |
+| n1 | 1 pF compensation, Q19 collector, Q20 base, Mb1 drain | 1.03 pF | | 120 nA (Q19) | 720 kHz | |
+| n1r | 1 pF compensation, Q19r collector, Q20r base, Mb2 drain | 1.04 pF | | 240 nA (Q19r) | 1.4 MHz | |
+
+The buffer loops hold vcp and s4. Their admittance in the `.ac` run stays
+above 7.7 uS and 12 uS from 10 kHz to 10 MHz, while 0.89 pF takes 0.56 uS at
+100 kHz. On id, n1 and n1r the pole is the crossover of the divider's or the
+buffer's loop, set by its compensation capacitor. The input node also
+carries the host's 2 pF, which moves its pole to 18 kHz at the 7 nA trough
+(17 kHz extracted).
+
+In the 1 kHz transient the troughs are shallower than the 7 nA bound. I+
+and I- reach 8.3 nA (cm and cp at 39 kHz) and I1 and I2 reach 11.5 nA, since
+the splitter sees the input less the feedback (c2 at 46 kHz schematic, 38 kHz
+extracted). Iout1 reaches 2.0 nA, and about 1.5 nA when the input lies well
+above fc.
+
+Four nodes stay under R9's 100 kHz on the schematic: cm and cp at 35 kHz, c2
+at 31 kHz and c15a at 17 kHz. Each carries gates of 64 um2 signal mirrors,
+sized for flicker noise and matching, and c15a also rests at only 6.5 nA.
+The extracted wiring of the leaves moves iin under it as well (79 kHz) and
+roughly doubles c15a. R9's bound is therefore not met as written.
+
+THD at 120 nA peak still meets its 2% row at every corner (thd bench,
+`signoff sim` with the extracted leaves): 1.37% at tt, 1.38% at slow_cold and
+1.29% at fast_hot. On the schematic it is 0.42% at tt and 0.44% at fast_hot.
+The schematic run at slow_cold gave no figure, because the fc search found no
+operating point at ITUNE 100 nA. The extracted leaves raise THD about three
+times, and these runs do not show which of their nodes causes it.

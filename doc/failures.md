@@ -187,7 +187,7 @@ run that showed them (bench, corner, schematic).
 - Seen: loop_buffer 25 degrees at every corner against 45 (loops bench,
   schematic, second circuit).
 - Cause: the I+ and I- loops' emitters on V'C grew with the second circuit
-  (Q23 at four times Q24's area, the 32-unit Q22 and Q25), about 0.6 pF on
+  (Q23 at four times Q24's area, the 32-unit Q22 and Q25), an estimated 0.6 pF on
   the buffer's output, which pulled its second pole under the crossover.
 - Fix: 1 pF cap_cmim on Q20's base (and Q20r's): 69 degrees at slow_cold
   (2 pF gave 77).
@@ -226,3 +226,17 @@ run that showed them (bench, corner, schematic).
 - Fix: 64 units for the four pairs (Q4, Q15a, Q13b, Q15b, Q22, Q25, Q24, Q26),
   16 for Q3 to keep A2 A4 = A1 A3, and 32 instances of Nx=8 for the loop
   diodes.
+
+## Splitter loop margin with 64-unit arrays
+- Seen: loop_splitter 45.7 degrees at slow_cold (loops bench, leaves
+  extracted), against 58 with 32-unit arrays and 70 on the schematic; the
+  locked limit is 45 and the plan's target 60.
+- Run: the return ratio at slow_cold, ITUNE 0 (loops bench with its Bode
+  points printed): 36 at 100 Hz, a first pole near 5 kHz set by the host's
+  10 Mohm with 2 pF on the input node, unity at 80 kHz, -135 degrees at
+  100 kHz.
+- Attempts: 2 pF more on the input node gave 33 degrees, and 1 pF on the Q
+  node (Q3's diode with the bases of Q4 and Q15a) 40 degrees; both were
+  dropped.
+- State: met, with little margin. The second pole is not yet placed: the
+  candidates are the Q node and the splitter's degenerated I2 mirror gate.
