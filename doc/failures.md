@@ -240,3 +240,14 @@ run that showed them (bench, corner, schematic).
   dropped.
 - State: met, with little margin. The second pole is not yet placed: the
   candidates are the Q node and the splitter's degenerated I2 mirror gate.
+
+## Ops not found in some mismatch samples with the extracted 64-unit leaves
+- Seen: 1 of 30 offset samples (tt) and 3 of 30 tuning samples (fast_hot)
+  left no figure (CI run on a clean clone, leaves extracted). In each, the op
+  at ITUNE 100 nA failed gmin and source stepping, and the transient fallback
+  returned a state off the filter's rest (10 Hz gain -68 dB).
+- Cause, as far as the logs show: ngspice reports singular matrices at the
+  internal nodes of units in the extracted arrays while it steps gmin down to
+  1e-14; the extracted netlists also run every unit with self-heating on.
+- State: open. The rows stand in signoff/pending with the figures of the
+  samples that gave one (3.45 nA worst, 12.9 kHz worst).
