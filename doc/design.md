@@ -112,8 +112,13 @@ The systematic part at the nominal point is +0.6 nA at tt and +1.1 nA at
 fast_hot (ammeters in each pair's collectors, 32-unit arrays, schematic). It
 comes from the base currents of Q13b and Q15b, which the I2 path feeds and
 the I1 path does not (0.2 nA), from the VCM replica's 3 mV across the host's
-10 Mohm (0.3 nA) and from the VSD of the I+ output mirror (0.1 nA). With 1.15 nA sigma and +0.6 nA, the
-median worst of 30 is about 3.2 nA.
+10 Mohm (0.3 nA) and from the VSD of the I+ output mirror (0.1 nA). With
+1.15 nA sigma and +0.6 nA, the median worst of 30 is about 3.2 nA.
+
+The offset bench (tt, 30 fixed seeds, leaves extracted) gave 1.24 nA sigma
+about +0.2 nA and 3.45 nA at worst over the 29 samples that found an op.
+With the leaves from their schematics it gave 0.82 nA sigma about +0.9 nA
+and 2.97 nA at worst.
 
 The divider's Q12 and Q14 are shared by both dividers and cancel at rest.
 Q21 and Q23 set I- and I+ for the output and the feedback alike, so their
@@ -150,7 +155,10 @@ boost's current at rest and at 120 nA peak is held at most 0.1 nA.
 ## Stability
 
 The splitter's and the divider's followers and the buffer loop keep at least
-45 degrees at every corner at ITUNE 0 and 100 nA. The divider's tail grew to
+45 degrees at every corner at ITUNE 0 and 100 nA (loops bench, leaves
+extracted: 45.7, 62.9 and 62.3 degrees at worst, all at slow_cold). The
+splitter's loop misses the 60 degree target: the 64-unit arrays put about
+1 pF on its Q node, and its second pole is not yet placed. The divider's tail grew to
 eight In units (V3), which raises Q16's current and its pole. The emitters of
 the I+ and I- loops put about 0.9 pF on V'C and S4, so each buffer carries
 1 pF on its output device's base.
