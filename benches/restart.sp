@@ -4,7 +4,7 @@ perlog restart: 10 ms supply ramp and a brown-out to 0.3 V, ITUNE 0
 .include cells/divider.spice
 .include benches/harness.spice
 .control
-* Set gmin to 1e-15 S. At the options' 1e-11 S the 32 Q2 base-collector
+* Set gmin to 1e-15 S. At gmin 1e-11 S the 32 Q2 base-collector
 * junctions of a PTAT that is off feed about 0.4 nA into its base node, which
 * starts the bias loop without its start-up branch.
 option gmin=1e-15

@@ -10,7 +10,7 @@ vovl novl 0 dc 0 pwl(0 0 1 0)
 .param vcstart = 0
 .ic v(xdut.vc) = {vcstart}
 .control
-* Set gmin to 1e-15 S. At the options' 1e-11 S the 32 Q2 base-collector
+* Set gmin to 1e-15 S. At gmin 1e-11 S the 32 Q2 base-collector
 * junctions of a PTAT that is off feed about 0.4 nA into its base node, which
 * starts the bias loop without its start-up branch.
 option gmin=1e-15
