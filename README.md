@@ -45,8 +45,8 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit bfeff59, 60 minutes on
-8 cores of a loaded machine). split_loop and div_loop are simulated from
+From the sign-off run of CI on a clean clone (commit f970d58, 45 minutes on
+8 cores; verdict SIGNOFF OPEN, every miss in `signoff/pending`). split_loop and div_loop are simulated from
 their extracted layout, the other blocks from their schematics with
 estimated wire loads; benches in `benches/` as named in each row. "tt" is
 typical process, 1.3 V, 27 C; the worst is over tt, slow_cold (ss, wcs,
@@ -91,9 +91,8 @@ them. The drawn leaves pass their own sign-off (SIGNOFF PASS): split_loop
 
 The planted faults: the crossed divider outputs (function_tt) and the PTAT's
 start-up injector on the wrong net (slow_ramp_alive, caught at slow_cold) in
-the whole circuit, and a Q4 unit's emitter on X in split_loop (LVS). In this
-run the crossed-outputs patch did not apply to the divider as it stands; it was
-regenerated after the run.
+the whole circuit, and a Q4 unit's emitter on X in split_loop (LVS). All three
+are caught in that run.
 
 Rows that are open stand in `signoff/pending` with their reason. The review
 findings and their state are in `doc/design_review.rst`, each design failure
