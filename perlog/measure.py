@@ -40,10 +40,10 @@ func       --out V (--in V | --in-amp A) --tones HZ,HZ,... --fc HZ --window S
            index for all tones or one a tone. Prints err_db.
 
 settle     --vec V [--t0 S] [--tol 0.02] [--final X] [--hold 0.1]
-           [--name settle_ms|en_settle_ms|ovl_settle_ms] [--plot N]
+           [--name settle_ms|en_settle_ms|ovl_settle_ms|pre_settle_ms|ramp_settle_ms|bo_settle_ms] [--plot N]
            Settling time of V counted from t0 (the ramp or EN edge; default the
            start of the record), in ms; the record before t0 is ignored.
-           Prints settle_ms (or en_settle_ms, ovl_settle_ms).
+           Prints settle_ms (or the name given).
 
 overshoot  --vec V --step T:rise --step T:fall [...] [--plot N]
            Each edge's record runs from its time to the next edge (or the end);
@@ -734,7 +734,8 @@ def _instance(device):
 FIGURES = {
     "thd": ("thd_pct", "thd240_pct"),
     "func": ("err_db",),
-    "settle": ("settle_ms", "en_settle_ms", "ovl_settle_ms"),
+    "settle": ("settle_ms", "en_settle_ms", "ovl_settle_ms", "pre_settle_ms",
+               "ramp_settle_ms", "bo_settle_ms"),
     "overshoot": ("overshoot_pct",),
     "noise": ("dr_db",),
     "contributors": (),
