@@ -1,7 +1,7 @@
 perlog tune: fc at the ends of the control range (rows tune_low, tune_high)
-* ITUNE 0, 50 and 100 nA: each an op checked against a settled transient (R7),
-* then .ac (fc_meas.ctl); fc is the -3 dB corner against the 10 Hz gain. Prints fc_min_khz
-* (ITUNE 0) and fc_max_khz (ITUNE 100 nA); the middle point is only echoed.
+* ITUNE 0 and 100 nA: each an op checked against a settled transient (R7),
+* then .ac (fc_meas.ctl); fc is the -3 dB corner against the 10 Hz gain.
+* Prints fc_min_khz (ITUNE 0) and fc_max_khz (ITUNE 100 nA).
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
@@ -9,7 +9,7 @@ perlog tune: fc at the ends of the control range (rows tune_low, tune_high)
 bsig 0 ns i = 0
 .control
 set k = 0
-foreach it 0 50e-9 100e-9
+foreach it 0 100e-9
   alter vitset dc = $it
   source benches/op_check.ctl
   if $op_ok = 1
@@ -21,9 +21,6 @@ foreach it 0 50e-9 100e-9
         echo "fc_min_khz = $&fck"
       end
       if $k = 1
-        echo "middle of the range: ITUNE $it A gives fc $&fck kHz"
-      end
-      if $k = 2
         echo "fc_max_khz = $&fck"
       end
     end

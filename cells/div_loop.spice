@@ -214,4 +214,39 @@ xq15b_61 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_62 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_63 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_64 vc bb x vss npn13G2 Nx=1 selft=0
+* dummies at the array ends, 32 units: collector on S, base and emitter on VSS.
+* Every terminal on VSS left the kit's self-heating VBIC at zero bias, and
+* extracted, it made the op singular in 4 of 90 mismatch runs
+xqd_01 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_02 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_03 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_04 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_05 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_06 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_07 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_08 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_09 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_10 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_11 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_12 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_13 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_14 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_15 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_16 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_17 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_18 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_19 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_20 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_21 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_22 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_23 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_24 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_25 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_26 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_27 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_28 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_29 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_30 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_31 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_32 s vss vss vss npn13G2 Nx=1 selft=0
 .ends div_loop

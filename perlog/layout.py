@@ -36,8 +36,8 @@ BUS_GAP = 1.2
 
 # Placement tables, drawn as seen from above (first string is the top row).
 # Every array is point-symmetric about the centre, so each device's centroid
-# sits there. Row ends and corners hold dummies (D), and every unit has the
-# same orientation, so each half of a matched pair is wired alike.
+# sits there. Row ends and corners hold dummies (D, collector on S), and every
+# unit has the same orientation, so each half of a matched pair is wired alike.
 SPLIT_LOOP = {
     "ports": ["p", "q", "c2", "c4", "x", "s", "vss"],
     "devices": {
@@ -45,7 +45,7 @@ SPLIT_LOOP = {
         "B": ("Q3", "q", "q", "x"),
         "C": ("Q1", "p", "p", "s"),
         "E": ("Q2", "c2", "p", "x"),
-        "D": ("dummy", "vss", "vss", "vss"),
+        "D": ("dummy", "s", "vss", "vss"),
     },
     "rows": [
         "DDDAAAAAAADDD",
@@ -70,7 +70,7 @@ DIV_LOOP = {
         "G": ("Q13b", "bb", "bb", "s"),
         "F": ("Q15a", "c15a", "q", "x"),
         "H": ("Q15b", "vc", "bb", "x"),
-        "D": ("dummy", "vss", "vss", "vss"),
+        "D": ("dummy", "s", "vss", "vss"),
     },
     "rows": [
         "DDDFGHFGHFGHFGHFGDDD",

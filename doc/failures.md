@@ -243,11 +243,23 @@ run that showed them (bench, corner, schematic).
 
 ## Ops not found in some mismatch samples with the extracted 64-unit leaves
 - Seen: 1 of 30 offset samples (tt) and 3 of 30 tuning samples (fast_hot)
-  left no figure (CI run on a clean clone, leaves extracted). In each, the op
-  at ITUNE 100 nA failed gmin and source stepping, and the transient fallback
-  returned a state off the filter's rest (10 Hz gain -68 dB).
-- Cause, as far as the logs show: ngspice reports singular matrices at the
-  internal nodes of units in the extracted arrays while it steps gmin down to
-  1e-14; the extracted netlists also run every unit with self-heating on.
-- State: open. The rows stand in signoff/pending with the figures of the
-  samples that gave one (3.45 nA worst, 12.9 kHz worst).
+  left no figure (CI run on a clean clone, leaves extracted). The op at some
+  ITUNE failed gmin and source stepping, and the transient fallback returned
+  either an all-zero state or a state in which the filter passes nothing
+  (10 Hz gain -68 dB).
+- Cause 1: the dummies at the array ends had every terminal on VSS. At zero
+  bias the kit's VBIC makes the units' internal nodes singular, and with
+  self-heating on (the extracted netlists carry nx=1 only, so selft=1) the
+  temperature limiter receives NaN. Runs of the failing samples with the
+  dummies' collectors moved to S, or with selft=0 added, or with the dummies
+  removed, all found their ops; the first also halved the run time.
+- Cause 2: the core has a second DC solution, a state that passes nothing.
+  An .ac sweep runs its own op, and from some starting states gmin stepping
+  ends there. Starting guesses for the core's nodes steered every op of a
+  failing sample to the filter's rest.
+- Cause 3: the fc search kept one end of its bracket fixed (false position),
+  so from the 100 nA end it crept towards 1.6 kHz in six ops, each a chance
+  to fail. A secant through the last two points lands in two or three.
+- Fix: dummies with their collectors on S (layout and leaf schematics), the
+  core's starting guesses in the harness, the secant search, and the tune
+  bench's middle point dropped (it printed no figure).
