@@ -35,7 +35,8 @@ def test_tables_match_schematic(cell):
         assert len(row) == len(leaf["rows"][0])
         for letter in row:
             drawn[leaf["devices"][letter][0].upper()] += 1
-    drawn.pop("DUMMY", None)
+    # Name the dummies as the schematic does (xqd_01)
+    drawn["QD"] = drawn.pop("DUMMY", 0)
     assert drawn == schematic_units(cell)
 
 
