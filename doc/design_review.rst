@@ -120,9 +120,10 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - serious
      - The harness's sources sit flat at the supply, because the transient
        op takes a PWL at its time-zero value (0 V). With 32-unit arrays every
-       sample gave a figure; with the extracted 64-unit leaves 1 offset
-       sample and 3 tuning samples at fast_hot still find no op at ITUNE
-       100 nA (open, pending).
+       sample gave a figure. With the extracted 64-unit leaves, the dummies'
+       collectors moved to S, starting guesses for the core's nodes and a
+       secant fc search give 30 of 30 offset samples and 29 of 30 tuning
+       samples at fast_hot (sample 20 open, pending).
      - offset and tune rows over 30 fixed seeds.
    * - V5
      - The planted PTAT start-up fault was not caught: a 10 us ramp couples

@@ -263,3 +263,11 @@ run that showed them (bench, corner, schematic).
 - Fix: dummies with their collectors on S (layout and leaf schematics), the
   core's starting guesses in the harness, the secant search, and the tune
   bench's middle point dropped (it printed no figure).
+- Result: 30 of 30 offset samples at tt gave a figure, worst 3.45 nA, and 29
+  of 30 tuning samples at fast_hot (signoff sim, leaves extracted).
+- Still open: fast_hot sample 20. Its op at ITUNE 0 fails gmin and source
+  stepping even with the guesses. The transient op then finds the right
+  state, but every later analysis of the same run lands in an all-zero state
+  or one that passes nothing (10 Hz gain -98 dB), with or without source
+  stepping. A transient op without its supply ramp did not finish within 8
+  minutes. The row stays in signoff/pending.
