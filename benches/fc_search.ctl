@@ -3,11 +3,10 @@
 * In: shell variable fc_target. Out: shell variables itune_set (A), fc_found
 * (Hz) and fc_ok (1 only when the bracket held, fc(0) <= target <= fc(100 nA),
 * every meas succeeded and the corner lies within 0.5% of the target).
-* fc is close to linear in ITUNE but bends at the low end, so each step is a
-* secant through the last two points, kept inside the bracket (a step that
-* would leave it bisects instead); at most six steps, each an .ac sweep with
-* its own op (fc_meas.ctl). State is kept in shell variables, which outlive
-* the plots.
+* fc is close to linear in ITUNE (In = In0 + ITUNE), so a secant step from
+* the bracket's ends lands within a few tenths of a percent; at most six
+* steps, each an op and an .ac sweep (fc_meas.ctl), each kept inside the
+* bracket. State is kept in shell variables, which outlive the plots.
 .control
 set fc_ok = 0
 set itune_set = 0
@@ -18,6 +17,7 @@ set nbad = 0
 set k = 0
 foreach iend 0 100e-9
   alter vitset dc = $iend
+  op
   source benches/fc_meas.ctl
   let fce = $fc_hz
   if fce < 0
@@ -31,7 +31,7 @@ foreach iend 0 100e-9
   set k = 1
 end
 
-* secant steps from the last two points, inside the bracket
+* secant steps between the nearest points on either side
 if $nbad = 0
   let inside = ($fc_lo <= $fc_target) & ($fc_hi >= $fc_target)
   if inside = 1
@@ -39,17 +39,12 @@ if $nbad = 0
     set fa = $fc_lo
     set ib = 100e-9
     set fb = $fc_hi
-    set ilo = 0
-    set ihi = 100e-9
     set k = 0
     while $k < 6
-      let midv = $ib + ($ia - $ib) * ($fc_target - $fb) / ($fa - $fb)
-      let out = (midv <= $ilo) | (midv >= $ihi)
-      if out = 1
-        let midv = ($ilo + $ihi) / 2
-      end
+      let midv = $ia + ($ib - $ia) * ($fc_target - $fa) / ($fb - $fa)
       set mid = "$&midv"
       alter vitset dc = $mid
+      op
       source benches/fc_meas.ctl
       let fcm = $fc_hz
       if fcm < 0
@@ -62,14 +57,12 @@ if $nbad = 0
         break
       end
       if fcm < $fc_target
-        set ilo = $mid
+        set ia = $mid
+        set fa = $fcv
       else
-        set ihi = $mid
+        set ib = $mid
+        set fb = $fcv
       end
-      set ia = $ib
-      set fa = $fb
-      set ib = $mid
-      set fb = $fcv
       let kk = $k + 1
       set k = "$&kk"
     end

@@ -271,3 +271,10 @@ run that showed them (bench, corner, schematic).
   or one that passes nothing (10 Hz gain -98 dB), with or without source
   stepping. A transient op without its supply ramp did not finish within 8
   minutes. The row stays in signoff/pending.
+- Taken back: the core's starting guesses (set at tt values) and the secant
+  search broke the nominal slow_cold runs in the clean-clone CI on f8aa69c.
+  The .ac op landed in wrong states (tune_high 0.028 kHz, loops -65 degrees),
+  and the search divided by zero on two equal corners. The harness and
+  fc_search.ctl are back at their earlier versions. The dummies on S, the
+  tune bench without its middle point and one thread a run stay. The offset
+  and tuning rows are pending again.
