@@ -121,9 +121,9 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The harness's sources sit flat at the supply, because the transient
        op takes a PWL at its time-zero value (0 V). With 32-unit arrays every
        sample gave a figure. With the extracted 64-unit leaves, the dummies'
-       collectors moved to S, starting guesses for the core's nodes and a
-       secant fc search give 30 of 30 offset samples and 29 of 30 tuning
-       samples at fast_hot (sample 20 open, pending).
+       collectors are on S. Start guesses for the core and a secant fc search
+       gave 30 of 30 offset samples at tt but broke slow_cold, and were taken
+       back. Open, pending.
      - offset and tune rows over 30 fixed seeds.
    * - V5
      - The planted PTAT start-up fault was not caught: a 10 us ramp couples
