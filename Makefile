@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
 LEAVES  := signoff/split_loop.toml signoff/div_loop.toml
 
-.PHONY: sim test pytest signoff pending crossings layout model datasheet clean
+.PHONY: sim test pytest signoff pending crossings layout model plots application datasheet clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -33,9 +33,32 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) -m perlog.layout --out build/gds
 
-# Parts of the specification not built yet (listed in signoff/pending).
-model datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# Long records from the model, once, outside CI (doc/records.md). A run that
+# fails does not stop make: perlog.records writes it down as a failed record
+# and then exits with an error. The model bench runs two ngspice at once, so
+# its corners run one at a time.
+RECORDS := build/records
+model: layout
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 1 --out $(RECORDS)/model
+	-$(SIGNOFF) sim $(CONFIG) noise --corner tt --out $(RECORDS)/noise
+	-$(SIGNOFF) sim records/perlog_records.toml noise_spectrum --corner tt --out $(RECORDS)/noise_spectrum
+	python3 -m perlog.records --runs $(RECORDS) --out doc/records.md --data $(RECORDS)/records.json
+
+# The datasheet's curves in doc/: the model's from the last make model, the
+# transistors' from the record decks (records/perlog_records.toml)
+plots: layout
+	-$(SIGNOFF) sim records/perlog_records.toml fc_sweep startup_curve --corner tt,slow_cold,fast_hot -j 2 --out $(RECORDS)/curves
+	-$(SIGNOFF) sim records/perlog_records.toml fc_temp --corner tt --out $(RECORDS)/fc_temp
+	python3 -m perlog.plots --data $(RECORDS)/records.json --runs $(RECORDS) --out doc
+
+# The datasheet's application circuits at tt: two PERLOGs in cascade, and
+# ITUNE from a PTAT source (records/perlog_application.toml)
+application: layout
+	$(SIGNOFF) sim records/perlog_application.toml cascade ptat_tune --corner tt -j 2 --out $(RECORDS)/application
+
+# The datasheet's table from the last sign-off run (make signoff first)
+datasheet:
+	python3 -m perlog.datasheet build/signoff/perlog/spec/values.csv
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ if [ -n "$missing" ]; then
   apt-get install -y -q $missing
 fi
 
-python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest
+python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest spicelib==1.6.4
 
 # klayout.db draws the leaves (perlog/layout.py)
 python3 -c 'import klayout.db' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check klayout

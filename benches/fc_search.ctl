@@ -1,26 +1,50 @@
 *ng_script
 * fc_search: the ITUNE current that puts the .ac -3 dB corner at $fc_target Hz
 * In: shell variable fc_target. Out: shell variables itune_set (A), fc_found
-* (Hz) and fc_ok (1 only when the bracket held, fc(0) <= target <= fc(100 nA),
-* every meas succeeded and the corner lies within 0.5% of the target).
-* fc is close to linear in ITUNE (In = In0 + ITUNE), so a secant step from
-* the bracket's ends lands within a few tenths of a percent; at most six
-* steps, each an op and an .ac sweep (fc_meas.ctl), each kept inside the
-* bracket. State is kept in shell variables, which outlive the plots.
+* (Hz), fc_reset (1 after a retry's reset) and fc_ok (1 only when the bracket
+* held, fc(0) <= target <= fc(100 nA), every meas succeeded and the corner
+* lies within 0.5% of the target).
+* fc bends at the low end of ITUNE, so each step is a secant through the last
+* two points, kept inside the bracket (a step that would leave it, or two
+* equal corners, bisects instead). At most six steps, each an op and an .ac
+* sweep (fc_meas.ctl); the op before the .ac is kept, because the sweep's own
+* op alone can end in the core's dead state. An op can still end there (10 Hz
+* gain near -68 dB, where the filter's is 0 dB). Each op starts from the last
+* solution, so a dead one is retried once after a reset, from a slightly
+* different ITUNE (offset, tt, sample 27: neither a reset at the same ITUNE
+* nor another ITUNE without a reset left the dead state). A reset keeps the
+* mismatch sample but drops every alter and option of the caller, so it sets
+* fc_reset = 1 for a caller that must refuse its figure then. State is kept
+* in shell variables, which outlive the plots.
 .control
 set fc_ok = 0
 set itune_set = 0
 set fc_found = 0
+set fc_reset = 0
 set nbad = 0
 
-* the bracket: ITUNE 0 and 100 nA
+* take the bracket's ends: ITUNE 0 and 100 nA
 set k = 0
 foreach iend 0 100e-9
   alter vitset dc = $iend
   op
   source benches/fc_meas.ctl
+
+  * retry a dead op once from a point 0.1 nA inside the range
+  let dead = (g0 lt -6) | ($fc_hz lt 0)
+  if dead = 1
+    echo "fc_search: the op at ITUNE $iend A passes nothing (10 Hz gain $&g0 dB); retried 0.1 nA inside"
+    let iendv = $iend * 0.998 + 0.1e-9
+    set iendr = "$&iendv"
+    reset
+    set fc_reset = 1
+    alter vitset dc = $iendr
+    op
+    source benches/fc_meas.ctl
+  end
   let fce = $fc_hz
-  if fce < 0
+  let dead = (g0 lt -6) | (fce lt 0)
+  if dead = 1
     set nbad = 1
   end
   if $k = 0
@@ -31,7 +55,7 @@ foreach iend 0 100e-9
   set k = 1
 end
 
-* secant steps between the nearest points on either side
+* step by secants inside the bracket
 if $nbad = 0
   let inside = ($fc_lo <= $fc_target) & ($fc_hi >= $fc_target)
   if inside = 1
@@ -39,15 +63,40 @@ if $nbad = 0
     set fa = $fc_lo
     set ib = 100e-9
     set fb = $fc_hi
+    set ilo = 0
+    set ihi = 100e-9
     set k = 0
     while $k < 6
-      let midv = $ia + ($ib - $ia) * ($fc_target - $fa) / ($fb - $fa)
+      let dfab = $fb - $fa
+      if abs(dfab) > 1e-3
+        let midv = $ib + ($ia - $ib) * ($fc_target - $fb) / ($fa - $fb)
+      else
+        let midv = ($ilo + $ihi) / 2
+      end
+      let out = (midv <= $ilo) | (midv >= $ihi)
+      if out = 1
+        let midv = ($ilo + $ihi) / 2
+      end
       set mid = "$&midv"
       alter vitset dc = $mid
       op
       source benches/fc_meas.ctl
+
+      * retry a dead op once from a point 0.2% higher
+      let dead = (g0 lt -6) | ($fc_hz lt 0)
+      if dead = 1
+        echo "fc_search: the op at ITUNE $mid A passes nothing (10 Hz gain $&g0 dB); retried 0.2% higher"
+        let midv = $mid * 1.002
+        set mid = "$&midv"
+        reset
+        set fc_reset = 1
+        alter vitset dc = $mid
+        op
+        source benches/fc_meas.ctl
+      end
       let fcm = $fc_hz
-      if fcm < 0
+      let dead = (g0 lt -6) | (fcm lt 0)
+      if dead = 1
         set nbad = 1
         break
       end
@@ -57,12 +106,14 @@ if $nbad = 0
         break
       end
       if fcm < $fc_target
-        set ia = $mid
-        set fa = $fcv
+        set ilo = $mid
       else
-        set ib = $mid
-        set fb = $fcv
+        set ihi = $mid
       end
+      set ia = $ib
+      set fa = $fb
+      set ib = $mid
+      set fb = $fcv
       let kk = $k + 1
       set k = "$&kk"
     end

@@ -12,6 +12,12 @@ set trun = $temp
 option temp=27
 set fc_target = 1600
 source benches/fc_search.ctl
+
+* a reset in the search drops the 27 C option: refuse the setting then
+if $fc_reset = 1
+  echo "no figure: the search reset the circuit, so its setting was not found at 27 C"
+  set fc_ok = 0
+end
 if $fc_ok = 1
   echo "1.6 kHz setting at 27 C: ITUNE $itune_set A; run temperature $trun C"
   option temp=$trun
@@ -20,9 +26,13 @@ if $fc_ok = 1
   if $op_ok = 1
     source benches/fc_meas.ctl
     let fce = $fc_hz
-    if fce > 0
+
+    * refuse the core's dead state, which passes op_check
+    if fce > 0 & abs(g0) < 1
       let fck = fce / 1000
       echo "fc_khz = $&fck"
+    else
+      echo "tempco: no fc, 10 Hz gain $&g0 dB, corner $&fce Hz"
     end
   end
 end

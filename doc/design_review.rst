@@ -121,10 +121,14 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The harness's sources sit flat at the supply, because the transient
        op takes a PWL at its time-zero value (0 V). With 32-unit arrays every
        sample gave a figure. With the extracted 64-unit leaves, the dummies'
-       collectors are on S. Start guesses for the core and a secant fc search
-       gave 30 of 30 offset samples at tt but broke slow_cold, and were taken
-       back. Open, pending.
-     - offset and tune rows over 30 fixed seeds.
+       collectors are on S. The core's second, dead DC state (10 Hz gain
+       near -68 dB) still caught some ops, so the fc search takes secant
+       steps with an op before each .ac (three steps in place of six), and
+       fc_search.ctl and tune_point.ctl retry a dead op once from a nearby
+       ITUNE. Offset: 30 of 30 samples, worst 3.45 nA (offset bench, tt,
+       signoff sim, extracted loops).
+     - offset row (30 seeds, tt); tune_low_mismatch (tune_floor, slow_cold)
+       and tune_high_mismatch (tune_top, fast_hot), 30 seeds each.
    * - V5
      - The planted PTAT start-up fault was not caught: a 10 us ramp couples
        the PTAT on.

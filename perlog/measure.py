@@ -1,12 +1,16 @@
 """PERLOG measurements"""
 
 import argparse
+import logging
 import math
 import re
 import sys
+import tempfile
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
 
 __all__ = [
     "MeasureError", "Plot", "read_raw", "find_plot", "thd_pct", "tone_amplitude",
@@ -118,6 +122,20 @@ class Plot:
     __getitem__ = vector
 
 
+@dataclass
+class _Span:
+    """A plot's checked header and where its header and data lie in the file."""
+    head: dict
+    flags: tuple
+    dims: tuple
+    variables: list
+    npoints: int
+    binary: bool
+    header_start: int
+    data_start: int
+    data_end: int
+
+
 _HEADER_KEYS = ("title", "date", "plotname", "flags", "no. variables",
                 "no. points", "dimensions", "command", "option")
 _VAR_LINE = re.compile(r"^\s+(\d+)\s+(\S+)\s+([A-Za-z][\w-]*)((?:\s+\w+=\S+)*)\s*$")
@@ -126,6 +144,11 @@ _VAR_LINE = re.compile(r"^\s+(\d+)\s+(\S+)\s+([A-Za-z][\w-]*)((?:\s+\w+=\S+)*)\s
 _VAR_LINE_TAB = re.compile(r"^\s*(\d+)\t([^\t]+)\t([A-Za-z][\w-]*)((?:\s+\w+=\S+)*)\s*$")
 _DATA_LINE = re.compile(rb"^(Binary|Values):[ \t]*\r?\n", re.M | re.I)   # ends a header
 _TEXT_LINE = re.compile(rb"^[ \t]*[A-Za-z]", re.M)       # ends an ASCII values block
+
+# spicelib logs warnings of its own: keep them off stderr, where an error
+# line must never read as a figure
+logging.getLogger("spicelib").addHandler(logging.NullHandler())
+logging.getLogger("spicelib").propagate = False
 
 
 def _parse_header(lines, where, repeats=False):
@@ -199,54 +222,19 @@ def _parse_header(lines, where, repeats=False):
     return head, flags, dims, variables, npoints
 
 
-def _values_ascii(text, nvars, npoints, cplx, where):
-    """The 'Values:' block: per point an index, then nvars numbers."""
-    tokens = text.split()
-    per_point = nvars + 1
-    if len(tokens) != npoints * per_point:
-        raise MeasureError(f"{where}: {len(tokens)} value tokens, header needs "
-                           f"{npoints} points of {per_point} (truncated or garbled)")
-    table = np.array(tokens, dtype=object).reshape(npoints, per_point)
-    try:
-        index = [int(x) for x in table[:, 0]]
-    except ValueError:
-        raise MeasureError(f"{where}: garbled point index") from None
-    if index != list(range(npoints)):
-        raise MeasureError(f"{where}: point indices out of order")
-    try:
-        if cplx:
-            parts = [tok.split(",") for tok in table[:, 1:].ravel()]
-            if any(len(p) != 2 for p in parts):
-                raise ValueError
-            vals = np.array(parts, dtype=float)
-            return (vals[:, 0] + 1j * vals[:, 1]).reshape(npoints, nvars)
-        return table[:, 1:].astype(float)
-    except ValueError:
-        raise MeasureError(f"{where}: garbled number in the values") from None
+def _layout(blob, path, repeats):
+    """Every plot's checked header and the extent of its data, as a list of _Span.
 
-
-def read_raw(path, repeats=False):
-    """Read an ngspice raw file (binary or ASCII, real or complex, one or more
-    plots) and return a list of Plot. Raises MeasureError on a missing file, a
-    garbled header, or data shorter or longer than the header says. A repeated
-    vector name is garbled too, unless repeats is set: PSP names two of its
-    noise sources `_flicker`, so the integrated noise plot repeats names, and
-    the k-th copy is then kept as NAME#k."""
-    try:
-        with open(path, "rb") as fh:
-            blob = fh.read()
-    except OSError as exc:
-        raise MeasureError(f"cannot read raw file {path}: {exc.strerror}") from None
-    if not blob:
-        raise MeasureError(f"{path}: empty raw file")
-
-    plots = []
+    spicelib reads the values but passes much that is not a whole ngspice raw
+    file (unknown header lines and flags, miscounted variables, a plot cut in
+    its header, a number cut short, bytes left over): the file is walked here
+    first, and every byte of it must belong to a plot."""
+    spans = []
     pos = 0
-    while pos < len(blob):
-        if not blob[pos:].strip():
-            break                                   # trailing blank lines
-        where = f"{path}, plot {len(plots)}"
-        # the header ends at a 'Binary:' or 'Values:' line
+    while blob[pos:].strip():
+        where = f"{path}, plot {len(spans)}"
+
+        # find the header's end
         m = _DATA_LINE.search(blob, pos)
         if not m:
             raise MeasureError(f"{where}: no 'Binary:' or 'Values:' line (garbled or cut header)")
@@ -257,48 +245,123 @@ def read_raw(path, repeats=False):
         head, flags, dims, variables, npoints = _parse_header(
             header_text.splitlines(), where, repeats)
         nvars = len(variables)
-        cplx = "complex" in flags
         start = m.end()
-        if m.group(1).lower() == b"binary":
-            width = 2 if cplx else 1
-            nbytes = npoints * nvars * width * 8
-            if len(blob) - start < nbytes:
+        binary = m.group(1).lower() == b"binary"
+
+        # find the data's end
+        if binary:
+            nbytes = npoints * nvars * (16 if "complex" in flags else 8)
+            end = start + nbytes
+            if end > len(blob):
                 raise MeasureError(f"{where}: binary block cut: {len(blob) - start} bytes, "
                                    f"header needs {nbytes}")
-            arr = np.frombuffer(blob, dtype="<f8", count=npoints * nvars * width,
-                                offset=start)
-            if cplx:
-                arr = arr[0::2] + 1j * arr[1::2]
-            table = arr.reshape(npoints, nvars)
-            pos = start + nbytes
         else:
             nxt = _TEXT_LINE.search(blob, start)
             end = nxt.start() if nxt else len(blob)
             if not blob[start:end].endswith(b"\n"):
                 # ngspice ends every value line: a cut file may end in a number
                 raise MeasureError(f"{where}: values cut inside a line (truncated)")
-            try:
-                text = blob[start:end].decode("ascii")
-            except UnicodeDecodeError:
-                raise MeasureError(f"{where}: garbled values (not text)") from None
-            table = _values_ascii(text, nvars, npoints, cplx, where)
-            pos = end
-        # what follows a plot is another plot's header or nothing
-        rest = blob[pos:].lstrip()
+            tokens = len(blob[start:end].split())
+            if tokens != npoints * (nvars + 1):
+                raise MeasureError(f"{where}: {tokens} value tokens, header needs "
+                                   f"{npoints} points of {nvars + 1} (truncated or garbled)")
+
+        # check what follows: another plot's header or nothing
+        rest = blob[end:].lstrip()
         if rest and not rest[:6].lower() == b"title:":
             raise MeasureError(f"{where}: stray data after the plot (garbled or mis-sized)")
-
-        data = {}
-        for j, (vname, vtype) in enumerate(variables):
-            col = np.array(table[:, j])
-            if cplx and vtype == "frequency":
-                col = col.real.copy()
-            data[vname] = col
-        plots.append(Plot(title=head["title"], date=head["date"], name=head["plotname"],
-                          flags=flags, variables=variables, data=data, dims=dims))
-    if not plots:
+        spans.append(_Span(head, flags, dims, variables, npoints, binary, pos, start, end))
+        pos = end
+    if not spans:
         raise MeasureError(f"{path}: no plot in the raw file")
+    return spans
+
+
+def _spicelib_copy(blob, spans):
+    """The file as spicelib can read it: each plot's variable lines carry the
+    names of its span (NAME#k for a repeated name), and each ASCII values
+    block ends in a blank line. The data is copied unchanged."""
+    out = []
+    for span in spans:
+        lines = blob[span.header_start:span.data_start].decode("utf-8").splitlines()
+        first = next(i for i, line in enumerate(lines) if line.strip().lower() == "variables:") + 1
+        for i, (vname, vtype) in enumerate(span.variables):
+            lines[first + i] = f"\t{i}\t{vname}\t{vtype}"
+        out.append(("\n".join(lines) + "\n").encode("utf-8"))
+        out.append(blob[span.data_start:span.data_end])
+        if not span.binary:
+            out.append(b"\n")
+    return b"".join(out)
+
+
+def _spicelib_plots(source, spans, path):
+    """The plots of `source` as spicelib reads them, checked against the spans."""
+    try:
+        raw = RawRead(source, traces_to_read=None, dialect="ngspice", verbose=False)
+        found = raw.plots
+        if len(found) != len(spans):
+            raise MeasureError(f"{path}: spicelib finds {len(found)} plots, "
+                               f"the file holds {len(spans)}")
+        plots = []
+        for k, (span, plot) in enumerate(zip(spans, found)):
+            where = f"{path}, plot {k}"
+            names = [v for v, _ in span.variables]
+            if (plot.get_plot_name() != span.head["plotname"] or plot.nPoints != span.npoints
+                    or list(plot.get_trace_names()) != names):
+                raise MeasureError(f"{where}: spicelib reads another header than the file's")
+            plot.read_trace_data(set(names))
+
+            # copy each vector out of spicelib
+            cplx = "complex" in span.flags
+            data = {}
+            for j, (vname, vtype) in enumerate(span.variables):
+                col = np.array(plot.get_trace(j).data)
+                if col.shape != (span.npoints,):
+                    raise MeasureError(f"{where}: {vname} holds {col.size} points, "
+                                       f"header says {span.npoints}")
+                if cplx and vtype == "frequency":
+                    col = col.real.copy()
+                data[vname] = col
+            plots.append(Plot(title=span.head["title"], date=span.head["date"],
+                              name=span.head["plotname"], flags=span.flags,
+                              variables=span.variables, data=data, dims=span.dims))
+    except MeasureError:
+        raise
+    except Exception as exc:                    # noqa: BLE001 - spicelib raises many kinds
+        raise MeasureError(f"{path}: spicelib cannot read it "
+                           f"({type(exc).__name__}: {exc})") from None
     return plots
+
+
+def read_raw(path, repeats=False):
+    """Read an ngspice raw file (binary or ASCII, real or complex, one or more
+    plots) with spicelib's RawRead and return a list of Plot. Raises
+    MeasureError on a missing file, a garbled header, or data shorter or
+    longer than the header says. A repeated vector name is garbled too, unless
+    repeats is set: PSP names two of its noise sources `_flicker`, so the
+    integrated noise plot repeats names, and the k-th copy is then kept as
+    NAME#k."""
+    try:
+        with open(path, "rb") as fh:
+            blob = fh.read()
+    except OSError as exc:
+        raise MeasureError(f"cannot read raw file {path}: {exc.strerror}") from None
+    if not blob:
+        raise MeasureError(f"{path}: empty raw file")
+    spans = _layout(blob, path, repeats)
+
+    # read binary files as they are
+    numbered = repeats and any("#" in vname for span in spans for vname, _ in span.variables)
+    if not numbered and all(span.binary for span in spans):
+        return _spicelib_plots(path, spans, path)
+
+    # read a copy otherwise, because spicelib keys vectors by name (a repeated
+    # name fails) and loops for ever on an ASCII plot that a header follows
+    # without a blank line between them, as ngspice writes it (spicelib 1.6.4)
+    with tempfile.TemporaryDirectory(prefix="perlog_raw_") as folder:
+        copy = Path(folder) / "copy.raw"
+        copy.write_bytes(_spicelib_copy(blob, spans))
+        return _spicelib_plots(copy, spans, path)
 
 
 def find_plot(plots, kind, index=None):

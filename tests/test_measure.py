@@ -572,6 +572,63 @@ def test_garbage_file_raises(tmp_path):
         read_raw(path)
 
 
+# spicelib 1.6.4's RawRead reads the files of the next two tests without an
+# error (it drops a plot cut in its header and ignores bytes after the last
+# plot); read_raw checks the layout of the file itself
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_cut_inside_a_later_header_raises(tmp_path, binary):
+    path = tmp_path / "two.raw"
+    write_raw(path, small_plots(), binary=binary)
+    data = path.read_bytes()
+    second = data.index(b"Title:", 1)
+    for cut in (second + 6, second + 60, data.index(b"Variables:", second)):
+        bad = tmp_path / f"cut_{cut}.raw"
+        bad.write_bytes(data[:cut])
+        with pytest.raises(MeasureError):
+            read_raw(bad)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+@pytest.mark.parametrize("tail", [b"\x00" * 8, b"1.5e-3\n", b"x" * 40, b"Title: cut\n"])
+def test_stray_bytes_after_the_last_plot_raise(tmp_path, binary, tail):
+    path = tmp_path / "two.raw"
+    write_raw(path, small_plots(), binary=binary)
+    assert len(read_raw(path)) == 2
+    path.write_bytes(path.read_bytes() + tail)
+    with pytest.raises(MeasureError):
+        read_raw(path)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_repeated_names_after_another_plot(tmp_path, binary):
+    path = tmp_path / "noise.raw"
+    f = np.linspace(100, 8000, 11)
+    name = "v(onoise_total_n.x1.nsg13_lv_nmos_flicker)"
+    write_raw(path, [("Noise Spectral Density Curves",
+                      [("frequency", "frequency"), ("onoise_spectrum", "voltage")],
+                      [f, np.full_like(f, 1e-12)]),
+                     ("Integrated Noise", [(name, "voltage"), (name, "voltage")],
+                      [np.array([1e-12]), np.array([2e-12])])], binary=binary)
+    with pytest.raises(MeasureError):
+        read_raw(path)
+    spectral, integrated = read_raw(path, repeats=True)
+    assert np.array_equal(spectral["onoise_spectrum"], np.full_like(f, 1e-12))
+    assert [v for v, _ in integrated.variables] == [name, name + "#2"]
+    assert integrated.data[name][0] == 1e-12 and integrated.data[name + "#2"][0] == 2e-12
+
+
+def test_cli_reads_ngspice_ascii(rc_raws):
+    """ngspice starts an ASCII plot's header right after the last value of the
+    plot before, which spicelib 1.6.4 alone loops on for ever: the command
+    line must finish, inside the timeout of cli(), with the binary file's
+    figure."""
+    args = ["--sig", "v(out)", "--f0", 1000, "--periods", 5]
+    ascii_dr = figures(cli("noise", rc_raws["ascii"], *args))["dr_db"]
+    assert ascii_dr == pytest.approx(figures(cli("noise", rc_raws["binary"], *args))["dr_db"],
+                                     abs=1e-9)
+
+
 # ---------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------

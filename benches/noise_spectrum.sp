@@ -1,0 +1,27 @@
+perlog noise_spectrum: output noise density at fc 1.6 kHz, 10 Hz to 100 kHz
+.include cells/perlog.spice
+.include cells/splitter.spice
+.include cells/divider.spice
+.include benches/harness.spice
+bsig 0 ns i = 0
+.control
+set fc_target = 1600
+source benches/fc_search.ctl
+if $fc_ok = 1
+  alter vitset dc = $itune_set
+  source benches/op_check.ctl
+  if $op_ok = 1
+    noise v(nout) iac dec 20 10 100k
+
+    * take the density plot, made just before the integrated one
+    setplot previous
+    write noise_spectrum.raw onoise_spectrum
+    let n1k = onoise_spectrum[40]
+    let f1k = frequency[40]
+    echo "onoise at $&f1k Hz: $&n1k A/sqrt(Hz)"
+    let npa = n1k * 1e12
+    echo "onoise_1k_pa = $&npa"
+  end
+end
+.endc
+.end

@@ -37,6 +37,9 @@ from 7 to 127 nA.
                                          +---------------------------------------------------+
 ```
 
+The datasheet, with pins, operating conditions, characteristics, typical
+curves, application circuits and layout, is `doc/datasheet.md`.
+
 Blocks, one subcircuit a file in `cells/`: `ptat`, `splitter` with its leaf
 `split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh`, and
 the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP IOUTN). The two leaves
@@ -108,12 +111,26 @@ come with the machine):
     bash setup.sh && make sim     # the filter at the typical corner: prints its function, tuning and supply figures
     bash setup.sh && make test    # what CI runs: pytest, the layout, then signoff run on every configuration in signoff/, then the open list
 
-`make layout` writes the leaves' GDS to `build/gds/` (never committed), and
-`make crossings` runs each block's shortest bench at the crossings (outside
-CI).
+`make layout` writes the leaves' GDS to `build/gds/` (never committed). The
+following targets run outside CI and record their results in `doc/`:
+
+| target | what it runs | result |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the corners | `doc/crossings.md` |
+| `make model` | the model bench at each corner, then the long records from the model (THD against amplitude and frequency, noise spectra, dynamic range, the range at 2% THD, class AB against class A) | `doc/records.md` |
+| `make plots` | the record decks (fc against ITUNE and temperature, start-up) and the datasheet's curves from the last `make model` | `doc/*.png` |
+| `make application` | two PERLOGs in cascade, and ITUNE from a PTAT source, at tt | the datasheet's application section |
+| `make datasheet` | the characteristics table from the last sign-off run's `spec/values.csv` | `doc/datasheet.md` |
+
+The model (`perlog/model.py`) is also a bench of the sign-off. At each corner
+it simulates the blocks (`blk_*` benches, the drawn loops extracted), fits its
+parameters to them, and compares its THD with the transistors' at the THD
+condition (row model_thd). Its fitted cosh departure is a row of its own
+(cosh_departure).
 
 The project needs ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`, KLayout's
-Python module, Python 3 with numpy, scipy, matplotlib and pytest, and
+Python module, Python 3 with numpy, scipy, matplotlib, pytest and spicelib
+(its RawRead reads ngspice's raw files in `perlog/measure.py`), and
 `signoff`, the machine's sign-off command, which judges every row of the
 specification at every corner and the drawn leaves' DRC, LVS and extracted
 simulation. Its last line is the verdict: only SIGNOFF PASS is signed off.
@@ -124,10 +141,15 @@ it is not a sign-off.
 
     cells/      one subcircuit a file, sizes with their reasons beside the devices
     benches/    plain ngspice decks, one a bench; harness.spice (source, load, output),
-                fc_search.ctl, fc_meas.ctl, op_check.ctl, power_up.ctl, loop_gain.ctl
+                fc_search.ctl, fc_meas.ctl, op_check.ctl, power_up.ctl, loop_gain.ctl,
+                tune_point.ctl, hold_rest.ctl
                 (control fragments); blk_* block benches
-    perlog/     measure.py (raw files in, figures out), layout.py (the drawn leaves)
+    perlog/     measure.py (raw files in, figures out), layout.py (the drawn leaves),
+                model.py (the model and its bench), records.py and plots.py (make model,
+                make plots), datasheet.py (the characteristics table)
+    records/    the record and application configurations and their decks (outside CI)
     signoff/    perlog.toml, split_loop.toml, div_loop.toml, their locked limits, pending
     crossings/  the crossings configuration (outside CI)
     tests/      pytest; cases/ (inputs written here), faults/ (deliberate test-bug patches)
-    doc/        design.md, design_review.rst, failures.md, crossings.md, layout pictures
+    doc/        datasheet.md, design.md, design_review.rst, failures.md, crossings.md,
+                records.md, the datasheet's curves and layout pictures

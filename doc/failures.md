@@ -278,3 +278,53 @@ run that showed them (bench, corner, schematic).
   fc_search.ctl are back at their earlier versions. The dummies on S, the
   tune bench without its middle point and one thread a run stay. The offset
   and tuning rows are pending again.
+- Fixed later: fc_search.ctl takes secant steps again but keeps the op
+  before each .ac, and bisects where two corners are equal. It reaches
+  1.6 kHz in three steps where false position took six (noise bench,
+  slow_cold: dr_db 66.236 against 66.234 dB before). An op that still ends
+  in the dead state (10 Hz gain under -6 dB) is retried once from an ITUNE
+  0.2% higher, since gmin stepping starts afresh at every op. Offset sample
+  27 at tt now gives 1.19 nA (it found the dead state at the search's
+  eighth op before). fast_hot sample 20 of the tuning rows gave a figure in
+  the CI run on 21c2388.
+
+## A `<` inside a control-script `let` is a redirection
+- Seen: the first dead-state retry in fc_search.ctl never fired, even when
+  forced, and the application cascade bench's validity checks never ran.
+- Cause: ngspice reads `<` in a `let` line as input redirection, so
+  `let dead = (g0 < -6)` leaves `dead` unset without an error. In an `if`
+  line, and as `<=`, it compares.
+- Fix: `lt` and `gt` in every `let` comparison. No other `let` in benches/
+  used `<` or `>`.
+
+## The model's block benches: DC states that the op does not check
+- Seen: while the block benches were written, a DC sweep of the held circuit
+  that followed op_check started from a state with the I+ mirror's node
+  above the supply, and op_check's transient left a `save` list that
+  dropped vectors that the next analysis needed.
+- Fix: op_check runs last in each block bench, after the sweeps and the
+  .ac runs, and each bench states its own `save` list before its sweeps.
+
+## Planted Id-copy fault timed out at slow_cold
+- Seen: in a full sign-off run, the model_fit bench under the fault
+  (tests/faults/id_copy_half_width.patch) had not finished at slow_cold
+  after 15 minutes; blk_sinhcosh alone took 13 minutes, against 1.3 without
+  the fault. The fault was not judged.
+- Cause: op_check's transient starts at 0 V supply, while the block
+  benches held C's node at the rest voltage (vhold). That first op failed
+  gmin and source stepping and fell back to the 5 ms transient op.
+- Fix: power_up.ctl ramps vhold with the supply when the bench sets
+  pu_hold. The faulted model_fit at slow_cold took 4.9 minutes and gave a
+  cosh departure of 11.7% against the 2% limit (signoff sim, leaves
+  extracted).
+
+## CI time over its 30 minute aim
+- Seen: 44 minutes for the CI run on 21c2388, of which 41 in the perlog
+  sign-off. The tuning samples (60 runs) and the offset samples (30) took
+  most of it.
+- Fix: the mismatch rows take one end of the control range each
+  (tune_floor at slow_cold, tune_top at fast_hot) in place of both; the fc
+  search takes three steps in place of six; op_check's settling transient
+  runs with a 5 us step limit (the settled supply current agrees with 1 us
+  to 1e-5, fast_hot). The model benches add about 35 CPU minutes.
+
