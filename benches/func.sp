@@ -1,7 +1,7 @@
 perlog func: the whole circuit as a low-pass at fc 1.6 kHz (rows function_tt, function)
 * First a rest check: 1 ms from power-up at ITUNE 0, zero input. A filter that
 * comes to rest (|Iout| under 20 nA, C off both rails) gets its 1.6 kHz setting
-* by bisection (fc_search), each op checked against a settled transient (R7).
+* by a secant search (fc_search), each op checked against a settled transient (R7).
 * Then one transient: rest to 1 ms, +10 nA from 1 to 2 ms, which must give
 * +10 nA (within 1 nA) out (R1) before any figure is printed, then 200 Hz and
 * 4 kHz together, 50 nA peak each; the post script takes each tone's gain over
@@ -49,7 +49,7 @@ else
 end
 if $run_ok = 1
   alter vitset dc = $itune_use
-  tran 1u 12m 0 1u
+  tran 1u 12m 0 4u
   meas tran p0 avg v(nout) from=0.6m to=1m
   meas tran p1 avg v(nout) from=1.6m to=2m
   let dpol = p1 - p0

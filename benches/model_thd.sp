@@ -16,7 +16,7 @@ if $fc_ok = 0
 end
 alter vitset dc = $itune_set
 save v(nout)
-tran 0.5u 8m 0 0.5u
+tran 0.5u 8m 0 2u
 write model_thd.raw v(nout)
 echo "itune_set = $itune_set"
 echo "fc_found = $fc_found"

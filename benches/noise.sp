@@ -26,7 +26,7 @@ if $fc_ok = 1
     let nt = onoise_total
     set nrms = "$&nt"
     echo "integrated output noise, 100 Hz to 8 kHz: $nrms A rms (schematic)"
-    tran 1u 9m 0 1u
+    tran 1u 9m 0 4u
     meas tran savg avg v(nout) from=4m to=9m
     meas tran srms rms v(nout) from=4m to=9m
     let sac = sqrt(srms^2 - savg^2)

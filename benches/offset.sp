@@ -11,7 +11,7 @@ set fc_target = 1600
 source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set
-  tran 1u 2m 0 1u
+  tran 1u 2m 0 5u
   meas tran io avg v(nout) from=1.6m to=2m
   let vio_t = v(iin) - v(vcm)
   meas tran vio avg vio_t from=1.6m to=2m

@@ -8,8 +8,7 @@
 set op_ok = 0
 set pu_ramp = 1
 source benches/power_up.ctl
-* a 5 us step limit: the settled figures agree with 1 us to 1e-5
-tran 1u 1.5m 0 5u
+tran 1u 1.5m 0 1u
 meas tran itr avg i(vdd) from=1.2m to=1.5m
 meas tran vtr avg v(xdut.vbp) from=1.2m to=1.5m
 set pu_ramp = 0

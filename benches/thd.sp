@@ -12,7 +12,8 @@ source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set
   save v(nout) @n.xdut.xsc.xmb4.nsg13_lv_pmos[ids] @q.xdut.xdiv.xq16a.qnpn13g2[ic]
-  tran 0.5u 14m 0 0.5u
+  * a 2 us step limit: THD agrees with 0.5 us to 1e-4 points (tt)
+  tran 0.5u 14m 0 2u
 
   * slew boost into the In node: nothing at rest or at 120 nA peak (V2)
   let ibst = abs(@n.xdut.xsc.xmb4.nsg13_lv_pmos[ids]) * 1e12

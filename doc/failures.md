@@ -281,16 +281,26 @@ run that showed them (bench, corner, schematic).
 - Fixed later: fc_search.ctl takes secant steps again but keeps the op
   before each .ac, and bisects where two corners are equal. It reaches
   1.6 kHz in three steps where false position took six (noise bench,
-  slow_cold: dr_db 66.236 against 66.234 dB before). An op that still ends
-  in the dead state (10 Hz gain under -6 dB) is retried once from an ITUNE
-  0.2% higher, since gmin stepping starts afresh at every op. Offset sample
-  27 at tt now gives 1.19 nA (it found the dead state at the search's
-  eighth op before). fast_hot sample 20 of the tuning rows gave a figure in
-  the CI run on 21c2388.
+  slow_cold: dr_db 66.236 against 66.234 dB before). Offset sample 27 at
+  tt now gives 1.19 nA, and all 30 samples give a figure, worst 3.45 nA
+  (signoff sim, extracted loops). fast_hot sample 20 of the tuning rows
+  gave a figure in the CI run on 21c2388.
+- An op that still ends in the dead state (10 Hz gain under -6 dB) is
+  retried once. Each op starts from the last solution, so the retry needs a
+  reset as well as a nearby ITUNE: with the old search, sample 27's eighth
+  op went dead, and the retry stayed dead at a 0.2% higher ITUNE without a
+  reset, stayed dead after a reset at the same ITUNE, and stayed dead after
+  op_check's settled transient (whose op fell to all-zero). A reset with a
+  0.2% higher ITUNE found the rest and gave 1.19 nA. A reset drops the
+  caller's `option temp`, so tempco refuses its setting after one. The
+  tuning rows' tune_point.ctl retries the same way, 0.1 nA inside the
+  range.
 
 ## A `<` inside a control-script `let` is a redirection
 - Seen: the first dead-state retry in fc_search.ctl never fired, even when
   forced, and the application cascade bench's validity checks never ran.
+  Also, `option temp=$var` in a sourced control file was refused (bad type)
+  or left the temperature unchanged, so fc_search does not restore one.
 - Cause: ngspice reads `<` in a `let` line as input redirection, so
   `let dead = (g0 < -6)` leaves `dead` unset without an error. In an `if`
   line, and as `<=`, it compares.
@@ -324,7 +334,13 @@ run that showed them (bench, corner, schematic).
   most of it.
 - Fix: the mismatch rows take one end of the control range each
   (tune_floor at slow_cold, tune_top at fast_hot) in place of both; the fc
-  search takes three steps in place of six; op_check's settling transient
-  runs with a 5 us step limit (the settled supply current agrees with 1 us
-  to 1e-5, fast_hot). The model benches add about 35 CPU minutes.
+  search takes three steps in place of six; the long transients run with
+  step limits of 2 us (thd, model_thd), 4 us (func, noise) and 5 us
+  (offset) in place of 0.5 to 1 us, which moved the figures at tt by at
+  most 5e-5 points of THD, 7e-5 dB of err_db and 3e-3 dB of dr_db. The
+  model benches add about 35 CPU minutes.
+- Taken back: a 5 us step limit in op_check's settling transient. It left
+  fast_hot sample 24 of tune_top with an op that failed gmin and source
+  stepping and fell back to the 5 ms transient op, which ran for more than
+  18 minutes (CI run on e2fe170). With 1 us the sample gives 13.58 kHz.
 
