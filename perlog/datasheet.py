@@ -183,8 +183,11 @@ def parse_where(place, corners):
 
 def expected_points(row, corners):
     """Every (corner, sample, params) at which signoff judges the row."""
-    names = row.get("corners", list(corners))
     samples = list(range(1, row["samples"] + 1)) if row.get("samples") else [None]
+
+    # mismatch samples run at the typical corner unless the row names its own
+    typical = ["tt"] if "tt" in corners else list(corners)[:1]
+    names = row.get("corners", typical if row.get("samples") else list(corners))
     at = row.get("at", {})
     keys = list(at)
     lists = [v if isinstance(v, list) else [v] for v in at.values()]

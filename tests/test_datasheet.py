@@ -196,3 +196,14 @@ def test_project_configuration_and_datasheet():
     text = (ROOT / "doc" / "datasheet.md").read_text()
     assert text.count(BEGIN) == 1 and text.count(END) == 1
     assert text.index(BEGIN) < text.index(END)
+
+
+def test_samples_without_corners_run_at_tt_only():
+    from perlog.datasheet import expected_points
+    print("mismatch row with no corners: tt samples only", flush=True)
+    corners = {"tt": {}, "slow_cold": {}, "fast_hot": {}}
+    points = expected_points({"samples": 3}, corners)
+    assert [p[:2] for p in points] == [("tt", 1), ("tt", 2), ("tt", 3)]
+    points = expected_points({"samples": 2, "corners": ["fast_hot"]}, corners)
+    assert {p[0] for p in points} == {"fast_hot"}
+    assert len(expected_points({}, corners)) == 3

@@ -48,15 +48,20 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit f970d58, 45 minutes on
-8 cores; verdict SIGNOFF OPEN, every miss in `signoff/pending`). split_loop and div_loop are simulated from
-their extracted layout, the other blocks from their schematics with
-estimated wire loads; benches in `benches/` as named in each row. "tt" is
-typical process, 1.3 V, 27 C; the worst is over tt, slow_cold (ss, wcs,
-1.2 V, 0 C) and fast_hot (ff, bcs, 1.4 V, 70 C), as the locked limits define
-them. The drawn leaves pass their own sign-off (SIGNOFF PASS): split_loop
-6132 um2, law error 3.2% at worst; div_loop 12508 um2, 6.1% at worst
-(blk_split_loop and blk_div_loop benches, extracted).
+From the sign-off run of CI on a clean clone (commit 04b4c40, 66 minutes on
+8 cores; verdict SIGNOFF PASS, nothing in `signoff/pending`). split_loop and
+div_loop are simulated from their extracted layout, the other blocks from
+their schematics with estimated wire loads; benches in `benches/` as named in
+each row. "tt" is typical process, 1.3 V, 27 C; the worst is over tt,
+slow_cold (ss, wcs, 1.2 V, 0 C) and fast_hot (ff, bcs, 1.4 V, 70 C), as the
+locked limits define them. The drawn leaves pass their own sign-off (SIGNOFF
+PASS): split_loop 6132 um2, law error 3.2% at worst; div_loop 12508 um2, 6.1%
+at worst (blk_split_loop and blk_div_loop benches, extracted). CI is over its
+30-minute aim: one tuning sample at fast_hot takes 25 minutes in ngspice's
+transient op (doc/failures.md). The model rows
+come from the model bench: the model's parameters are fitted at each corner
+to the block benches (extracted loops), and its THD is compared with the
+transistors'.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
@@ -65,21 +70,22 @@ them. The drawn leaves pass their own sign-off (SIGNOFF PASS): split_loop
 | dynamic_range: 1 kHz 120 nA peak over .noise 100 Hz-8 kHz (noise) | at least 66 dB | 66.6 dB | 66.2 dB (slow_cold) | met |
 | dynamic_range_stretch (noise) | at least 72 dB | 66.6 dB | 66.2 dB (slow_cold) | stretch, missed |
 | thd: 1 kHz, fc 1.6 kHz, 120 nA peak (thd) | at most 2% | 1.37% | 1.38% (slow_cold) | met |
-| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.91% | 5.06% (slow_cold) | stretch, missed at slow_cold |
+| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.91% | 5.07% (slow_cold) | stretch, missed at slow_cold |
 | tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.07 kHz | 1.31 kHz (slow_cold) | met |
 | tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 20.1 kHz | 14.6 kHz (fast_hot) | met |
-| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.66 (0 C), 1.51 (70 C) | met |
-| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | 3.45 nA worst of 29 | 1 sample found no op | open: pending |
+| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.67 (0 C), 1.52 (70 C) | met |
+| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | | 3.45 nA worst of 30 | met |
 | startup: supply current within 2% after the 10 us ramp, C from 0 V (startup) | at most 2 ms | 0.50 ms | 0.50 ms (tt) | met |
 | startup_alive: final supply current (startup) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
 | startup_rest: final output magnitude (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
 | startup_enable: settling after EN rises (startup) | at most 2 ms | 0.62 ms | 0.62 ms (tt) | met |
 | step_overshoot: 20 nA step at the 8 kHz setting (step) | at most 5% | 0.006% | 0.006% (fast_hot) | met |
 | quiescent_current: fc 1.6 kHz, ITUNE included (iq, tt) | at most 2.0 uA | 1.85 uA | (tt only) | met |
-| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 47.5 deg | 45.7 deg (slow_cold) | met |
-| loop_divider (loops) | at least 45 deg | 63.4 deg | 62.9 deg (slow_cold) | met |
+| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 47.4 deg | 45.6 deg (slow_cold) | met |
+| loop_divider (loops) | at least 45 deg | 63.7 deg | 63.2 deg (slow_cold) | met |
 | loop_buffer (loops) | at least 45 deg | 65.8 deg | 62.3 deg (slow_cold) | met |
-| model_thd: model against transistor THD (model) | at most 0.5 pp | not built | | open: pending |
+| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.10 pp | 0.21 pp (fast_hot) | met |
+| cosh_departure (project row): Id against VT dIfb/dV at rest, fitted by the model (model_fit) | at most 2% | 0.19% | 0.53% (fast_hot) | met |
 | boost_signal (project row): slew boost into In at rest and at 120 nA peak (thd) | at most 100 pA | 0.26 pA | 12.8 pA (fast_hot) | met |
 | slow_ramp (project row): settling after a 10 ms supply ramp (restart) | at most 2 ms | 0 ms | 0 ms | met |
 | slow_ramp_alive (project row): bias alive after the 10 ms ramp (restart) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
@@ -89,18 +95,18 @@ them. The drawn leaves pass their own sign-off (SIGNOFF PASS): split_loop
 | overload_rest (project row): output 7 ms after the overload (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
 | precharged_start (project row): settling from C at VDD (startup) | at most 2 ms | 0.66 ms | 0.78 ms (fast_hot) | met |
 | precharged_rest (project row) (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
-| tune_low_mismatch (project row): lowest fc, 30 samples at slow_cold (tune) | at most 1.6 kHz | | 1.52 kHz worst sample | met |
-| tune_high_mismatch (project row): highest fc, 30 samples at fast_hot (tune) | at least 8 kHz | | 12.9 kHz worst of 27 | open: 3 samples found no op, pending |
+| tune_low_mismatch (project row): fc at ITUNE 0, 30 samples at slow_cold (tune_floor) | at most 1.6 kHz | | 1.52 kHz worst sample | met |
+| tune_high_mismatch (project row): fc at ITUNE 100 nA, 30 samples at fast_hot (tune_top) | at least 8 kHz | | 12.9 kHz worst sample | met |
 
 The planted faults: the crossed divider outputs (function_tt) and the PTAT's
 start-up injector on the wrong net (slow_ramp_alive, caught at slow_cold) in
-the whole circuit, and a Q4 unit's emitter on X in split_loop (LVS). All three
-are caught in that run.
+the whole circuit, the I+ mirror's Id copy at half width (cosh_departure, a
+figure of the model), and a Q4 unit's emitter on X in split_loop (LVS). All
+four are caught in that run.
 
-Rows that are open stand in `signoff/pending` with their reason. The review
-findings and their state are in `doc/design_review.rst`, each design failure
-with its cause and fix in `doc/failures.md`, and the runs at the crossings of
-the corners in `doc/crossings.md`.
+The review findings and their state are in `doc/design_review.rst`, each
+design failure with its cause and fix in `doc/failures.md`, and the runs at
+the crossings of the corners in `doc/crossings.md`.
 
 ## Commands
 

@@ -343,4 +343,10 @@ run that showed them (bench, corner, schematic).
   fast_hot sample 24 of tune_top with an op that failed gmin and source
   stepping and fell back to the 5 ms transient op, which ran for more than
   18 minutes (CI run on e2fe170). With 1 us the sample gives 13.58 kHz.
+- Still open: with op_check back at 1 us, tune_top's fast_hot sample 24
+  still falls back to the transient op, for about 25 minutes of its
+  30-minute limit (CI run on 04b4c40; it then gives 13.56 kHz). The old
+  tune bench, which ran ITUNE 0 before 100 nA, did not need it for that
+  sample, so the state that the op starts from decides it. This tail is the
+  larger part of the CI time over its aim.
 
