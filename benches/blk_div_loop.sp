@@ -16,6 +16,10 @@ div_loop block bench: Iout = In I / Id for both outputs over the signal range
 *                 follower's base current excluded)
 .include ../cells/div_loop.spice
 
+* Sparse 1.3, whatever solver the configuration sets: under KLU this dc sweep
+* met a singular matrix at Id = 210 nA (tt).
+.option sparse
+
 .param in=13n
 
 * the leaf

@@ -28,6 +28,8 @@ let vbp_op = v(xdut.vbp)
 set idd_noise = "$&idd_op"
 set vbp_noise = "$&vbp_op"
 
+* .noise only under Sparse 1.3 (harness.spice)
+solver_sparse
 noise v(nout) iac lin 10 95 105 1
 write blk_noise_out_lo.raw
 noise v(nout) iac lin 10 9.5k 10.5k 1
@@ -36,6 +38,7 @@ noise v(ncap) iac lin 10 95 105 1
 write blk_noise_cap_lo.raw
 noise v(ncap) iac lin 10 9.5k 10.5k 1
 write blk_noise_cap_hi.raw
+solver_klu
 
 * the noise runs' op against a settled transient
 set pu_hold = $v_rest

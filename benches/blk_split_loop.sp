@@ -11,6 +11,9 @@ split_loop block bench: I1 I2 = Iq^2 over the signal range
 *                 into c4 (the follower's base current excluded)
 .include ../cells/split_loop.spice
 
+* Sparse 1.3, whatever solver the configuration sets, as in the div_loop bench
+.option sparse
+
 .param iq=30n
 
 * the leaf

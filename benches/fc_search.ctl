@@ -17,6 +17,8 @@
 * fc_reset = 1 for a caller that must refuse its figure then. State is kept
 * in shell variables, which outlive the plots.
 .control
+* the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
+solver_sparse
 set fc_ok = 0
 set itune_set = 0
 set fc_found = 0
@@ -130,4 +132,5 @@ end
 if $fc_ok = 0
   echo "fc_search: no setting found for $fc_target Hz (fc at 0 nA $fc_lo, at 100 nA $fc_hi, failed meas $nbad)"
 end
+solver_klu
 .endc

@@ -11,6 +11,13 @@
 * above 1 V and scales down with the supply below that, as a host's source on
 * the same supply would (an ideal 100 nA forced at 0 V supply left the
 * transient's first point without a solution).
+* Solver: KLU ([spice] options). On the whole filter (about 720 npn13G2) a
+* 1.5 ms settling transient at tt took 24 s under KLU against 219 s under
+* Sparse 1.3, with the same fc to 1e-5, and the block benches' dc sweeps took
+* half the time. Sparse 1.3 stays, switched by the aliases solver_sparse and
+* solver_klu, for .noise, which ngspice refuses under KLU, and for the fc
+* search (fc_search.ctl), whose first op under KLU ended in the dead state in
+* an offset sample at tt.
 * Supply, load supply and EN sit flat at the supply; a bench that needs a
 * power-up ramps them with power_up.ctl.
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

@@ -21,7 +21,10 @@ if $fc_ok = 1
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1
+    * .noise only under Sparse 1.3 (harness.spice)
+    solver_sparse
     noise v(nout) iac lin 800 100 8k 1
+    solver_klu
     write noise_src.raw
     let nt = onoise_total
     set nrms = "$&nt"

@@ -11,7 +11,10 @@ if $fc_ok = 1
   alter vitset dc = $itune_set
   source benches/op_check.ctl
   if $op_ok = 1
+    * .noise only under Sparse 1.3 (harness.spice)
+    solver_sparse
     noise v(nout) iac dec 20 10 100k
+    solver_klu
 
     * take the density plot, made just before the integrated one
     setplot previous

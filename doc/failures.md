@@ -349,4 +349,36 @@ run that showed them (bench, corner, schematic).
   tune bench, which ran ITUNE 0 before 100 nA, did not need it for that
   sample, so the state that the op starts from decides it. This tail is the
   larger part of the CI time over its aim.
+- Cause of most of the time: the matrix solver. Every run used ngspice's
+  default, Sparse 1.3. On the whole filter (about 720 npn13G2, each with
+  its internal and thermal nodes) op_check's 1.5 ms settling transient at
+  tt took 219 s under Sparse and 24 s under KLU, and fc came out the same
+  to 1e-5 (tune_top, tt). The block benches' dc sweeps took about half the
+  time under KLU.
+- Fix (second): KLU is the configurations' solver ([spice] options).
+  Sparse stays, switched by two aliases from the [spice] init lines
+  (solver_sparse, solver_klu), in three places:
+  - .noise, which ngspice refuses under KLU ("Noise simulation is not
+    (yet) supported");
+  - the fc search's ops and .ac sweeps: with them under KLU, offset sample
+    30 at tt found the dead state at ITUNE 0, on its retry and at 100 nA,
+    and gave no figure;
+  - the two leaf benches (blk_split_loop, blk_div_loop), whose dc sweep
+    met a singular matrix under KLU at Id 210 nA (tt).
+- ngspice drops an `option` line in a sourced control file: the transient
+  in op_check.ctl stayed on Sparse with one there. The switch is therefore
+  an alias defined in the start-up file.
+- Taken back: KLU for the transients alone, with every op, .ac and dc on
+  Sparse. fast_hot sample 24 of tune_top then fell into the transient op
+  after op_check's transient again (more than 2 minutes and still running
+  when the run was stopped). With op_check's op under KLU the sample took
+  36 s and gave 13.58 kHz (signoff sim, 30 samples, worst 12.93 kHz).
+- Also: the planted fault id_copy_half_width stays on the model_fit bench.
+  Under the fault the model bench's transistor THD transient ran for 381 s
+  at tt, where model_fit's block decks take 129 to 169 s (cosh departure
+  9.1 to 11.7% against the 2% limit).
+- Result: the perlog sign-off (spec and faults, 8 cores) took 24 minutes
+  with the fault on the model bench, spec 18 of them; every row met, worst
+  offset 3.45 nA of 30 samples (signoff run on the working tree before
+  model_fit came back, December 24).
 
