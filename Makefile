@@ -35,7 +35,7 @@ layout:
 
 # Long records from the model, once, outside CI (doc/records.md). A run that
 # fails does not stop make: perlog.records writes it down as a failed record
-# and then exits with an error. The model bench runs two ngspice at once, so
+# and then exits with an error. The model bench runs its six decks at once, so
 # its corners run one at a time.
 RECORDS := build/records
 model: layout

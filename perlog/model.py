@@ -893,12 +893,18 @@ def bench(args):
     temp_c = float(env["SIGNOFF_TEMP"])
     write_spiceinit(folder, root, args.config)
 
-    # start the transistors' THD first: it is the longest run
-    thd_process = run_deck(*THD_DECK, env, root) if args.thd else None
+    # every deck at once, the transistors' THD first: it is the longest run.
+    # Started one after another, the block decks took 150 to 210 s a corner
+    # (model_fit under the planted fault), where the longest alone takes 110 s.
+    processes = {}
+    if args.thd:
+        processes[THD_DECK[0]] = run_deck(*THD_DECK, env, root)
     try:
-        figures = {}
         for name, deck, extra in BLOCK_DECKS:
-            figures[name] = finish_deck(name, run_deck(name, deck, extra, env, root), env)
+            processes[name] = run_deck(name, deck, extra, env, root)
+        figures = {}
+        for name, _, _ in BLOCK_DECKS:
+            figures[name] = finish_deck(name, processes.pop(name), env)
         params, extra = fit_params(folder, figures, temp_c, root)
         params["r_source"] = source_resistance(root)
         print("model: noise sources from blk_noise", flush=True)
@@ -907,12 +913,11 @@ def bench(args):
         for name, value in figures_of(params, extra).items():
             print(f"{name} = {value:.6g}", flush=True)
 
-        if thd_process:
+        if args.thd:
             print("model: THD of the model at 120 nA peak, 1 kHz, fc 1.6 kHz", flush=True)
             model_thd = thd_pct(params, 120e-9, 1000.0, 1600.0)
             print("model: waiting for the transistors' THD", flush=True)
-            finish_deck(THD_DECK[0], thd_process, env)
-            thd_process = None
+            finish_deck(THD_DECK[0], processes.pop(THD_DECK[0]), env)
             data = read_vectors(folder / "model_thd.raw")
             (t, nout) = _need(data, ["time", "nout"], "model_thd")
             transistors = measure.thd_pct(t, nout, 1000.0, periods=4, t1=8e-3)
@@ -920,9 +925,10 @@ def bench(args):
             print(f"thd_pct = {transistors:.6g}")
             print(f"thd_err_pp = {abs(model_thd - transistors):.6g}")
     finally:
-        if thd_process and thd_process.poll() is None:
-            thd_process.kill()
-            thd_process.wait()
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
 
 def main(argv=None):
