@@ -48,7 +48,7 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit 04b4c40, 66 minutes on
+From the sign-off run of CI on a clean clone (commit e44d43c, 27 minutes on
 8 cores; verdict SIGNOFF PASS, nothing in `signoff/pending`). split_loop and
 div_loop are simulated from their extracted layout, the other blocks from
 their schematics with estimated wire loads; benches in `benches/` as named in
@@ -56,9 +56,9 @@ each row. "tt" is typical process, 1.3 V, 27 C; the worst is over tt,
 slow_cold (ss, wcs, 1.2 V, 0 C) and fast_hot (ff, bcs, 1.4 V, 70 C), as the
 locked limits define them. The drawn leaves pass their own sign-off (SIGNOFF
 PASS): split_loop 6132 um2, law error 3.2% at worst; div_loop 12508 um2, 6.1%
-at worst (blk_split_loop and blk_div_loop benches, extracted). CI is over its
-30-minute aim: one tuning sample at fast_hot takes 25 minutes in ngspice's
-transient op (doc/failures.md). The model rows
+at worst (blk_split_loop and blk_div_loop benches, extracted). CI keeps to
+its 30-minute aim with ngspice's KLU solver; Sparse 1.3 stays for .noise, the
+fc search and the leaf benches (doc/failures.md). The model rows
 come from the model bench: the model's parameters are fitted at each corner
 to the block benches (extracted loops), and its THD is compared with the
 transistors'.
@@ -84,7 +84,7 @@ transistors'.
 | loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 47.4 deg | 45.6 deg (slow_cold) | met |
 | loop_divider (loops) | at least 45 deg | 63.7 deg | 63.2 deg (slow_cold) | met |
 | loop_buffer (loops) | at least 45 deg | 65.8 deg | 62.3 deg (slow_cold) | met |
-| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.10 pp | 0.21 pp (fast_hot) | met |
+| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.10 pp | 0.22 pp (fast_hot) | met |
 | cosh_departure (project row): Id against VT dIfb/dV at rest, fitted by the model (model_fit) | at most 2% | 0.19% | 0.53% (fast_hot) | met |
 | boost_signal (project row): slew boost into In at rest and at 120 nA peak (thd) | at most 100 pA | 0.26 pA | 12.8 pA (fast_hot) | met |
 | slow_ramp (project row): settling after a 10 ms supply ramp (restart) | at most 2 ms | 0 ms | 0 ms | met |
