@@ -381,4 +381,12 @@ run that showed them (bench, corner, schematic).
   with the fault on the model bench, spec 18 of them; every row met, worst
   offset 3.45 nA of 30 samples (signoff run on the working tree before
   model_fit came back, December 24).
+- The model bench then started its decks one after another, and signoff
+  runs a fault's corners two at a time, so the faults took 349 s in the CI
+  run on e44d43c (27.4 minutes in all). The model bench now starts all its
+  decks at once: the CI run on d00ea5d took 23.2 minutes, spec 1220 s and
+  faults 115 s, SIGNOFF PASS for split_loop, div_loop and perlog.
+- State: met. CI keeps within its 30-minute aim, with about 7 minutes to
+  spare; the 30 offset samples (about 40 CPU minutes, most of it the fc
+  search's ops under Sparse) are now its largest part.
 
