@@ -17,7 +17,7 @@
 * half the time. Sparse 1.3 stays, switched by the aliases solver_sparse and
 * solver_klu, for .noise, which ngspice refuses under KLU, and for the fc
 * search (fc_search.ctl), whose first op under KLU ended in the dead state in
-* an offset sample at tt.
+* an offset sample at tt; the two leaf benches set it for their dc sweeps.
 * Supply, load supply and EN sit flat at the supply; a bench that needs a
 * power-up ramps them with power_up.ctl.
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

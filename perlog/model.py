@@ -895,7 +895,7 @@ def bench(args):
 
     # every deck at once, the transistors' THD first: it is the longest run.
     # Started one after another, the block decks took 150 to 210 s a corner
-    # (model_fit under the planted fault), where the longest alone takes 110 s.
+    # (model_fit under the planted fault); at once, 59 s (model_fit, tt).
     processes = {}
     if args.thd:
         processes[THD_DECK[0]] = run_deck(*THD_DECK, env, root)
