@@ -2,6 +2,7 @@ perlog restart: 10 ms supply ramp and a brown-out to 0.3 V, ITUNE 0
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 .control
 * Set gmin to 1e-15 S. At gmin 1e-11 S the 32 Q2 base-collector

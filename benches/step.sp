@@ -4,6 +4,7 @@ perlog step: 20 nA step at the 8 kHz setting (row step_overshoot)
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 20n*min(max((time-1.5m)/1u,0),1)*min(max((2m-time)/1u,0),1)
 .control
