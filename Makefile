@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
 LEAVES  := signoff/split_loop.toml signoff/div_loop.toml
 
-.PHONY: sim test pytest signoff pending crossings layout model plots application datasheet clean
+.PHONY: sim test pytest signoff leaves wiring pending crossings layout model plots application datasheet clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -11,14 +11,22 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt
 
-# What CI runs: the measurement code's tests, the layout, the whole sign-off, the open list.
+# What CI runs: the measurement code's tests, the layout, the leaves and their
+# wiring budgets, the whole sign-off, the open list.
 test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
-	for c in $(LEAVES) $(CONFIG); do $(SIGNOFF) run $$c || exit 1; done
+leaves: layout
+	for c in $(LEAVES); do $(SIGNOFF) run $$c || exit 1; done
+
+# The high-impedance nets' wiring in the netlists that the leaves' sign-off extracted
+wiring: leaves
+	$(PYTHON_EXE) -m perlog.layout --budget $(foreach c,$(LEAVES),build/signoff/$(basename $(notdir $(c)))/netlists/$(basename $(notdir $(c))).spice)
+
+signoff: wiring
+	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending: open rows and parts not built =="
