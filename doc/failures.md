@@ -390,3 +390,37 @@ run that showed them (bench, corner, schematic).
   spare; the 30 offset samples (about 40 CPU minutes, most of it the fc
   search's ops under Sparse) are now its largest part.
 
+
+## Leaf wiring tripled THD (W2)
+- Seen: thd bench, tt, 120 nA peak: 1.37% with split_loop and div_loop
+  extracted, 0.42% on the schematic. The extracted div_loop put 539 fF of
+  wiring on c15a, the Iout1 mirror's gate, which rests at 6.5 nA and falls
+  to 2 nA at the trough.
+- Cause: layout.py ran a Metal3 track for every port up every column, over
+  the whole array, at 0.6 um pitch. Every high-impedance net therefore ran
+  about 1.9 mm beside two other signal tracks (c15a coupled 0.24 pF to bb
+  and as much to vc).
+- Fix: each device of a leaf now keeps to its own columns (still
+  point-symmetric, with the same dummies), a column carries a track only
+  for the nets that have a terminal in it, spread over the column pitch,
+  and each track runs from its lowest terminal to its own bus, which spans
+  only the columns it serves. `make wiring` checks the extracted netlists
+  against the budgets in perlog/layout.py (`python3 -m perlog.layout
+  --budget`).
+- Result, extracted wiring (`signoff run` on both leaves, SIGNOFF PASS):
+
+| net | leaf | before | after | budget |
+|---|---|---|---|---|
+| c15a | div_loop | 539 fF | 77 fF | 100 fF |
+| c12 | div_loop | 504 fF | 35 fF | 100 fF |
+| bb | div_loop | 592 fF | 172 fF | 180 fF |
+| q | div_loop | 525 fF | 78 fF | |
+| c2 | split_loop | 175 fF | 5 fF | 100 fF |
+| c4 (iin) | split_loop | 205 fF | 66 fF | 100 fF |
+| q | split_loop | 208 fF | 99 fF | 100 fF |
+
+- bb cannot reach 0.1 pF in this array: it joins all 128 Q13b and Q15b
+  units, which fill 12 of the 20 columns, and its 1 mm of track takes about
+  70 fF to the substrate alone. Its budget is 0.18 pF.
+- THD at 120 nA peak (thd bench, tt, leaves extracted, `signoff sim`): 0.49%
+  against 1.37% before, and 0.77% against 1.91% at 240 nA peak.
