@@ -39,7 +39,8 @@ LABEL_INSET = 0.2
 
 # Placement tables, drawn as seen from above (first string is the top row).
 # Every array is point-symmetric about the centre, so each device's centroid
-# sits there. Row ends and corners hold dummies (D, collector on S), and every
+# sits there. The outer columns and the corners hold dummies (D, collector on
+# S), in split_loop also the ends of the three centre columns, and every
 # unit has the same orientation, so each half of a matched pair is wired alike.
 # Each device keeps to its own columns, because a column carries a Metal3 track
 # for every net that has a terminal in it: the high-impedance nets then run in
