@@ -424,3 +424,9 @@ run that showed them (bench, corner, schematic).
   70 fF to the substrate alone. Its budget is 0.18 pF.
 - THD at 120 nA peak (thd bench, tt, leaves extracted, `signoff sim`): 0.49%
   against 1.37% before, and 0.77% against 1.91% at 240 nA peak.
+- At slow_cold (same bench) THD is 0.51% at 120 nA and 4.90% at 240 nA
+  peak (5.07% before, a stretch row that was already missed there).
+- Still open: the loops bench at slow_cold with the new leaves gave 54.8,
+  77.8 and 62.5 degrees (splitter, divider, buffer) at ITUNE 0, but at
+  ITUNE 100 nA its op met a singular matrix (xdiv.xmt1, xsc.xmbp) and every
+  margin read 0, so pm_split_deg has no valid figure there yet.
