@@ -16,6 +16,7 @@ __all__ = [
     "MeasureError", "Plot", "read_raw", "find_plot", "thd_pct", "tone_amplitude",
     "gain_error_db", "corner_freq", "rms", "integrated_noise",
     "lowpass_gain_db", "dynamic_range_db", "settle_time", "overshoot_pct", "worst",
+    "half_peaks", "step_change", "peak_abs", "overload_figures",
     "device_noise", "ranked", "main",
 ]
 
@@ -30,7 +31,7 @@ a bare node name `nout` also finds `v(nout)`. A plot is chosen with
 `--plot N` (0-based index in the file); by default the last plot of the kind
 the measurement needs (Transient Analysis, or Noise Spectral Density Curves).
 
-thd        --vec V --f0 HZ --periods N [--t1 S] [--nharm 9] [--name thd_pct|thd240_pct] [--plot N]
+thd        --vec V --f0 HZ --periods N [--t1 S] [--nharm 9] [--name thd_pct|thd240_pct|thd4k_pct] [--plot N]
            THD of V over the N whole periods of f0 that end at t1 (default:
            the end of the record). Prints thd_pct (or thd240_pct).
 
@@ -43,11 +44,32 @@ func       --out V (--in V | --in-amp A) --tones HZ,HZ,... --fc HZ --window S
            (the R1 sign fault) is a failure, not a figure. --plot takes one
            index for all tones or one a tone. Prints err_db.
 
-settle     --vec V [--t0 S] [--tol 0.02] [--final X] [--hold 0.1]
+settle     --vec V [--t0 S] [--t1 S] [--tol 0.02] [--final X] [--hold 0.1]
            [--name settle_ms|en_settle_ms|ovl_settle_ms|pre_settle_ms|ramp_settle_ms|bo_settle_ms] [--plot N]
            Settling time of V counted from t0 (the ramp or EN edge; default the
-           start of the record), in ms; the record before t0 is ignored.
-           Prints settle_ms (or the name given).
+           start of the record), in ms; the record before t0 and after t1
+           (default its end) is ignored. Prints settle_ms (or the name given).
+
+overload   --out V --in V --f0 HZ --ends S,S,... --periods N --step S --size A
+           [--window S] [--plot N]
+           Each half's peak of out and in over the N whole periods of f0 that
+           end at each part's end; the first part is the reference. Prints
+           gain_max (out peak over in peak, the largest over every part and
+           half), clip_min (each later part's half peak over the reference's
+           same half, the smallest), balance_pct (|p+ - p-| over their mean in
+           the later parts, the largest) and step_err_na (|settled change of
+           out - size| for the step at --step, the change taken between the
+           --window before the step and the --window at the record's end).
+
+step       RAW [RAW ...] --vec V --at S[,S...] --size A [--window S]
+           [--name start_step_na|restart_step_na]
+           |settled change - size| in nA of each record's step at its time in
+           --at (one a file), the change taken as for overload. Prints the
+           largest.
+
+click      RAW [RAW ...] --vec V --to S[,S...] [--name start_click_na]
+           Peak |V| in nA from each record's start to its time in --to (one a
+           file). Prints the largest.
 
 overshoot  --vec V --step T:rise --step T:fall [...] [--plot N]
            Each edge's record runs from its time to the next edge (or the end);
@@ -712,6 +734,62 @@ def worst(values, key=abs):
     return values[best_i], best_i
 
 
+def half_peaks(t, y, f0, periods, t1=None):
+    """Each half's peak over the `periods` whole periods of f0 that end at t1
+    (default the record's end): (max y, -min y). A half that never leaves
+    the other side of zero comes out negative."""
+    t, y = _record(t, y)
+    start, end, _ = _whole_periods(t, f0, periods, t1)
+    ts, ys = _segment(t, y, start, end)
+    return float(np.max(ys)), float(-np.min(ys))
+
+
+def step_change(t, y, t_step, window, t1=None):
+    """Settled change of a step: the mean of y over the `window` that ends at
+    t1 (default the record's end) less its mean over the `window` that ends
+    at t_step."""
+    t, y = _record(t, y)
+    end = t[-1] if t1 is None else float(t1)
+    if not window > 0:
+        raise MeasureError(f"bad window {window}")
+    if not (t[0] <= t_step - window and t_step < end - window and end <= t[-1]):
+        raise MeasureError(f"step at {t_step:g} s with {window:g} s windows does not fit "
+                           f"the record [{t[0]:g}, {t[-1]:g}] ending at {end:g}")
+    before = _mean(*_segment(t, y, t_step - window, t_step))
+    after = _mean(*_segment(t, y, end - window, end))
+    return after - before
+
+
+def peak_abs(t, y, t0=None, t1=None):
+    """Largest |y| over [t0, t1] (default the whole record)."""
+    t, y = _record(t, y)
+    _, ys = _segment(t, y, t0, t1)
+    return float(np.max(np.abs(ys)))
+
+
+def overload_figures(out_peaks, in_peaks):
+    """The overload rows' figures from each part's half peaks [(p+, p-), ...]
+    of the output and of the input, the first part the reference:
+    (largest out/in, smallest later/reference, largest |p+ - p-| / mean in %).
+    Every peak must be above zero (an output that stays on one side of zero
+    has no half to compare)."""
+    out_peaks = [tuple(p) for p in out_peaks]
+    in_peaks = [tuple(p) for p in in_peaks]
+    if len(out_peaks) < 2 or len(out_peaks) != len(in_peaks):
+        raise MeasureError("overload needs a reference part and at least one more, "
+                           "with input and output peaks for each")
+    for k, (po, pi) in enumerate(zip(out_peaks, in_peaks)):
+        if not (min(po) > 0 and min(pi) > 0 and all(map(math.isfinite, po + pi))):
+            raise MeasureError(f"part {k}: a half peak is not above zero "
+                               f"(out {po[0]:.3g}/{po[1]:.3g}, in {pi[0]:.3g}/{pi[1]:.3g})")
+    gains = [o / i for po, pi in zip(out_peaks, in_peaks) for o, i in zip(po, pi)]
+    ref = out_peaks[0]
+    clips = [p / r for po in out_peaks[1:] for p, r in zip(po, ref)]
+    balance = [100.0 * abs(p - m) / ((p + m) / 2) for p, m in out_peaks[1:]]
+    return (worst(gains, key=lambda v: v)[0], worst(clips, key=lambda v: -v)[0],
+            worst(balance, key=lambda v: v)[0])
+
+
 # ---------------------------------------------------------------------------
 # noise contributors
 # ---------------------------------------------------------------------------
@@ -795,12 +873,15 @@ def _instance(device):
 # ---------------------------------------------------------------------------
 
 FIGURES = {
-    "thd": ("thd_pct", "thd240_pct"),
+    "thd": ("thd_pct", "thd240_pct", "thd4k_pct"),
     "func": ("err_db",),
     "settle": ("settle_ms", "en_settle_ms", "ovl_settle_ms", "pre_settle_ms",
                "ramp_settle_ms", "bo_settle_ms"),
     "overshoot": ("overshoot_pct",),
     "noise": ("dr_db",),
+    "overload": ("gain_max", "clip_min", "balance_pct", "step_err_na"),
+    "step": ("start_step_na", "restart_step_na"),
+    "click": ("start_click_na",),
     "contributors": (),
 }
 
@@ -856,10 +937,13 @@ def _cmd_settle(args):
     pl = _tran(args)
     t, y = _record(pl.scale, pl[args.vec])
     t0 = t[0] if args.t0 is None else args.t0
-    if t0 > t[0]:
-        t, y = _segment(t, y, t0, t[-1])
-    elif t0 < t[0]:
+    t1 = t[-1] if args.t1 is None else args.t1
+    if t0 < t[0]:
         raise MeasureError("--t0 lies before the record")
+    if t1 > t[-1]:
+        raise MeasureError("--t1 lies past the record")
+    if t0 > t[0] or t1 < t[-1]:
+        t, y = _segment(t, y, t0, t1)
     ts = settle_time(t, y, args.tol, args.final, args.hold)
     return {args.name: (ts - t0) * 1e3}
 
@@ -890,6 +974,44 @@ def _cmd_noise(args):
     nz = find_plot(nplots, "Noise Spectral", args.noise_plot)
     noise = integrated_noise(nz.scale, nz[args.onoise], args.f1, args.f2)
     return {"dr_db": dynamic_range_db(sig, noise)}
+
+
+def _cmd_overload(args):
+    ends = _floats(args.ends, "--ends")
+    pl = _tran(args)
+    t = pl.scale
+    out_peaks = [half_peaks(t, pl[args.out], args.f0, args.periods, end) for end in ends]
+    in_peaks = [half_peaks(t, pl[args.inp], args.f0, args.periods, end) for end in ends]
+    gain, clip, balance = overload_figures(out_peaks, in_peaks)
+    change = step_change(t, pl[args.out], args.step, args.window)
+    return {"gain_max": gain, "clip_min": clip, "balance_pct": balance,
+            "step_err_na": abs(change - args.size) * 1e9}
+
+
+def _per_file(args, text, what):
+    """One time a raw file, from a comma list."""
+    times = _floats(text, what)
+    if len(times) != len(args.rawfiles):
+        raise MeasureError(f"{what} takes one time a raw file: {len(times)} for "
+                           f"{len(args.rawfiles)}")
+    return times
+
+
+def _cmd_step(args):
+    errors = []
+    for path, when in zip(args.rawfiles, _per_file(args, args.at, "--at")):
+        pl = find_plot(read_raw(path), "Transient")
+        change = step_change(pl.scale, pl[args.vec], when, args.window)
+        errors.append(abs(change - args.size) * 1e9)
+    return {args.name: worst(errors)[0]}
+
+
+def _cmd_click(args):
+    peaks = []
+    for path, until in zip(args.rawfiles, _per_file(args, args.to, "--to")):
+        pl = find_plot(read_raw(path), "Transient")
+        peaks.append(peak_abs(pl.scale, pl[args.vec], None, until) * 1e9)
+    return {args.name: worst(peaks)[0]}
 
 
 def _cmd_contributors(args):
@@ -959,6 +1081,7 @@ def _parser():
     s = common(sub.add_parser("settle"))
     s.add_argument("--vec", required=True)
     s.add_argument("--t0", type=float)
+    s.add_argument("--t1", type=float)
     s.add_argument("--tol", type=float, default=0.02)
     s.add_argument("--final", type=float)
     s.add_argument("--hold", type=float, default=0.1)
@@ -982,6 +1105,31 @@ def _parser():
     s.add_argument("--noise-raw")
     s.add_argument("--noise-plot", type=int)
 
+    s = common(sub.add_parser("overload"))
+    s.add_argument("--out", required=True)
+    s.add_argument("--in", dest="inp", required=True)
+    s.add_argument("--f0", type=float, required=True)
+    s.add_argument("--ends", required=True)
+    s.add_argument("--periods", type=int, required=True)
+    s.add_argument("--step", type=float, required=True)
+    s.add_argument("--size", type=float, required=True)
+    s.add_argument("--window", type=float, default=0.3e-3)
+    s.add_argument("--plot", type=int)
+
+    s = sub.add_parser("step")
+    s.add_argument("rawfiles", nargs="+")
+    s.add_argument("--vec", required=True)
+    s.add_argument("--at", required=True)
+    s.add_argument("--size", type=float, required=True)
+    s.add_argument("--window", type=float, default=0.3e-3)
+    s.add_argument("--name", choices=FIGURES["step"], default="start_step_na")
+
+    s = sub.add_parser("click")
+    s.add_argument("rawfiles", nargs="+")
+    s.add_argument("--vec", required=True)
+    s.add_argument("--to", required=True)
+    s.add_argument("--name", choices=FIGURES["click"], default="start_click_na")
+
     s = common(sub.add_parser("contributors"))
     s.add_argument("--top", type=int, default=10)
     s.add_argument("--tol", type=float, default=0.01)
@@ -991,6 +1139,7 @@ def _parser():
 
 _COMMANDS = {"thd": _cmd_thd, "func": _cmd_func, "settle": _cmd_settle,
              "overshoot": _cmd_overshoot, "noise": _cmd_noise,
+             "overload": _cmd_overload, "step": _cmd_step, "click": _cmd_click,
              "contributors": _cmd_contributors}
 
 

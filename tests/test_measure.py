@@ -21,8 +21,8 @@ sys.path.insert(0, str(ROOT))
 
 from perlog.measure import (  # noqa: E402
     MeasureError, corner_freq, device_noise, dynamic_range_db, find_plot, gain_error_db,
-    integrated_noise, overshoot_pct, ranked, read_raw, rms, settle_time, thd_pct,
-    tone_amplitude, worst,
+    half_peaks, integrated_noise, overload_figures, overshoot_pct, peak_abs, ranked,
+    read_raw, rms, settle_time, step_change, thd_pct, tone_amplitude, worst,
 )
 
 CASES = ROOT / "tests" / "cases"
@@ -454,6 +454,223 @@ def test_overshoot_none_is_zero():
 
 
 # ---------------------------------------------------------------------------
+# overload: half peaks, step change, peak magnitude
+# ---------------------------------------------------------------------------
+
+def halves(t, plus, minus, f=F0, t0=0.0):
+    """A sine of f from t0 whose positive half peaks at `plus` and negative
+    half at `minus` (both given as magnitudes)."""
+    s = np.sin(2 * np.pi * f * (t - t0)) * (t >= t0)
+    return np.where(s > 0, plus * s, minus * s)
+
+
+def test_half_peaks_each_half():
+    t = nonuniform_grid(6e-3, 1e-6, seed=20)
+    y = halves(t, 300e-9, 150e-9)
+    assert half_peaks(t, y, F0, 2) == pytest.approx((300e-9, 150e-9), rel=1e-4)
+    assert half_peaks(t, -y, F0, 2) == pytest.approx((150e-9, 300e-9), rel=1e-4)   # swapped
+    # the window is the last 2 whole periods before t1: the larger part lies after it
+    y = np.where(t < 3e-3, halves(t, 100e-9, 120e-9), halves(t, 400e-9, 500e-9))
+    assert half_peaks(t, y, F0, 2, t1=3e-3) == pytest.approx((100e-9, 120e-9), rel=1e-4)
+    assert half_peaks(t, y, F0, 2) == pytest.approx((400e-9, 500e-9), rel=1e-4)
+    assert half_peaks(t, y, F0, 4, t1=5e-3) == pytest.approx((400e-9, 500e-9), rel=1e-4)
+    assert half_peaks(t, y, F0, 3, t1=5e-3) == pytest.approx((400e-9, 500e-9), rel=1e-4)
+    # a record that stays above zero: its lower half comes out negative
+    assert half_peaks(t, 1e-6 + y, F0, 2)[1] == pytest.approx(-0.5e-6, rel=1e-3)
+
+
+def test_half_peaks_refuses():
+    t = nonuniform_grid(6e-3, 1e-6, seed=21)
+    y = halves(t, 1.0, 1.0)
+    with pytest.raises(MeasureError):
+        half_peaks(t, y, F0, 7)                                    # more than the record
+    with pytest.raises(MeasureError):
+        half_peaks(t, y, F0, 2, t1=7e-3)                           # past the end
+    with pytest.raises(MeasureError):
+        half_peaks(t, np.where(t > 3e-3, np.nan, y), F0, 2)
+
+
+def first_order_step(t, t_step, size, tau, before=0.0):
+    return before + size * np.where(t >= t_step, 1 - np.exp(-np.maximum(t - t_step, 0) / tau), 0.0)
+
+
+def test_step_change_first_order():
+    tau, ts, w = 150e-6, 10e-3, 0.3e-3
+    t = nonuniform_grid(11.5e-3, 2e-6, seed=22)
+    y = first_order_step(t, ts, 10e-9, tau, before=-3e-9)
+    # the mean over the last window: 1 - tau/w (exp(-a/tau) - exp(-b/tau))
+    a, b = 11.5e-3 - w - ts, 11.5e-3 - ts
+    want = 10e-9 * (1 - tau / w * (math.exp(-a / tau) - math.exp(-b / tau)))
+    assert step_change(t, y, ts, w) == pytest.approx(want, rel=1e-4)
+    assert want == pytest.approx(10e-9, rel=1e-3)
+    # a falling step is negative; a window ending at t1 is taken there
+    assert step_change(t, -y, ts, w) == pytest.approx(-want, rel=1e-4)
+    assert step_change(t, y, 5e-3, w, t1=9e-3) == pytest.approx(0.0, abs=1e-18)
+    # a step still moving at the end reads short
+    assert step_change(t, first_order_step(t, ts, 10e-9, 2e-3), ts, w) < 6e-9
+
+
+def test_step_change_refuses():
+    t = nonuniform_grid(5e-3, 2e-6, seed=23)
+    y = first_order_step(t, 3e-3, 1.0, 1e-4)
+    with pytest.raises(MeasureError):
+        step_change(t, y, 0.2e-3, 0.3e-3)                          # no window before
+    with pytest.raises(MeasureError):
+        step_change(t, y, 4.8e-3, 0.3e-3)                          # windows overlap
+    with pytest.raises(MeasureError):
+        step_change(t, y, 3e-3, 0.3e-3, t1=6e-3)                   # past the end
+    with pytest.raises(MeasureError):
+        step_change(t, y, 3e-3, 0.0)
+
+
+def test_peak_abs_both_signs_and_window():
+    t = nonuniform_grid(10e-3, 2e-6, seed=24)
+    y = np.where(t < 1e-3, 6.4e-6 * np.sin(np.pi * t / 1e-3), 0.0)    # a click
+    y = y - 80e-9 * np.exp(-((t - 4e-3) / 0.2e-3) ** 2)
+    assert peak_abs(t, y) == pytest.approx(6.4e-6, rel=1e-4)
+    assert peak_abs(t, -y) == pytest.approx(6.4e-6, rel=1e-4)
+    assert peak_abs(t, y, 2e-3, 10e-3) == pytest.approx(80e-9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        peak_abs(t, y, 2e-3, 11e-3)
+
+
+def test_overload_figures_known_answer_both_orders():
+    inp = [(240e-9, 240e-9), (480e-9, 480e-9), (1e-6, 1e-6)]
+    out = [(200e-9, 204e-9), (230e-9, 215e-9), (240e-9, 250e-9)]
+    gain, clip, balance = overload_figures(out, inp)
+    assert gain == pytest.approx(204 / 240)
+    assert clip == pytest.approx(215 / 204)
+    assert balance == pytest.approx(100 * 15 / 222.5)
+    # the later parts the other way round: the same figures
+    assert overload_figures([out[0], out[2], out[1]], [inp[0], inp[2], inp[1]]) \
+        == pytest.approx((gain, clip, balance))
+    # a runaway negative half: the largest gain, the largest imbalance
+    out_run = [(200e-9, 204e-9), (1100e-9, 230e-9), (230e-9, 215e-9)]
+    inp_run = [(240e-9, 240e-9), (1e-6, 1e-6), (480e-9, 480e-9)]
+    gain, clip, balance = overload_figures(out_run, inp_run)
+    assert gain == pytest.approx(1.1)
+    assert clip == pytest.approx(215 / 204)
+    assert balance == pytest.approx(100 * 870 / 665)
+    # a dropout: the smallest ratio against the same half at the reference
+    gain, clip, _ = overload_figures([(200e-9, 100e-9), (60e-9, 200e-9)],
+                                     [(240e-9, 240e-9), (480e-9, 480e-9)])
+    assert clip == pytest.approx(0.3) and gain == pytest.approx(200 / 240)
+
+
+def test_overload_figures_refuse():
+    good = [(200e-9, 200e-9), (230e-9, 230e-9)]
+    with pytest.raises(MeasureError):
+        overload_figures(good[:1], good[:1])                       # no later part
+    with pytest.raises(MeasureError):
+        overload_figures(good, good[:1])
+    with pytest.raises(MeasureError):
+        overload_figures([(200e-9, -5e-9), (230e-9, 230e-9)], good)    # a dead half
+    with pytest.raises(MeasureError):
+        overload_figures([(0.0, 200e-9), (230e-9, 230e-9)], good)
+    with pytest.raises(MeasureError):
+        overload_figures([(200e-9, float("nan")), (230e-9, 230e-9)], good)
+
+
+def overload_record(path, plus=(0.9, 0.9, 0.9), minus=(0.9, 0.9, 0.9), step=10e-9):
+    """The overload bench's record: 240 nA, 480 nA and 1 uA peak for 5 ms each
+    from 1 ms, each output half clipped at 220 nA times the given factors,
+    then a step of `step` at 19 ms (tau 100 us) to 20.5 ms."""
+    t = nonuniform_grid(20.5e-3, 2e-6, seed=25)
+    amp = np.select([t < 1e-3, t < 6e-3, t < 11e-3, t < 16e-3], [0, 240e-9, 480e-9, 1e-6], 0)
+    x = amp * np.sin(2 * np.pi * F0 * (t - 1e-3))
+    y = np.zeros_like(t)
+    for k, (t0, t1) in enumerate([(1e-3, 6e-3), (6e-3, 11e-3), (11e-3, 16e-3)]):
+        part = (t >= t0) & (t < t1)
+        y[part] = np.clip(x[part], -220e-9 * minus[k], 220e-9 * plus[k])
+    x = x + first_order_step(t, 19e-3, 10e-9, 1e-9)
+    y = y + 2e-9 + first_order_step(t, 19e-3, step, 100e-6)
+    write_raw(path, [tran_plot(t, nout=y, vsig=x)])
+    return path
+
+
+OVERLOAD_ARGS = ["--out", "nout", "--in", "vsig", "--f0", 1000, "--ends", "6e-3,11e-3,16e-3",
+                 "--periods", 2, "--step", 19e-3, "--size", 10e-9]
+
+
+def test_cli_overload(tmp_path):
+    got = figures(cli("overload", overload_record(tmp_path / "a.raw"), *OVERLOAD_ARGS))
+    assert list(got) == ["gain_max", "clip_min", "balance_pct", "step_err_na"]
+    # the output's half peak is its offset plus the clip level; the input's 240 nA
+    assert got["gain_max"] == pytest.approx((198e-9 + 2e-9) / 240e-9, rel=1e-3)
+    assert got["clip_min"] == pytest.approx((198e-9 - 2e-9) / (198e-9 - 2e-9), rel=1e-3)
+    assert got["balance_pct"] == pytest.approx(100 * 4 / 198, rel=1e-3)
+    assert got["step_err_na"] == pytest.approx(0.0, abs=1e-3)
+    # the 1 uA part's negative half drops to half, the step comes out short
+    got = figures(cli("overload", overload_record(tmp_path / "b.raw", minus=(0.9, 0.9, 0.45),
+                                                  step=8.5e-9), *OVERLOAD_ARGS))
+    assert got["clip_min"] == pytest.approx((99e-9 - 2e-9) / (198e-9 - 2e-9), rel=1e-3)
+    assert got["balance_pct"] == pytest.approx(100 * 103 / 148.5, rel=1e-3)
+    assert got["step_err_na"] == pytest.approx(1.5, abs=1e-3)
+    # the output inverted: the step's error is 20 nA
+    bad = tmp_path / "c.raw"
+    t = nonuniform_grid(20.5e-3, 2e-6, seed=26)
+    y = -halves(t, 200e-9, 200e-9, t0=1e-3) * (t < 16e-3) - first_order_step(t, 19e-3, 10e-9, 1e-4)
+    write_raw(bad, [tran_plot(t, nout=y, vsig=halves(t, 240e-9, 240e-9, t0=1e-3))])
+    assert figures(cli("overload", bad, *OVERLOAD_ARGS))["step_err_na"] == pytest.approx(20, abs=0.01)
+    # missing, and an output that never goes below zero
+    assert_failed(cli("overload", tmp_path / "missing.raw", *OVERLOAD_ARGS))
+    dead = tmp_path / "dead.raw"
+    write_raw(dead, [tran_plot(t, nout=np.abs(y), vsig=halves(t, 240e-9, 240e-9, t0=1e-3))])
+    assert_failed(cli("overload", dead, *OVERLOAD_ARGS))
+
+
+def start_records(tmp_path, errors, clicks):
+    """One record a run: a click of the given peak near 0.5 ms, then a step
+    of 10 nA + error at 5 ms, to 6.5 ms."""
+    paths = []
+    for k, (err, click) in enumerate(zip(errors, clicks)):
+        t = nonuniform_grid(6.5e-3, 2e-6, seed=30 + k)
+        y = click * np.exp(-((t - 0.5e-3) / 0.1e-3) ** 2) + 1e-9
+        y = y + first_order_step(t, 5e-3, 10e-9 + err, 150e-6)
+        path = tmp_path / f"run{k}.raw"
+        write_raw(path, [tran_plot(t, nout=y, idd=np.full_like(t, 1.8e-6))])
+        paths.append(path)
+    return paths
+
+
+def test_cli_step_and_click_worst_both_orders(tmp_path):
+    paths = start_records(tmp_path, [0.2e-9, -0.7e-9, 0.4e-9], [90e-9, -150e-9, 60e-9])
+    for order in (paths, paths[::-1]):
+        got = figures(cli("step", *order, "--vec", "nout", "--at", "5e-3,5e-3,5e-3",
+                          "--size", 10e-9, "--name", "restart_step_na"))
+        assert list(got) == ["restart_step_na"]
+        assert got["restart_step_na"] == pytest.approx(0.7, abs=0.01)
+        got = figures(cli("click", *order, "--vec", "nout", "--to", "5e-3,5e-3,5e-3"))
+        assert list(got) == ["start_click_na"]
+        assert got["start_click_na"] == pytest.approx(149, rel=1e-3)     # less the offset
+    # a click window that ends before the click is missed; one a file
+    got = figures(cli("click", paths[1], "--vec", "nout", "--to", 0.2e-3))
+    assert got["start_click_na"] < 10
+    assert_failed(cli("click", *paths, "--vec", "nout", "--to", "5e-3,5e-3"))
+    assert_failed(cli("step", *paths, "--vec", "nout", "--at", "5e-3", "--size", 10e-9))
+
+
+def test_cli_step_and_click_fail_on_bad_raw(tmp_path):
+    paths = start_records(tmp_path, [0.0, 0.0], [50e-9, 50e-9])
+    missing = tmp_path / "missing.raw"
+    assert_failed(cli("step", paths[0], missing, "--vec", "nout", "--at", "5e-3,5e-3",
+                      "--size", 10e-9))
+    assert_failed(cli("click", missing, paths[0], "--vec", "nout", "--to", "5e-3,5e-3"))
+    data = paths[1].read_bytes()
+    for name, cut in truncations(data, binary=True).items():
+        bad = tmp_path / f"{name}.raw"
+        bad.write_bytes(cut)
+        assert_failed(cli("step", paths[0], bad, "--vec", "nout", "--at", "5e-3,5e-3",
+                          "--size", 10e-9))
+        assert_failed(cli("click", bad, "--vec", "nout", "--to", "5e-3"))
+    # no step at all is a 10 nA error, a vector not there a failure
+    got = figures(cli("step", paths[0], "--vec", "idd", "--at", "5e-3", "--size", 10e-9))
+    assert got["start_step_na"] == pytest.approx(10, rel=1e-6)
+    assert_failed(cli("step", paths[0], "--vec", "iout", "--at", "5e-3", "--size", 10e-9))
+    assert_failed(cli("step", paths[0], "--vec", "nout", "--at", "6.4e-3", "--size", 10e-9))
+
+
+# ---------------------------------------------------------------------------
 # raw files: good ones, and missing, truncated or garbled ones
 # ---------------------------------------------------------------------------
 
@@ -692,6 +909,26 @@ def test_cli_settle(tmp_path):
     ring = tmp_path / "ring.raw"
     write_raw(ring, [tran_plot(t, idd=1e-6 * (1 + 0.5 * np.sin(2 * np.pi * 1e3 * t)))])
     assert_failed(cli("settle", ring, "--vec", "idd"))
+
+
+def test_cli_settle_cut_at_t1(tmp_path):
+    """A record run on past t1 (a step at the end of a start-up run) gives the
+    figure of the record that ends at t1."""
+    tau, t_en = 0.3e-3, 2e-3
+    t = np.union1d(nonuniform_grid(12e-3, 5e-6, seed=19), [10e-3])    # a breakpoint
+    idd = np.where(t < t_en, 5e-9, 1.2e-6 * (1 - np.exp(-(t - t_en) / tau)) + 5e-9)
+    short = tmp_path / "short.raw"
+    keep = t <= 10e-3
+    write_raw(short, [tran_plot(t[keep], idd=idd[keep])])
+    longer = tmp_path / "long.raw"
+    write_raw(longer, [tran_plot(t, idd=idd + 0.3e-6 * (t > 10e-3))])
+    args = ["--vec", "idd", "--t0", t_en, "--name", "en_settle_ms"]
+    want = figures(cli("settle", short, *args))["en_settle_ms"]
+    assert figures(cli("settle", longer, *args, "--t1", 10e-3))["en_settle_ms"] == \
+        pytest.approx(want, rel=1e-9)
+    # uncut, the record settles only at the jump (8 ms after t0)
+    assert figures(cli("settle", longer, *args))["en_settle_ms"] == pytest.approx(8.0, abs=0.01)
+    assert_failed(cli("settle", longer, *args, "--t1", 13e-3))
 
 
 def test_cli_overshoot(tmp_path):
