@@ -48,6 +48,15 @@ TITLES = {
     "overload_rest": "Output current at rest after the overload",
     "precharged_start": "Start-up time with C at VDD",
     "precharged_rest": "Output current at rest after the start with C at VDD",
+    "overload_gain": "Output over input peak, up to 1 uA peak, fc 1.6 kHz",
+    "overload_clip": "Output peak at 480 nA and 1 uA over that at 240 nA",
+    "overload_balance": "Difference of the halves' peaks at overload",
+    "overload_step": "Error of a 10 nA step after the overload",
+    "start_click": "Output peak during start-up",
+    "start_step": "Error of a 10 nA step after each start",
+    "restart_step": "Error of a 10 nA step after the slow ramp and the brown-out",
+    "thd_4k": "THD, 4 kHz, 120 nA peak, fc 8 kHz",
+    "excess_phase": "Excess phase at 8 kHz, fc 8 kHz, stretch goal",
 }
 
 

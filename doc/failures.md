@@ -390,3 +390,9 @@ run that showed them (bench, corner, schematic).
   spare; the 30 offset samples (about 40 CPU minutes, most of it the fc
   search's ops under Sparse) are now its largest part.
 
+## An .ac of two linear points gives one
+- Seen: the step bench's excess-phase lines failed with "indexing a scalar
+  (frequency)" (step, tt, extracted loops), and the run gave no figure.
+- Cause: ngspice's `ac lin 2 10 8k` writes its first point alone (10 Hz).
+- Fix: `ac lin 3 10 8k` (10 Hz, 4005 Hz, 8 kHz), with the phase read at index 2
+  and the frequency there checked.
