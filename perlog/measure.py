@@ -33,7 +33,7 @@ the measurement needs (Transient Analysis, or Noise Spectral Density Curves).
 
 thd        --vec V --f0 HZ --periods N [--t1 S] [--nharm 9] [--name thd_pct|thd240_pct|thd4k_pct] [--plot N]
            THD of V over the N whole periods of f0 that end at t1 (default:
-           the end of the record). Prints thd_pct (or thd240_pct).
+           the end of the record). Prints thd_pct (or the name given).
 
 func       --out V (--in V | --in-amp A) --tones HZ,HZ,... --fc HZ --window S
            [--t1 S] [--plot N[,N...]] [--phase-tol DEG]
