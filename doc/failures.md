@@ -430,3 +430,10 @@ run that showed them (bench, corner, schematic).
   77.8 and 62.5 degrees (splitter, divider, buffer) at ITUNE 0, but at
   ITUNE 100 nA its op met a singular matrix (xdiv.xmt1, xsc.xmbp) and every
   margin read 0, so pm_split_deg has no valid figure there yet.
+
+## An .ac of two linear points gives one
+- Seen: the step bench's excess-phase lines failed with "indexing a scalar
+  (frequency)" (step, tt, extracted loops), and the run gave no figure.
+- Cause: ngspice's `ac lin 2 10 8k` writes its first point alone (10 Hz).
+- Fix: `ac lin 3 10 8k` (10 Hz, 4005 Hz, 8 kHz), with the phase read at index 2
+  and the frequency there checked.
