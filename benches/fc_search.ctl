@@ -16,6 +16,10 @@
 * mismatch sample but drops every alter and option of the caller, so it sets
 * fc_reset = 1 for a caller that must refuse its figure then. State is kept
 * in shell variables, which outlive the plots.
+* The dead op is ngspice's: a transient op with its supply ramp leaves the
+* ramp engaged, and every later op solves the circuit with its sources at
+* 0 V (op_check.ctl). The retry's reset clears it, and the retry's transient
+* op runs without the ramp, so it cannot leave it engaged again.
 .control
 * the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
 solver_sparse
@@ -40,6 +44,7 @@ foreach iend 0 100e-9
     set iendr = "$&iendv"
     reset
     set fc_reset = 1
+    optran 1 1 1 1u 5m 0
     alter vitset dc = $iendr
     op
     source benches/fc_meas.ctl
@@ -92,6 +97,7 @@ if $nbad = 0
         set mid = "$&midv"
         reset
         set fc_reset = 1
+        optran 1 1 1 1u 5m 0
         alter vitset dc = $mid
         op
         source benches/fc_meas.ctl

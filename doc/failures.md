@@ -390,3 +390,30 @@ run that showed them (bench, corner, schematic).
   spare; the 30 offset samples (about 40 CPU minutes, most of it the fc
   search's ops under Sparse) are now its largest part.
 
+
+## The core's dead DC state is ngspice's supply ramp (W4)
+- Seen: in offset sample 11 at tt (extracted loops), ten ops over ITUNE
+  (0, 5, 10, 20, 50, 100, 50, 20, 10, 5 nA, each from the last) gave a 10 Hz
+  gain of -67.83 dB from the .ac after the op at 10 nA, and every later op
+  stayed there. The op at 10 nA itself was live (IDD 1.80 uA, vbp 0.9404 V,
+  VC 0.7859 V). It had failed gmin and source stepping and was solved by
+  the transient op.
+- Cause: ngspice 45 leaves the transient op's supply ramp (the last
+  argument of `optran`, 10 us here) engaged at time zero. Every later DC
+  solution in the run, including the op inside .ac and .noise and the op
+  of a transient, then has every independent source at 0 V. The next op in
+  sample 11 read VDD 0 V, IDD 0 and vbp 0 V. Only a reset clears it.
+  Changing `optran` back, a source-stepping op and a transient do not. A
+  five-line deck with a resistor and a diode shows the same. The filter has
+  no dead state of its own. The earlier all-zero ops (V4) and the dead
+  retries in the fc search were the same fault.
+- Fix: op_check.ctl solves its op twice and requires the supply, IDD and
+  vbp in the second one. With `op_gain` set (noise, tempco, tune_point) it
+  also requires the 10 Hz gain within 6 dB of 0 dB. A failed check is
+  retried once after a reset, at the same ITUNE, with a transient op
+  without its ramp (`optran 1 1 1 1u 5m 0`), and sets op_reset. tempco
+  refuses its op after such a reset, because the reset drops its
+  temperature. The fc search's retries also run without the ramp.
+  `records/dead_state.sp` forces the transient op at tt and shows the dead
+  .ac, the unpowered filter, the reset, and the powered filter started from
+  the dead op's nodes with a 1 nA kick and a +10 nA step.
