@@ -18,8 +18,8 @@
 * in shell variables, which outlive the plots.
 * The dead op is ngspice's: a transient op with its supply ramp leaves the
 * ramp engaged, and every later op solves the circuit with its sources at
-* 0 V (op_check.ctl). The retry's reset clears it, and the retry's transient
-* op runs without the ramp, so it cannot leave it engaged again.
+* 0 V (op_check.ctl). The retry's reset clears it; its nearby ITUNE gives
+* the plain op another chance to converge without the transient op.
 .control
 * the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
 solver_sparse
@@ -44,7 +44,6 @@ foreach iend 0 100e-9
     set iendr = "$&iendv"
     reset
     set fc_reset = 1
-    optran 1 1 1 1u 5m 0
     alter vitset dc = $iendr
     op
     source benches/fc_meas.ctl
@@ -97,8 +96,7 @@ if $nbad = 0
         set mid = "$&midv"
         reset
         set fc_reset = 1
-        optran 1 1 1 1u 5m 0
-        alter vitset dc = $mid
+            alter vitset dc = $mid
         op
         source benches/fc_meas.ctl
       end

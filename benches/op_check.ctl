@@ -7,9 +7,10 @@
 * ngspice 45: every later op, and the op inside .ac and .noise, then solves
 * the circuit with every source at 0 V until a reset (W4's dead state). The
 * op is therefore solved twice, and the second op must see the supply as
-* well. A failed check is retried once after a reset, at the caller's ITUNE,
-* with a transient op that has no ramp; op_reset = 1 then tells a caller that
-* its other alters and options are gone.
+* well. A failed check is retried once after a reset, at the caller's ITUNE;
+* op_reset = 1 then tells a caller that its other alters and options are
+* gone. A transient op without the ramp would leave nothing engaged, but in
+* offset sample 11 at 10 nA it had not finished after 18 minutes.
 * In: shell variable op_gain (optional, 1 for the whole filter): the 10 Hz
 * gain must also lie within 6 dB of 0 dB.
 * Out: shell variables op_ok, op_reset, idd_tr (A), vbp_tr (V), op_g10 (dB).
@@ -61,13 +62,12 @@ while $k < 2
   end
   echo "op_check: op (VDD $&vdd_op V, IDD $&idd_op A, vbp $&vbp_op V, 10 Hz gain $op_g10 dB) disagrees with the settled transient (IDD $idd_tr A, vbp $vbp_tr V)"
 
-  * retry once after a reset, with a transient op without its ramp
+  * retry once after a reset
   if $k = 0
-    echo "op_check: retried after a reset, ITUNE $op_itune A, transient op without its ramp"
+    echo "op_check: retried after a reset, ITUNE $op_itune A"
     reset
     set op_reset = 1
     alter vitset dc = $op_itune
-    optran 1 1 1 1u 5m 0
   end
   let kk = $k + 1
   set k = "$&kk"

@@ -410,10 +410,13 @@ run that showed them (bench, corner, schematic).
 - Fix: op_check.ctl solves its op twice and requires the supply, IDD and
   vbp in the second one. With `op_gain` set (noise, tempco, tune_point) it
   also requires the 10 Hz gain within 6 dB of 0 dB. A failed check is
-  retried once after a reset, at the same ITUNE, with a transient op
-  without its ramp (`optran 1 1 1 1u 5m 0`), and sets op_reset. tempco
+  retried once after a reset at the same ITUNE and sets op_reset. tempco
   refuses its op after such a reset, because the reset drops its
-  temperature. The fc search's retries also run without the ramp.
+  temperature.
+- Still open: a retry whose op again needs the transient op ends dead
+  again and gives no figure. A transient op without the ramp
+  (`optran 1 1 1 1u 5m 0`) leaves nothing engaged, but in sample 11 at
+  10 nA it had not finished after 18 minutes on a shared machine.
   `records/dead_state.sp` forces the transient op at tt and shows the dead
   .ac, the unpowered filter, the reset, and the powered filter started from
   the dead op's nodes with a 1 nA kick and a +10 nA step.
