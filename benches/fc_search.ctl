@@ -16,6 +16,10 @@
 * mismatch sample but drops every alter and option of the caller, so it sets
 * fc_reset = 1 for a caller that must refuse its figure then. State is kept
 * in shell variables, which outlive the plots.
+* The dead op is ngspice's: a transient op with its supply ramp leaves the
+* ramp engaged, and every later op solves the circuit with its sources at
+* 0 V (op_check.ctl). The retry's reset clears it; its nearby ITUNE gives
+* the plain op another chance to converge without the transient op.
 .control
 * the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
 solver_sparse
@@ -92,7 +96,7 @@ if $nbad = 0
         set mid = "$&midv"
         reset
         set fc_reset = 1
-        alter vitset dc = $mid
+            alter vitset dc = $mid
         op
         source benches/fc_meas.ctl
       end
