@@ -13,6 +13,12 @@ source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set
   save v(nout) @n.xdut.xsc.xmb4.nsg13_lv_pmos[ids] @q.xdut.xdiv.xq16a.qnpn13g2[ic]
+  save @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic]
+  save @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
+  save @n.xdut.xsc.xmm0.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
+  save @n.xdut.xsc.xmp0.nsg13_lv_pmos[ids] @n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]
+  save @n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]
+  save @n.xdut.xsc.xmdm1a.nsg13_lv_pmos[ids] @n.xdut.xsc.xmdm1b.nsg13_lv_pmos[ids]
   * a 2 us step limit: THD agrees with 0.5 us to 1e-4 points (tt)
   tran 0.5u 14m 0 2u
 
@@ -29,6 +35,28 @@ if $fc_ok = 1
   let iq16 = @q.xdut.xdiv.xq16a.qnpn13g2[ic] * 4e9
   meas tran q16_min min iq16 from=9m to=14m
   echo "q16_min_na = $&q16_min"
+
+  * each copy of I+ and I- against its diode at the 240 nA peaks (W1, X4)
+  let iminus = 64 * @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
+  let iplus = 64 * @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic]
+  let minus_out = 64 * @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic] / iminus
+  let minus_fb = abs(@n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmm0.nsg13_lv_pmos[ids])
+  let minus_id = abs(@n.xdut.xsc.xmdm1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdm1b.nsg13_lv_pmos[ids]) / iminus
+  let plus_fb = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] / iplus
+  let plus_out = abs(@n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmp0.nsg13_lv_pmos[ids])
+  let plus_id = abs(@n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]) / iplus
+  meas tran im_pk max iminus from=9m to=14m
+  meas tran tm_pk when iminus=im_pk from=9m to=14m
+  meas tran ip_pk max iplus from=9m to=14m
+  meas tran tp_pk when iplus=ip_pk from=9m to=14m
+  meas tran r_mout find minus_out at=tm_pk
+  meas tran r_mfb find minus_fb at=tm_pk
+  meas tran r_mid find minus_id at=tm_pk
+  meas tran r_pfb find plus_fb at=tp_pk
+  meas tran r_pout find plus_out at=tp_pk
+  meas tran r_pid find plus_id at=tp_pk
+  echo "copies of I- at its $&im_pk A peak: output $&r_mout, feedback $&r_mfb, Id $&r_mid of Q22"
+  echo "copies of I+ at its $&ip_pk A peak: output $&r_pout of Mp0, feedback $&r_pfb, Id $&r_pid of Q24"
   write thd.raw v(nout)
 end
 .endc

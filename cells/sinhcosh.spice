@@ -65,7 +65,7 @@ xmdm1a id ndm vdd vdd sg13_lv_pmos w=4u l=4u
 xmdm1b id ndm vdd vdd sg13_lv_pmos w=4u l=4u
 
 * clamps: I+ and I- held at 8 Ir. A 16-unit copy (I/4) meets two IP units;
-* the excess, times four, charges C (I- clamp) or empties it (I+ clamp), so
+* the excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
 * neither current can leave the range of its feedback copy (W1). Both
 * thresholds are npn copies against vbp units, so the halves clip alike.
 * Mco and Mcpo sit at VSG = 0 below the threshold: pA of leakage onto C
@@ -73,7 +73,9 @@ xmdm1b id ndm vdd vdd sg13_lv_pmos w=4u l=4u
 xmcm1 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcm2 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcd clm clm vdd vdd sg13_lv_pmos w=1u l=2u
-xmco vc clm vdd vdd sg13_lv_pmos w=1u l=2u m=4
+* times eight: at times four the I+ clamp let I+ run 19% over its threshold
+* at 1 uA in (slow_cold), and the halves differed by 7%
+xmco vc clm vdd vdd sg13_lv_pmos w=1u l=2u m=8
 xmcp1 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcp2 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcpd clp clp vdd vdd sg13_lv_pmos w=1u l=2u
@@ -85,6 +87,10 @@ xqco_1 vc clq vss vss npn13G2 Nx=1 selft=0
 xqco_2 vc clq vss vss npn13G2 Nx=1 selft=0
 xqco_3 vc clq vss vss npn13G2 Nx=1 selft=0
 xqco_4 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_5 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_6 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_7 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_8 vc clq vss vss npn13G2 Nx=1 selft=0
 
 * slew boost sense: Id/4, from quarter copies of the mirrors with four times
 * their degeneration, so that the copy follows the mirrors at every current;

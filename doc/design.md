@@ -143,14 +143,76 @@ One VBE and one mirror or source a branch. The tight nodes:
 ## Start-up and the slew boost
 
 C slews at In/C alone, too slowly for 2 ms from 0 V, so a boost adds current
-to the divider's In node and tail while Id exceeds 8 Ir. The boost senses
+to the divider's In node and tail while Id exceeds 12 Ir. The boost senses
 Id/4 with quarter copies of the I+ and I- mirrors, degenerated four times as
 much, so that the sensed copy follows the mirrors at every current; the copy
-is held against two IP units. The threshold sits under the 0.35 uA that the
-degenerated I- mirror allows while C starts from 0 V at 1.2 V, 0 C, slow, and
-above the 4.5 Ir of the 120 nA peak. An IP/3 bleed into the boost's PMOS diode absorbs the
-NMOS leakage that fed the In node at fast_hot in the first circuit; the
-boost's current at rest and at 120 nA peak is held at most 0.1 nA.
+is held against two IP units, and an IP bleed into the boost's PMOS diode
+keeps its output off until the excess passes IP. The bleed also absorbs the
+NMOS leakage that fed the In node at fast_hot in the first circuit. The
+boost's current at rest and at 120 nA peak is held at most 0.1 nA (row
+boost_signal). With the clamps below, the boost runs only at a start.
+
+## Bounds at overload and at every start
+
+In the second circuit the output copy of I- (Q25, an npn13G2 array on the
+I- loop's base and emitter) followed I- without bound, while the feedback
+copy of I- (Mm2, a degenerated PMOS mirror with its drain on the input node)
+stopped at 275 nA at tt and 190 nA at slow_cold. Beyond that the loop opened
+and C ran down, so 480 nA in gave -6.3 uA out (W1). The I+ side was the other
+way round: its feedback copy (Q26) is an npn13G2 array, its output copy (Mp2)
+a PMOS mirror, so it clipped gracefully. The Id copies (Mm1 and Mp1, copies
+of the same degenerated mirrors with their drains on the id node at about
+1.0 V) stopped first, at 210 nA at tt and 130 nA at slow_cold. The third
+circuit bounds both halves alike and keeps the start from reaching the
+output:
+
+- Clamps. I+ and I- are each held at 8 Ir (240 nA at tt). A 16-unit copy in
+  the loop (I/4) meets two IP units. The excess, times eight, charges C
+  (I- clamp, through a PMOS mirror) or empties it (I+ clamp, through a PMOS
+  and an npn13G2 mirror), which turns the current back. Both thresholds are
+  npn13G2 copies against vbp units, so the halves clip at the same level.
+  The clamp acts on C at (8/4) dI/dVC, about 18 uS at the threshold, so the
+  divider's pump at 1 uA in (a few tens of nA) moves the clamp level by a
+  few percent. Below the threshold the clamp's output devices sit at
+  VSG = 0 or VBE near 0.3 V: pA onto C.
+- Feedback with more range than the clamp. The I- mirror (Mm0, Mm2) takes
+  0.75 Mohm in place of 1.5 Mohm, so the feedback copy still follows its
+  diode at the clamp level at 1.2 V, 0 C, slow. Its noise enters at the input
+  node and is low-passed like the signal.
+- Id from npn13G2 copies. I+/2 and I-/2 come from 32-unit copies on the
+  loops' bases and emitters, each into an undegenerated PMOS diode, and are
+  copied 1:2 into the id node. These copies keep their VSD at any current;
+  their noise only multiplies the signal. Each side costs Id/2 more supply
+  current (30 nA at rest).
+- Mute at every start. While a clamp carries more than twice its threshold
+  (I+ or I- above 16 Ir, which no input can reach while the clamps hold),
+  a timer node is held at 0 V, and it then takes about 0.5 ms to rise
+  (IP/10 into 1.5 pF). Until it rises, Q25's collectors are fed from vdd and
+  Mp2's drain is emptied to vss, so nothing reaches IOUTP or IOUTN. EN low
+  resets the timer. The output fades in as the timer rises.
+
+The clamps and the boost take C from 0 V to its rest in about 0.1 ms at tt,
+where the second circuit needed about 0.5 ms.
+
+Every copy of I+ and I- against its diode at 1.2 V, 0 C, slow. The level is
+where the copy's drain or collector sits, and the limit is the current at
+which the copy leaves its diode by 2% (hand figures from the levels, checked
+on the thd bench's print of each copy at the 240 nA peaks):
+
+| copy | diode | drain or collector at | limit at 1.2 V, 0 C, slow |
+|---|---|---|---|
+| Mm2 (feedback of I-) | Mm0, 0.75 Mohm | input node, about 0.75 V | about 300 nA |
+| Q25 (output of I-) | Q22 | IOUTN through its switch, about 0.7 V | none (npn13G2) |
+| Mdm1a, b (Id share of I-) | Mdm0 | id, 0.95 V at rest, 1.05 V at the clamp | above the clamp |
+| Q26 (feedback of I+) | Q24 | input node | none (npn13G2) |
+| Mp2 (output of I+) | Mp0, 1.5 Mohm | IOUTP through its switch, about 0.25 V | about 330 nA, where Q24 saturates under Mp0 |
+| Mdp1a, b (Id share of I+) | Mdp0 | id, up to 1.15 V when 1 uA drives the positive half | 190 nA at 1.2 V (0.055 V of VSD at the clamp) |
+
+The clamp level, 8 Ir and its overshoot, stays under every limit but one:
+the Id share of I+ leaves its diode above about 190 nA at 1.2 V, 0 C, slow,
+because the id node rises with the divider's Iout1 when a large positive
+input drives the divider. The loop stays closed there, since the feedback
+copies still follow. It bends the 240 nA stretch condition at slow_cold.
 
 ## Stability
 
