@@ -67,7 +67,7 @@ step       RAW [RAW ...] --vec V --at S[,S...] --size A [--window S]
            --at (one a file), the change taken as for overload. Prints the
            largest.
 
-click      RAW [RAW ...] --vec V --to S[,S...] [--name start_click_na]
+click      RAW [RAW ...] --vec V --to S[,S...] [--name start_click_na|restart_click_na]
            Peak |V| in nA from each record's start to its time in --to (one a
            file). Prints the largest.
 
@@ -881,7 +881,7 @@ FIGURES = {
     "noise": ("dr_db",),
     "overload": ("gain_max", "clip_min", "balance_pct", "step_err_na"),
     "step": ("start_step_na", "restart_step_na"),
-    "click": ("start_click_na",),
+    "click": ("start_click_na", "restart_click_na"),
     "contributors": (),
 }
 

@@ -25,8 +25,8 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 | ptat | delta-VBE 4:32 units on rppd, PMOS mirrors, start-up, EN; In = 0.30 IP + ITUNE | 300 nA |
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
 | divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
-| integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
-| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, slew boost | 460 nA |
+| integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA) with the supply sense, Q19 base-current cancellation (120 nA) | 890 nA |
+| sinhcosh | sinh_loop (Q21 to Q26, Id copies, clamp senses), degenerated I+ and I- mirrors, Id mirrors, clamps, slew boost, output mute | 505 nA |
 
 ## Noise budget
 
@@ -45,7 +45,7 @@ in Vin. Four changes carry the second circuit:
 - Degenerated PMOS mirrors. A source resistor R with gm R near 1 to 2 cuts a
   device's noise power by (1 + gm R)^2 and adds less than that as 4kT/R. The
   signal mirrors take R sized for the headroom at their peak current: 1 Mohm
-  in the splitter (Iq), 1.5 Mohm in the sinh/cosh mirrors (I+ and I- reach
+  in the splitter (Iq), 1.5 Mohm in the I+ mirror and 0.75 Mohm in the I- mirror (I+ and I- reach
   127 nA at 120 nA peak), and 3 Mohm on the divider's Iout1 mirror (6.5 nA
   at rest, 56 nA at rest at ITUNE 100 nA, where M18 must still clear VC with
   rhigh at wcs and 0 C).
@@ -135,7 +135,7 @@ One VBE and one mirror or source a branch. The tight nodes:
 | c15a (Iout1 mirror diode, Q15a collector) | VDD - R17 Iout1 - VSG, about 0.55 V at 20 nA peak | X of the divider (0.35 V) by 0.15 V |
 | cp (I+ mirror diode, Q24 collector) | VDD - R I+ - VSG, about 0.5 V at 127 nA | S4 (0.2 V) by 0.2 V |
 | r4, b23 (Ir source drains) | S4 or V'C + VBE(120 nA), about 0.92 V | VDD less 0.1 V of degeneration and 0.15 V of VSD |
-| id (Id copies' drains) | X + VBE(Q16, four units), about 0.95 V | the I+ and I- copies' sources, VDD - 1.5 Mohm x I, 1.01 V at the 127 nA peak |
+| id (Id copies' drains) | X + VBE(Q16, four units), about 0.95 V at rest, up to 1.15 V with 1 uA in | the undegenerated Id copies' VSD, 0.2 V at rest |
 | vc (M18's drain) | about 0.86 V | M18's source, VDD - 5 Mohm x Iout1, 0.93 V at ITUNE 100 nA |
 | X of the splitter | S + VT ln(I1/Iq) - VT ln 4, 0.2 V at I1 = Iq/8 | the tail units' VDS |
 | n1 (buffer) | VBE(Q20), about 0.7 V | VDD less 0.1 V and 0.15 V |
@@ -186,10 +186,14 @@ output:
   current (30 nA at rest).
 - Mute at every start. While a clamp carries more than twice its threshold
   (I+ or I- above 16 Ir, which no input can reach while the clamps hold),
-  a timer node is held at 0 V, and it then takes about 0.5 ms to rise
-  (IP/10 into 1.5 pF). Until it rises, Q25's collectors are fed from vdd and
-  Mp2's drain is emptied to vss, so nothing reaches IOUTP or IOUTN. EN low
-  resets the timer. The output fades in as the timer rises.
+  while the supply is under about 1.0 V, or while EN is low, a timer node
+  is held at 0 V. It then takes about 0.65 ms to reach half the supply
+  (IP/20 into 1.5 pF). Until then Q25's collectors are fed from vdd and
+  Mp2's drain is emptied to vss, so nothing reaches IOUTP or IOUTN. Two
+  inverters square the timer, so both pins are released together. The
+  supply sense compares a fifth of VR's current, which falls with the
+  supply through rhigh, with IP: it holds the output through a slow supply
+  ramp and drops it as a brown-out starts.
 
 The clamps and the boost take C from 0 V to its rest in about 0.1 ms at tt,
 where the second circuit needed about 0.5 ms.

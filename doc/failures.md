@@ -467,3 +467,79 @@ run that showed them (bench, corner, schematic).
   `records/dead_state.sp` forces the transient op at tt and shows the dead
   .ac, the unpowered filter, the reset, and the powered filter started from
   the dead op's nodes with a 1 nA kick and a +10 nA step.
+
+## Overload ran away on the negative half, and every start clicked (W1)
+- Seen: thd and startup benches of the second circuit (tt): 480 nA peak
+  gave -6.3 uA out, and the output peaked at 6.4 uA at power-up and at EN
+  rising. A quasi-static input ramp to +-600 nA (scratch bench, tt and
+  slow_cold, schematic) showed each copy's limit: the I- feedback copy Mm2
+  stopped at 275 nA (tt) and 190 nA (slow_cold), the Id copies Mm1 and Mp1
+  at 210 and 130 nA, while the output copy Q25 followed I- to 6.3 uA.
+- Cause: the I- output copy is an npn13G2 array with no bound, and the I-
+  feedback and the Id copies are degenerated PMOS copies whose drains sit
+  high (input node, id node). Once the feedback stopped, the loop opened and
+  C ran down. At a start C sits far from its rest, and the unbounded copy
+  passed that straight to IOUTN.
+- Fix: I+ and I- clamps at 8 Ir, the I- mirror at 0.75 Mohm, Id from npn13G2
+  copies into undegenerated PMOS mirrors, and an output mute at every start
+  (design plan, Bounds at overload and at every start). The same ramp gave
+  +245/-244 nA at tt and +263/-246 nA at slow_cold for 1 uA in, with every
+  copy on its diode but the Id share of I+ at slow_cold.
+
+## Start mute: a regenerative latch stalled the transient
+- Seen: the first mute was an SR latch (set by the boost, reset when Id fell
+  under 3 Ir, held by a starved inverter and a keeper). The startup bench
+  (tt) stopped with "timestep too small" at the moment the latch flipped,
+  and the op of every bench failed into the transient op. With 0.2 pF on
+  the latch node it ran, but the keeper charged the node at power-up before
+  the set acted, and the output clicked at 4.9 uA.
+- Fix: no latch. A timer node held at 0 V while a start is under way,
+  rising in about 0.5 ms through a long PMOS, drives the output switches
+  directly, so the output fades in.
+
+## Start mute: the boost's Id sense is no start sign
+- Seen: startup bench, run 4 (C at VDD at the op, tt): the output peaked at
+  366 nA at 1.2 us, unmuted. The mute then hung on the slew boost (Id above
+  12 Ir).
+- Cause: with C at VDD, I+ is limited by the I+ mirror's diode near 12 Ir,
+  so its quarter copy never passes the boost's threshold. The boost's diode
+  also conducts from Id = 8 Ir, the clamp level, so an overload came close
+  to muting.
+- Fix: the mute starts while a clamp carries more than twice its threshold.
+  The clamp senses are npn13G2 copies in the loops, with no mirror limit,
+  and the clamps hold I+ and I- near 8 Ir for any input. Run 4 then peaked
+  at 57 nA (startup bench, tt, schematic).
+
+## Output offset from leakage and gate current of the mute switches
+- Seen: the rest output moved from 0.45 to 0.92 nA at tt (op, schematic).
+- Cause: the IOUTP switch (NMOS w=2u l=0.5u) had its gate 1.2 V above the
+  load's diode: 0.43 nA of gate tunnelling onto IOUTP. The PMOS that feeds
+  Q25 while muted (w=1u l=1u) added a few pA, not the rest.
+- Fix: the IOUTP switch at w=0.3u l=0.13u (0.50 nA at rest, op, tt) and the
+  feed PMOS at w=0.3u l=2u.
+
+## Clamp halves 13.6% apart at 1 uA
+- Seen: overload bench, tt, clamps at four times their excess: the halves
+  peaked at +292 and -255 nA at 1 uA in (overload_balance 13.6%).
+- Cause: the divider pumps C harder on the positive half (Iout1 through
+  M17/M18) than on the negative one, whose I2 is limited by the splitter's
+  mirror, and the clamp's gain sets how far each current passes its
+  threshold.
+- Fix: the clamps' outputs at eight times their excess: 3.1% at tt
+  (overload bench, schematic).
+
+## An Id copy of twice the width read 4% low
+- Seen: the first Id copies (w=8u against a w=4u diode) gave 28.8 nA for
+  30.1 nA of I- at rest (ramp bench, tt), 4% low, which raises fc by 4%.
+- Fix: two w=4u units in place of one w=8u device.
+
+## The fc search's op under Sparse ran the transient op for 14 minutes
+- Seen: overload bench, slow_cold: both ends of the fc search passed nothing
+  (10 Hz gain -58 dB), and the thd and noise benches at slow_cold sat in
+  the transient op for over 14 minutes.
+- Cause: under Sparse 1.3 the op at slow_cold failed gmin and source
+  stepping with the third circuit, and the transient op's stuck ramp (W4)
+  then left every later op unpowered. Under KLU the same op converges by
+  dynamic gmin stepping.
+- Fix: the fc search and the step bench's phase op run under KLU. .noise
+  stays under Sparse, with its op starting from op_check's op under KLU.
