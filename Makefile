@@ -1,7 +1,7 @@
 # PERLOG: make sim (the filter at the typical corner), make test (what CI runs)
 SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
-LEAVES  := signoff/split_loop.toml signoff/div_loop.toml
+LEAVES  := signoff/split_loop.toml signoff/div_loop.toml signoff/sinh_loop.toml
 
 .PHONY: sim test pytest signoff leaves wiring pending crossings layout model plots application datasheet clean
 
@@ -36,7 +36,7 @@ pending:
 crossings:
 	$(SIGNOFF) run -j 3 crossings/perlog_crossings.toml
 
-# The drawn leaves, split_loop and div_loop, as GDS for sign-off (never committed)
+# The drawn leaves, split_loop, div_loop and sinh_loop, as GDS for sign-off (never committed)
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) -m perlog.layout --out build/gds

@@ -421,4 +421,38 @@ xqcp_13 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_14 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_15 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_16 clp b23 s4 vss npn13G2 Nx=1 selft=0
+* dummies at the array ends, 32 units: collector on S4, base and emitter on VSS,
+* as in div_loop (a unit with every terminal at zero bias stalls the op)
+xqd_01 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_02 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_03 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_04 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_05 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_06 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_07 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_08 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_09 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_10 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_11 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_12 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_13 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_14 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_15 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_16 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_17 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_18 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_19 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_20 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_21 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_22 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_23 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_24 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_25 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_26 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_27 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_28 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_29 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_30 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_31 s4 vss vss vss npn13G2 Nx=1 selft=0
+xqd_32 s4 vss vss vss npn13G2 Nx=1 selft=0
 .ends sinh_loop

@@ -25,6 +25,13 @@ EMITTER_Y = 0.0
 STRIP_HALF = 0.78
 PAD_HALF = 0.78
 
+# npn13G2 with Nx=8 (the kit's PCell): three unit columns wide, emitters 1.85 um
+# apart, the collector strip wider and higher than the unit's
+WIDE_NX = 8
+WIDE_COLUMNS = 3
+WIDE_COLLECTOR_Y = 1.24
+WIDE_REACH = (-0.78, 13.73)
+
 # wires and vias
 VIA = 0.19
 WIRE = 0.24
@@ -97,7 +104,55 @@ DIV_LOOP = {
     ],
 }
 
-LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP}
+# Q21 and Q23 (A and B, Nx=8) fill three-column slots in two blocks at the
+# ends, a checkerboard in each; the Nx=1 copies fill the 22 columns between,
+# one device a column except the clamp senses (C, E), which share one. The
+# 64-unit high-impedance devices sit nearest the centre, so that their buses
+# stay short, and the dummies' collectors go to S4. "wide" gives, for c, b and
+# e of an Nx=8 unit, the column of its slot where the terminal meets its
+# track. "tracks" orders a column's tracks apart from the buses: each
+# high-impedance collector runs between its device's base and emitter tracks,
+# and the buses take turns between high- and low-impedance nets.
+SINH_LOOP = {
+    "ports": ["cm", "vcp", "cp", "s4", "iin", "r4", "ndm", "b23", "ndp", "n25",
+              "clm", "clp", "vss"],
+    "tracks": ["vcp", "s4", "cm", "cp", "iin", "ndm", "ndp", "n25", "clm", "clp",
+               "r4", "b23", "vss"],
+    "devices": {
+        "A": ("Q21", "r4", "r4", "s4"),
+        "B": ("Q23", "b23", "b23", "vcp"),
+        "M": ("Q22", "cm", "r4", "vcp"),
+        "N": ("Q25", "n25", "r4", "vcp"),
+        "K": ("Qdm", "ndm", "r4", "vcp"),
+        "C": ("Qcm", "clm", "r4", "vcp"),
+        "P": ("Q24", "cp", "b23", "s4"),
+        "F": ("Q26", "iin", "b23", "s4"),
+        "L": ("Qdp", "ndp", "b23", "s4"),
+        "E": ("Qcp", "clp", "b23", "s4"),
+        "D": ("dummy", "s4", "vss", "vss"),
+    },
+    "wide": {"A": (0, 0, 1), "B": (2, 2, 1)},
+    "rows": [
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
+        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
+    ],
+}
+
+LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP, "sinh_loop": SINH_LOOP}
 
 # Wiring budgets of the high-impedance nets (F, every coupling counted).
 # bb gets 0.18 pF: it reaches all 128 Q13b and Q15b units, which fill 12 of
@@ -106,11 +161,49 @@ LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP}
 BUDGETS = {
     "split_loop": {"c2": 0.1e-12, "c4": 0.1e-12, "q": 0.1e-12},
     "div_loop": {"c15a": 0.1e-12, "c12": 0.1e-12, "bb": 0.18e-12},
+    "sinh_loop": {"cm": 0.1e-12, "cp": 0.1e-12, "iin": 0.1e-12,
+                  "ndp": 0.1e-12, "ndm": 0.1e-12},
 }
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
+
+
+def units(leaf):
+    """Each unit of the table as (row, column, letter, width in columns)."""
+    wide = leaf.get("wide", {})
+    for row_index, row in enumerate(leaf["rows"]):
+        column = 0
+        while column < len(row):
+            letter = row[column]
+            width = WIDE_COLUMNS if letter in wide else 1
+            if row[column:column + width] != letter * width:
+                raise ValueError(f"row {row_index}: unit {letter} at column {column} is cut short")
+            yield row_index, column, letter, width
+            column += width
+
+
+def terminals(leaf, column, letter, width):
+    """Each terminal of a unit as (net, column of its track)."""
+    nets = leaf["devices"][letter][1:]
+    offsets = leaf["wide"][letter] if width > 1 else (0, 0, 0)
+    return [(net, column + offset) for net, offset in zip(nets, offsets)]
+
+
+def wide_unit(layout):
+    # Draw the kit's Nx=8 PCell and keep a static copy of it
+    kit = os.path.join(KIT, "libs.tech/klayout/python")
+    for path in (kit, os.path.join(kit, "pycell4klayout-api/source/python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    pcell = scratch.create_cell("npn13G2", "SG13_dev", {"Nx": WIDE_NX})
+    cell = layout.create_cell(f"npn13G2_nx{WIDE_NX}")
+    cell.copy_tree(pcell)
+    return cell
 
 
 def snap(x):
@@ -150,39 +243,50 @@ def draw(name, leaf):
     tap.copy_tree(kit.cell("ptap1"))
 
     ports = leaf["ports"]
+    order = leaf.get("tracks", ports)
     rows = leaf["rows"]
     columns = len(rows[0])
     array_top = (len(rows) - 1) * PITCH_Y + UNIT_TOP
     bus_y = {net: array_top + BUS_GAP + i * BUS_PITCH for i, net in enumerate(ports)}
+    wide = wide_unit(layout) if leaf.get("wide") else None
 
     # Spread each column's tracks evenly over the column pitch
+    used = [set() for _ in range(columns)]
+    for _row, column, letter, width in units(leaf):
+        for net, where in terminals(leaf, column, letter, width):
+            used[where].add(net)
     track = []
     for column in range(columns):
-        used = {net for row in rows for net in leaf["devices"][row[column]][1:]}
-        nets = [net for net in ports if net in used]
+        nets = [net for net in order if net in used[column]]
         step = PITCH_X / len(nets)
         track.append({net: snap(-PITCH_X / 2 + (i + 0.5) * step) for i, net in enumerate(nets)})
 
     # Place the units, one instance each, and strap c, b, e to their tracks
     count = {}
     lowest = {}
-    for row_index, row in enumerate(rows):
+    for row_index, column, letter, width in units(leaf):
         y = (len(rows) - 1 - row_index) * PITCH_Y
-        for column, letter in enumerate(row):
-            x = column * PITCH_X
-            device, collector, base, emitter = leaf["devices"][letter]
-            count[device] = count.get(device, 0) + 1
-            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
-            here = track[column]
-            for net, strip_y in ((collector, COLLECTOR_Y), (base, BASE_Y)):
-                via_x = max(-STRIP_HALF, min(STRIP_HALF, here[net]))
-                via(top, layers[VIA1], x + via_x, y + strip_y)
-                strap(top, layers, x + via_x, x + here[net], y + strip_y)
-            pad_x = max(-PAD_HALF, min(PAD_HALF, here[emitter]))
-            strap(top, layers, x + pad_x, x + here[emitter], y + EMITTER_Y)
-            for net, strip_y in ((collector, COLLECTOR_Y), (base, BASE_Y), (emitter, EMITTER_Y)):
-                key = (column, net)
-                lowest[key] = min(lowest.get(key, y + strip_y), y + strip_y)
+        x = column * PITCH_X
+        device = leaf["devices"][letter][0]
+        count[device] = count.get(device, 0) + 1
+        if width > 1:
+            cell, collector_y, reach = wide, WIDE_COLLECTOR_Y, WIDE_REACH
+        else:
+            cell, collector_y, reach = unit, COLLECTOR_Y, (-STRIP_HALF, STRIP_HALF)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        (collector, c_at), (base, b_at), (emitter, e_at) = terminals(leaf, column, letter, width)
+        for net, where, strip_y in ((collector, c_at, collector_y), (base, b_at, BASE_Y)):
+            to_x = where * PITCH_X + track[where][net]
+            via_x = max(x + reach[0], min(x + reach[1], to_x))
+            via(top, layers[VIA1], via_x, y + strip_y)
+            strap(top, layers, via_x, to_x, y + strip_y)
+        to_x = e_at * PITCH_X + track[e_at][emitter]
+        pad_x = max(x + reach[0], min(x + reach[1], to_x))
+        strap(top, layers, pad_x, to_x, y + EMITTER_Y)
+        for net, where, strip_y in ((collector, c_at, collector_y), (base, b_at, BASE_Y),
+                                    (emitter, e_at, EMITTER_Y)):
+            key = (where, net)
+            lowest[key] = min(lowest.get(key, y + strip_y), y + strip_y)
 
     # Run each track from its lowest terminal up to its net's M2 bus
     reach = {}
@@ -242,17 +346,17 @@ def render(gds, leaf, png):
     names = {}
     for letter, (device, *_nets) in leaf["devices"].items():
         names.setdefault(device, []).append(letter)
-    palette = [0xf1948a, 0x85c1e9, 0x82e0aa, 0xf7dc6f, 0xbb8fce, 0xd5d8dc]
+    palette = [0xf1948a, 0x85c1e9, 0x82e0aa, 0xf7dc6f, 0xbb8fce, 0xd5d8dc,
+               0xe59866, 0x76d7c4, 0xf8c471, 0xa9cce3, 0xd7bde2]
     legend = layout.layer(1100, 0)
     for index, (device, letters) in enumerate(names.items()):
         shade = layout.layer(1000 + index, 0)
-        for row_index, row in enumerate(rows):
-            y = (len(rows) - 1 - row_index) * PITCH_Y
-            for column, letter in enumerate(row):
-                if letter in letters:
-                    x = column * PITCH_X
-                    box(top, shade, x + UNIT_LEFT + 0.3, y + UNIT_BOTTOM + 0.3,
-                        x + UNIT_RIGHT - 0.3, y + UNIT_TOP - 0.3)
+        for row_index, column, letter, width in units(leaf):
+            if letter in letters:
+                x = column * PITCH_X
+                y = (len(rows) - 1 - row_index) * PITCH_Y
+                box(top, shade, x + UNIT_LEFT + 0.3, y + UNIT_BOTTOM + 0.3,
+                    x + (width - 1) * PITCH_X + UNIT_RIGHT - 0.3, y + UNIT_TOP - 0.3)
         x = index * 2 * PITCH_X
         y = UNIT_BOTTOM - 5.0
         box(top, shade, x - 1.5, y - 1.5, x + 1.5, y + 1.5)

@@ -41,9 +41,9 @@ The datasheet, with pins, operating conditions, characteristics, typical
 curves, application circuits and layout, is `doc/datasheet.md`.
 
 Blocks, one subcircuit a file in `cells/`: `ptat`, `splitter` with its leaf
-`split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh`, and
-the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP IOUTN). The two leaves
-are drawn by `perlog/layout.py` (pictures in `doc/`). The plan, with its noise,
+`split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh` with
+its leaf `sinh_loop`, and the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP
+IOUTN). The three leaves are drawn by `perlog/layout.py` (pictures in `doc/`). The plan, with its noise,
 offset and headroom budgets, is `doc/design.md`.
 
 ## Results

@@ -430,3 +430,20 @@ run that showed them (bench, corner, schematic).
   77.8 and 62.5 degrees (splitter, divider, buffer) at ITUNE 0, but at
   ITUNE 100 nA its op met a singular matrix (xdiv.xmt1, xsc.xmbp) and every
   margin read 0, so pm_split_deg has no valid figure there yet.
+
+## Ops of the whole circuit slowed by the extracted sinh_loop
+- Seen: with sinh_loop extracted, the thd bench at tt spent 4 to 8 minutes
+  in each op of its fc search, where it took about a minute with the
+  schematic leaf (signoff sim, split_loop and div_loop extracted in both).
+- Cause: the extracted netlist carries nx only, so all 448 units of the
+  leaf run with self-heating on (selft=1) and add their thermal nodes, where
+  the schematic has selft=0. The first op of the thd bench (tt, Sparse 1.3,
+  a copy of the run's deck) took 204 s with the extracted leaf as written
+  and 9 s with selft=0 added to its units, and both found the same rest
+  (V'C 0.17895 V, C 0.78825 V).
+- Result: the thd bench at tt with all three leaves extracted did not
+  finish within its 30 minutes (still in its fc search, after five ops), so
+  it gave no THD. With sinh_loop from its schematic it gave 0.56% at 120 nA
+  and 0.88% at 240 nA peak in about 6 minutes (signoff sim, same day).
+- State: open. The layout cannot set selft. The leaf's own bench is not
+  affected (blk_sinh_loop, three corners, about 12 s each).
