@@ -45,9 +45,9 @@ hout nout 0 poly(2) vmp vmn 0 1 -1
 + v(xdut.xbias.xbn)=0.72 v(xdut.xbias.xnn)=0.68 v(xdut.xbias.su)={vdd} v(xdut.xbias.sus)={vdd}
 + v(xdut.vnn)=0.12 v(xdut.vpn)={vdd-0.32}
 * The core's nodes and the start mute's, near their values at tt: with the
-* clamps and the mute, the op at every corner failed gmin and source stepping
-* without them, and the transient op that followed left its ramp engaged.
+* clamps and the mute, ops failed gmin and source stepping more often, and
+* the transient op that followed left its ramp engaged.
 + v(xdut.vc)=0.78 v(xdut.vcp)=0.18 v(xdut.s4)=0.18 v(xdut.xsc.r4)=0.64 v(xdut.xsc.b23)=0.64
 + v(xdut.xsc.cm)={vdd-0.3} v(xdut.xsc.cp)={vdd-0.3} v(xdut.xsc.ndp)={vdd-0.28} v(xdut.xsc.ndm)={vdd-0.28}
-+ v(xdut.id)=0.86 v(iin)=0.79 v(xdut.xsc.tm)={vdd} v(xdut.xsc.on)={vdd} v(xdut.xsc.tmi)=0
-+ v(xdut.npg)=0 v(xdut.xsc.clm)={vdd} v(xdut.xsc.clp)={vdd} v(xdut.xsc.clq)=0.3
++ v(xdut.id)=0.86 v(iin)=0.79 v(xdut.xsc.tm)={vdd}
++ v(xdut.xsc.clm)={vdd} v(xdut.xsc.clp)={vdd} v(xdut.xsc.clq)=0.3

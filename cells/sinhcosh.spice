@@ -1,5 +1,5 @@
 * Sinh/cosh stage
-.subckt sinhcosh vdd vss vbp vbn enb npg vcp s4 vc id iin ioutp ioutn bstp bstn
+.subckt sinhcosh vdd vss vbp vbn enb vcp s4 vc id iin ioutp ioutn bstp bstn
 
 * bias reference for the degenerated Ir sources
 * 0.1 V across 3.3 Mohm at IP: gm R about 3, so each source's own noise is
@@ -118,10 +118,13 @@ xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=10u
 
 * output mute at every start: while a clamp carries more than twice its
 * threshold (I+ or I- above 16 Ir: C far from its rest after power-up, EN
-* rising or a precharge) and for about 0.65 ms after, the output copies are
+* rising or a precharge) and for about 0.5 ms after, the output copies are
 * turned off the pins and fed from the rails. A clamp holds its current near
 * 8 Ir for any input, so a loud input never mutes; the slew boost's Id sense
 * was no start sign, because the I+ mirror limits near 12 Ir, its threshold.
+* tm drives the switches directly, so the output fades in as it rises. A
+* supply sense and two squaring inverters on tm made the op fail at every
+* corner
 * start sense: the clamps' excess against two IP units, the rest into Mtd
 xmtp ntr clp vdd vdd sg13_lv_pmos w=1u l=4u
 xmtm ntr clm vdd vdd sg13_lv_pmos w=1u l=4u
@@ -131,39 +134,22 @@ xmtd ntr ntr vss vss sg13_lv_nmos w=1u l=10u
 xmtc tm vbp vdd vdd sg13_lv_pmos w=2u l=200u
 xctm tm vss cap_cmim w=31.6u l=31.6u
 * restart: a copy of Mtd (two minimum NMOS in series: 0.08 nA off at ff 70 C,
-* where a w=1u l=10u device leaks nA), the supply sense (npg high while the
-* supply is under about 1.0 V: on a slow ramp the timer ran out at 0.6 V
-* and the output reached 200 nA), and EN low
+* where a w=1u l=10u device leaks nA), and EN low
 xmtb1 tm ntr ntb vss sg13_lv_nmos w=0.15u l=0.13u
 xmtb2 ntb ntr vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmtg1 tm npg ntg vss sg13_lv_nmos w=0.15u l=0.13u
-xmtg2 ntg npg vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmten tm enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-* two inverters square tm, so both pins are released at one level: driven
-* from tm, IOUTP opened at 0.55 V and IOUTN at 0.94 V, and I+ stepped out
-* alone for 0.2 ms. l=20u holds the first one's crossing current near 0.1 uA
-xmi1 tmi tm vdd vdd sg13_lv_pmos w=0.15u l=20u
-xmi2 tmi tm vss vss sg13_lv_nmos w=0.15u l=20u
-* the second one mutes at once but releases at IP into 1 pF, about 40 us:
-* a sharp release dumped n25's charge (0.2 pF from vdd to IOUTN's level)
-* into IOUTN, 220 nA for 1 us
-xmi3s ni3 vbp vdd vdd sg13_lv_pmos w=2u l=10u
-xmi3 on tmi ni3 vdd sg13_lv_pmos w=0.3u l=2u
-xmi4 on tmi vss vss sg13_lv_nmos w=0.3u l=2u
-xcon on vss cap_cmim w=25.8u l=25.8u
-xmonr on enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 * IOUTN path: NMOS switch, and a PMOS that feeds Q25 from vdd while muted
 * (l=2u: a w=1u l=1u one leaked 0.45 nA off the output at tt). A PMOS diode
 * in its source, to hold n25 near IOUTN, left a node with no current at the
 * op, and the op then failed at every corner
-xmon ioutn on n25 vss sg13_lv_nmos w=1u l=0.13u
-xmdv n25 on vdd vdd sg13_lv_pmos w=0.3u l=2u
+xmon ioutn tm n25 vss sg13_lv_nmos w=1u l=0.13u
+xmdv n25 tm vdd vdd sg13_lv_pmos w=0.3u l=2u
 * IOUTP path: NMOS switch, and a PMOS that empties Mp2 to vss while muted
 * (on while n2 clears its threshold). The switch's gate sits 1.2 V above
 * the load's diode: at w=2u l=0.5u its gate tunnelling put 0.43 nA onto
 * IOUTP at tt, so it is of minimum area
-xmop ioutp on n2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmdp vss on n2 vdd sg13_lv_pmos w=2u l=0.5u
+xmop ioutp tm n2 vss sg13_lv_nmos w=0.3u l=0.13u
+xmdp vss tm n2 vdd sg13_lv_pmos w=2u l=0.5u
 
 * wire load estimate: 5 fF a net until drawn
 cw1 r4 vss 5f
@@ -176,8 +162,6 @@ cw8 clm vss 5f
 cw9 clp vss 5f
 cw10 clq vss 5f
 cw11 tm vss 5f
-cw15 on vss 5f
-cw16 tmi vss 5f
 cw14 ntr vss 5f
 cw12 n25 vss 5f
 cw13 n2 vss 5f
