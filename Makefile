@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
 LEAVES  := signoff/split_loop.toml signoff/div_loop.toml signoff/sinh_loop.toml
 
-.PHONY: sim test pytest signoff leaves wiring pending crossings layout model plots application datasheet clean
+.PHONY: sim test pytest signoff leaves wiring pending crossings layout model plots application datasheet dr_seeds clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -63,6 +63,13 @@ plots: layout
 # ITUNE from a PTAT source (records/perlog_application.toml)
 application: layout
 	$(SIGNOFF) sim records/perlog_application.toml cascade ptat_tune --corner tt -j 2 --out $(RECORDS)/application
+
+# The dynamic range in 10 fixed-seed mismatch samples at slow_cold, outside
+# CI (W8): the sample rows' lines go to doc/dr_seeds.txt
+dr_seeds: layout
+	mkdir -p $(RECORDS)
+	-$(SIGNOFF) sim records/perlog_records.toml noise --corner slow_cold --samples 10 -j 4 --out $(RECORDS)/dr_seeds > $(RECORDS)/dr_seeds.log 2>&1
+	{ echo "# make dr_seeds: noise bench, slow_cold, 10 fixed-seed samples, loops extracted (generated)"; grep -E "dr_seeds|dynamic range|^noise" $(RECORDS)/dr_seeds.log; } > doc/dr_seeds.txt
 
 # The datasheet's table from the last sign-off run (make signoff first)
 datasheet:

@@ -21,10 +21,8 @@
 * 0 V (op_check.ctl). The retry's reset clears it; its nearby ITUNE gives
 * the plain op another chance to converge without the transient op.
 .control
-* the search's ops and .ac under KLU: under Sparse 1.3 the op at slow_cold
-* failed gmin and source stepping and ran the 5 ms transient op for over
-* 14 minutes (third circuit), where KLU converges by gmin stepping
-solver_klu
+* the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
+solver_sparse
 set fc_ok = 0
 set itune_set = 0
 set fc_found = 0

@@ -15,9 +15,9 @@
 * 1.5 ms settling transient at tt took 24 s under KLU against 219 s under
 * Sparse 1.3, with the same fc to 1e-5, and the block benches' dc sweeps took
 * half the time. Sparse 1.3 stays, switched by the aliases solver_sparse and
-* solver_klu, for .noise, which ngspice refuses under KLU (its op starts from
-* the op before it, solved under KLU); the two leaf benches set it for their
-* dc sweeps.
+* solver_klu, for .noise, which ngspice refuses under KLU, and for the fc
+* search (fc_search.ctl), whose first op under KLU ended in the dead state in
+* an offset sample at tt; the two leaf benches set it for their dc sweeps.
 * Supply, load supply and EN sit flat at the supply; a bench that needs a
 * power-up ramps them with power_up.ctl.
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -44,10 +44,3 @@ hout nout 0 poly(2) vmp vmn 0 1 -1
 .nodeset v(xdut.vbp)={vdd-0.36} v(xdut.xbias.nb)=0.53 v(xdut.xbias.ne)=0.055 v(xdut.vbn)=0.16
 + v(xdut.xbias.xbn)=0.72 v(xdut.xbias.xnn)=0.68 v(xdut.xbias.su)={vdd} v(xdut.xbias.sus)={vdd}
 + v(xdut.vnn)=0.12 v(xdut.vpn)={vdd-0.32}
-* The core's nodes and the start mute's, near their values at tt: with the
-* clamps and the mute, ops failed gmin and source stepping more often, and
-* the transient op that followed left its ramp engaged.
-+ v(xdut.vc)=0.78 v(xdut.vcp)=0.18 v(xdut.s4)=0.18 v(xdut.xsc.r4)=0.64 v(xdut.xsc.b23)=0.64
-+ v(xdut.xsc.cm)={vdd-0.3} v(xdut.xsc.cp)={vdd-0.3} v(xdut.xsc.ndp)={vdd-0.28} v(xdut.xsc.ndm)={vdd-0.28}
-+ v(xdut.id)=0.86 v(iin)=0.79 v(xdut.xsc.tm)={vdd}
-+ v(xdut.xsc.clm)={vdd} v(xdut.xsc.clp)={vdd} v(xdut.xsc.clq)=0.3

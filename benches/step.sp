@@ -24,6 +24,7 @@ if $fc_ok = 1
   write step_thd.raw v(nout)
 
   * phase at 8 kHz at rest, checked live and at the searched corner
+  solver_sparse
   op
   * Sweep 3 points: ngspice's "ac lin 2" gives its first point alone.
   ac lin 3 10 8k
@@ -40,6 +41,7 @@ if $fc_ok = 1
   else
     echo "no excess phase: the op at rest is dead or not at the searched corner"
   end
+  solver_klu
 end
 .endc
 .end

@@ -1,5 +1,5 @@
 * Sinh/cosh stage
-.subckt sinhcosh vdd vss vbp vbn enb vcp s4 vc id iin ioutp ioutn bstp bstn
+.subckt sinhcosh vdd vss vbp vbn vcp s4 vc id iin ioutp ioutn bstp bstn
 
 * bias reference for the degenerated Ir sources
 * 0.1 V across 3.3 Mohm at IP: gm R about 3, so each source's own noise is
@@ -27,7 +27,7 @@ xr23 vdd s23 vss rhigh w=0.5u l=152u b=1
 * matches better at random, but its VDS differs from its diode's by 0.3 V and
 * the kit's NMOS reads about 4% per 100 mV: 4.5 nA of systematic offset at
 * slow_cold. Q26 (the feedback copy of I+, sunk from the input node) pairs Q24
-xloop r4 b23 vcp s4 cm cp iin n25 ndp ndm clm clp vss sinh_loop
+xloop r4 b23 vcp s4 cm cp iin ioutn ndp ndm clm clp vss sinh_loop
 
 * I- mirror: -Iout feedback (I- sourced into the input node).
 * 0.75 Mohm degeneration: the feedback copy must carry the clamp level
@@ -45,7 +45,7 @@ xrmm2 vdd smm2 vss rhigh w=0.5u l=92u b=2
 * cp: pole above 35 kHz at the 7 nA trough (two gates and the boost's quarter copy)
 xmp0 cp cp smp0 vdd sg13_lv_pmos w=16u l=4u
 xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
-xmp2 n2 cp smp2 vdd sg13_lv_pmos w=16u l=4u
+xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
 xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
 
 * Id copies: I+/2 and I-/2 from 32-unit copies of Q24 and Q22, each into an
@@ -116,41 +116,6 @@ xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmb3 nbp nbp vdd vdd sg13_lv_pmos w=0.5u l=10u
 xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=10u
 
-* output mute at every start: while a clamp carries more than twice its
-* threshold (I+ or I- above 16 Ir: C far from its rest after power-up, EN
-* rising or a precharge) and for about 0.5 ms after, the output copies are
-* turned off the pins and fed from the rails. A clamp holds its current near
-* 8 Ir for any input, so a loud input never mutes; the slew boost's Id sense
-* was no start sign, because the I+ mirror limits near 12 Ir, its threshold.
-* tm drives the switches directly, so the output fades in as it rises. A
-* supply sense and two squaring inverters on tm made the op fail at every
-* corner
-* start sense: the clamps' excess against two IP units, the rest into Mtd
-xmtp ntr clp vdd vdd sg13_lv_pmos w=1u l=4u
-xmtm ntr clm vdd vdd sg13_lv_pmos w=1u l=4u
-xmts ntr vbn vss vss sg13_lv_nmos w=2u l=10u m=2
-xmtd ntr ntr vss vss sg13_lv_nmos w=1u l=10u
-* timer: about IP/20 into 1.5 pF, half the supply in about 0.65 ms
-xmtc tm vbp vdd vdd sg13_lv_pmos w=2u l=200u
-xctm tm vss cap_cmim w=31.6u l=31.6u
-* restart: a copy of Mtd (two minimum NMOS in series: 0.08 nA off at ff 70 C,
-* where a w=1u l=10u device leaks nA), and EN low
-xmtb1 tm ntr ntb vss sg13_lv_nmos w=0.15u l=0.13u
-xmtb2 ntb ntr vss vss sg13_lv_nmos w=0.15u l=0.13u
-xmten tm enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-* IOUTN path: NMOS switch, and a PMOS that feeds Q25 from vdd while muted
-* (l=2u: a w=1u l=1u one leaked 0.45 nA off the output at tt). A PMOS diode
-* in its source, to hold n25 near IOUTN, left a node with no current at the
-* op, and the op then failed at every corner
-xmon ioutn tm n25 vss sg13_lv_nmos w=1u l=0.13u
-xmdv n25 tm vdd vdd sg13_lv_pmos w=0.3u l=2u
-* IOUTP path: NMOS switch, and a PMOS that empties Mp2 to vss while muted
-* (on while n2 clears its threshold). The switch's gate sits 1.2 V above
-* the load's diode: at w=2u l=0.5u its gate tunnelling put 0.43 nA onto
-* IOUTP at tt, so it is of minimum area
-xmop ioutp tm n2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmdp vss tm n2 vdd sg13_lv_pmos w=2u l=0.5u
-
 * wire load estimate: 5 fF a net until drawn
 cw1 r4 vss 5f
 cw2 b23 vss 5f
@@ -161,9 +126,5 @@ cw7 ndm vss 5f
 cw8 clm vss 5f
 cw9 clp vss 5f
 cw10 clq vss 5f
-cw11 tm vss 5f
-cw14 ntr vss 5f
-cw12 n25 vss 5f
-cw13 n2 vss 5f
 cw5 nb vss 5f
 .ends sinhcosh

@@ -3,7 +3,10 @@ PERLOG design review
 
 This table keeps every finding of the reviews of the plan (R1 to R9), of the
 second review of the plan (S1 to S3), of the review of the first landing (V1
-to V8) and of the review of the second circuit's plan (D1 onwards). Each row
+to V8), of the review of the second circuit's plan (D1 onwards), of the
+review of the second landing (W1 to W8), of the review of the order for
+the bounded core (X1 to X5) and of the review of the bounded core's plan
+and cells (Y1 to Y5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures name their run: "schematic" means the
 leaf blocks simulated from their SPICE netlists with estimated wire loads,
@@ -195,3 +198,123 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - Fixed: K = 32 gave 5.27 nA worst of 30 with the leaves extracted
        (1.61 nA sigma), as predicted; the four pairs went to 64 units.
      - offset bench, 30 fixed seeds.
+   * - W1
+     - 480 nA peak at 1 kHz gave -6.3 uA out at tt: the I- feedback copy
+       (degenerated PMOS) stopped at 275 nA, 190 nA at slow_cold, while the
+       I- output copy (npn13G2) had no bound; every start clicked at 2.5 to
+       8.5 uA.
+     - serious
+     - I+ and I- clamps at 8 Ir onto C, the I- mirror at 0.75 Mohm, Id from
+       npn13G2 copies into undegenerated PMOS mirrors, and an output mute
+       while a clamp carries more than twice its threshold and for about
+       0.5 ms after (design plan, Bounds at overload and at every start).
+     - overload bench (overload_gain, overload_clip, overload_balance,
+       overload_step), startup bench (start_click, start_step), restart
+       bench (restart_step, restart_click); the thd bench prints each copy
+       against its diode at the 240 nA peaks.
+   * - W2
+     - Extraction tripled THD (1.37% against 0.42% at tt): every Metal3
+       track ran over the whole array.
+     - serious
+     - Tracks only where a net has terminals, buses only over the columns
+       they serve, a wiring budget of 0.1 pF for each high-impedance net
+       (bb 0.18 pF) checked on every extraction (make wiring).
+     - thd bench at every corner; make wiring in CI.
+   * - W3
+     - THD 3.99% at 4 kHz and the 8 kHz setting; 19.3 degrees of excess
+       phase at 8 kHz (tt, extracted).
+     - serious
+     - The wiring fix (W2); 1.75% at 4 kHz (step bench, tt, loops
+       extracted). The excess phase is a stretch row.
+     - step bench: thd_4k (row) and excess_phase (stretch row).
+   * - W4
+     - ngspice's op landed in a dead state in some samples and corners.
+     - serious
+     - Not a state of the filter: ngspice leaves the transient op's supply
+       ramp engaged, and every later DC solution sees the sources at 0 V.
+       op_check solves its op twice and checks the supply and the 10 Hz
+       gain, with a retry after a reset; the fc search runs under KLU.
+     - records/dead_state.sp (records configuration); op_check in every
+       small-signal bench.
+   * - W5
+     - Supply current 2.06 to 2.13 uA at fast_hot.
+     - minor
+     - Stated in the datasheet with the supply current at every corner.
+     - iq row at tt; startup bench prints the final supply current.
+   * - W6
+     - The splitter's nullor loop kept 45.6 degrees at slow_cold.
+     - moderate
+     - Design target 55 degrees (design plan, with its best figure).
+     - loops bench.
+   * - W7
+     - Stale statements: the boost threshold in the plan, the pin names.
+     - minor
+     - The plan gives 12 Ir and the IP bleed.
+     - reading.
+   * - W8
+     - Dynamic range 65.58 dB in one of four seeds at slow_cold.
+     - moderate
+     - Design target 67 dB nominal at every corner; the record of 10 seeds
+       at slow_cold is not made yet.
+     - noise bench; the seed record is open.
+   * - X1
+     - A silent or dead output would pass the new rows.
+     - serious
+     - A floor on each half's clipped peak, the halves within 10%, a +10 nA
+       step at the end of every start, EN, precharge, restart and overload
+       run, and the 10 Hz gain in op_check.
+     - overload, startup and restart benches.
+   * - X2
+     - Excess phase of at most 5 degrees cannot be had without dynamic range.
+     - moderate
+     - A stretch row; the locked rows outrank it.
+     - step bench.
+   * - X3
+     - Shielding does not cure W2.
+     - serious
+     - The wiring budget (W2).
+     - make wiring.
+   * - X4
+     - The Id copies clipped before the feedback.
+     - serious
+     - Id from npn13G2 copies into undegenerated PMOS mirrors (W1). The Id
+       share of I+ still leaves its diode above about 190 nA at 1.2 V, 0 C,
+       slow, when a large positive input lifts the id node.
+     - thd bench prints each copy against its diode.
+   * - X5
+     - Pending must not hold a row that is met today.
+     - serious
+     - Only the new rows stand in signoff/pending.
+     - signoff/pending.
+   * - Y1
+     - Slow 10 ms supply ramp, tt: -202 nA out at VDD 0.78 V, after the
+       timer had run out.
+     - serious
+     - A supply sense (a copy of VR's current against IP) holding the timer
+       at 0 V under about 1.0 V was built and taken back: with it and two
+       squaring inverters, the op failed gmin and source stepping at every
+       corner. Open.
+     - restart_click (project row, pending).
+   * - Y2
+     - Brown-out falling edge, tt: +145 nA for 1.5 us.
+     - moderate
+     - As Y1. Open.
+     - restart_click (pending).
+   * - Y3
+     - The two pins are released at different timer levels (IOUTP at about
+       0.55 V, IOUTN at 0.94 V): a 37 nA step at the end of every start.
+     - moderate
+     - Squaring inverters were built and taken back with the supply sense.
+       Open; under the 120 nA of start_click (27 nA at tt).
+     - startup bench.
+   * - Y4
+     - The clamps' off leakage onto C is 0.43 nA each way at ff 70 C and
+       cancels only by matching.
+     - minor
+     - The clamp mirrors at l=4u, which halves both terms.
+     - offset row (tt); the rest rows at fast_hot.
+   * - Y5
+     - Stale plan text (block currents, mirror degeneration, the id row).
+     - minor
+     - Updated.
+     - reading.

@@ -25,8 +25,8 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 | ptat | delta-VBE 4:32 units on rppd, PMOS mirrors, start-up, EN; In = 0.30 IP + ITUNE | 300 nA |
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
 | divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
-| integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA) with the supply sense, Q19 base-current cancellation (120 nA) | 890 nA |
-| sinhcosh | sinh_loop (Q21 to Q26, Id copies, clamp senses), degenerated I+ and I- mirrors, Id mirrors, clamps, slew boost, output mute | 505 nA |
+| integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
+| sinhcosh | sinh_loop (Q21 to Q26, Id copies, clamp senses), degenerated I+ and I- mirrors, Id mirrors, clamps, slew boost | 505 nA |
 
 ## Noise budget
 
@@ -184,19 +184,17 @@ output:
   copied 1:2 into the id node. These copies keep their VSD at any current;
   their noise only multiplies the signal. Each side costs Id/2 more supply
   current (30 nA at rest).
-- Mute at every start. While a clamp carries more than twice its threshold
-  (I+ or I- above 16 Ir, which no input can reach while the clamps hold),
-  while the supply is under about 1.0 V, or while EN is low, a timer node
-  is held at 0 V. It then takes about 0.65 ms to reach half the supply
-  (IP/20 into 1.5 pF). Until then Q25's collectors are fed from vdd and
-  Mp2's drain is emptied to vss, so nothing reaches IOUTP or IOUTN. Two
-  inverters square the timer, so both pins are released together. The
-  supply sense compares a fifth of VR's current, which falls with the
-  supply through rhigh, with IP: it holds the output through a slow supply
-  ramp and drops it as a brown-out starts.
+- Mute at every start: not built yet. A mute that turned the output copies
+  off the pins while a clamp carried more than twice its threshold (I+ or
+  I- above 16 Ir, which no input reaches while the clamps hold) and for
+  about 0.5 ms after held the click to 27 to 57 nA at tt, but its control
+  made ngspice's op fail into the transient op at slow_cold and fast_hot,
+  where the stuck supply ramp (W4) then cost every small-signal figure.
+  Until it is rebuilt the output clicks at every start (rows start_click and
+  restart_click, open).
 
-The clamps and the boost take C from 0 V to its rest in about 0.1 ms at tt,
-where the second circuit needed about 0.5 ms.
+The clamps and the boost take C from 0 V to its rest in about 0.1 ms at tt
+(startup bench), where the second circuit needed about 0.5 ms.
 
 Every copy of I+ and I- against its diode at 1.2 V, 0 C, slow. The level is
 where the copy's drain or collector sits, and the limit is the current at

@@ -541,8 +541,14 @@ run that showed them (bench, corner, schematic).
   stepping with the third circuit, and the transient op's stuck ramp (W4)
   then left every later op unpowered. Under KLU the same op converges by
   dynamic gmin stepping.
-- Fix: the fc search and the step bench's phase op run under KLU. .noise
-  stays under Sparse, with its op starting from op_check's op under KLU.
+- Fix, taken back with the start mute: the fc search and the step bench's
+  phase op ran under KLU, and the same ops then failed into the transient
+  op at slow_cold and fast_hot in the whole run (func, noise, thd, step and
+  overload benches gave no figure). Without the mute, an op deck over ITUNE
+  0 and 100 nA behaves under Sparse as under KLU, and as the second circuit
+  did: dynamic gmin converges everywhere but at slow_cold at ITUNE 100 nA,
+  where the fc search's retry 0.1 nA inside takes over. The search is back
+  under Sparse.
 
 ## Ops of the whole circuit slowed by the extracted sinh_loop
 - Seen: with sinh_loop extracted, the thd bench at tt spent 4 to 8 minutes
@@ -560,3 +566,26 @@ run that showed them (bench, corner, schematic).
   and 0.88% at 240 nA peak in about 6 minutes (signoff sim, same day).
 - State: open. The layout cannot set selft. The leaf's own bench is not
   affected (blk_sinh_loop, three corners, about 12 s each).
+
+## The start mute's control made the op fail
+- Seen: with the supply sense (two NMOS copies of VR's diode against IP)
+  and two inverters squaring the timer, the op at ITUNE 0 failed dynamic
+  gmin, true gmin and source stepping at tt, slow_cold and fast_hot
+  (scratch op deck, schematic sinh/cosh stage, leaves extracted). The
+  transient op then solved it, and every later op saw the supply at 0 V
+  (W4). Nodesets on the core's and the mute's nodes did not help.
+- Runs, op at ITUNE 0 then 100 nA at tt: the clamps and Id copies without
+  any mute converged by dynamic gmin at tt and fast_hot, and at slow_cold
+  at ITUNE 0 only, as the second circuit did; the switches with their gates
+  tied converged; the timer, start sense and switches without the supply
+  sense and inverters converged at tt and fast_hot; with either of those
+  two added, the first op failed at tt.
+- Fix: first the switches were driven by the timer directly, without the
+  supply sense. The op deck then converged at tt and fast_hot, but the
+  whole sign-off run still found dead ops at both ends of the fc search at
+  slow_cold and fast_hot (ngspice's stuck ramp, W4). The whole mute is
+  taken back for now: start_click and restart_click stay open in
+  signoff/pending with the figures of the mute that was built (startup
+  bench, tt: 27 nA at power-up, 27 nA at EN rising, 57 nA from C at VDD,
+  against 4.9 uA without it). A mute whose control leaves the op as easy
+  as the clamps alone do is the next attempt.
