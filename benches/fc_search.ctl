@@ -18,8 +18,9 @@
 * in shell variables, which outlive the plots.
 * The dead op is ngspice's: a transient op with its supply ramp leaves the
 * ramp engaged, and every later op solves the circuit with its sources at
-* 0 V (op_check.ctl). The retry's reset clears it; its nearby ITUNE gives
-* the plain op another chance to converge without the transient op.
+* 0 V (op_check.ctl). The retry's reset clears it, and the retry runs the
+* .ac sweep with no op before it: where the sweep's own op needs the
+* transient op, the sweep runs on that op, which is live.
 .control
 * the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
 solver_sparse
@@ -44,8 +45,8 @@ foreach iend 0 100e-9
     set iendr = "$&iendv"
     reset
     set fc_reset = 1
+    solver_sparse
     alter vitset dc = $iendr
-    op
     source benches/fc_meas.ctl
   end
   let fce = $fc_hz
@@ -96,8 +97,8 @@ if $nbad = 0
         set mid = "$&midv"
         reset
         set fc_reset = 1
-            alter vitset dc = $mid
-        op
+        solver_sparse
+        alter vitset dc = $mid
         source benches/fc_meas.ctl
       end
       let fcm = $fc_hz
@@ -135,6 +136,18 @@ if $nbad = 0
 end
 if $fc_ok = 0
   echo "fc_search: no setting found for $fc_target Hz (fc at 0 nA $fc_lo, at 100 nA $fc_hi, failed meas $nbad)"
+end
+
+* clear a ramp that the last sweep's transient op left engaged, so that the
+* caller's next analysis is powered: a second op then reads the supply at 0 V
+op
+op
+let vsup_set = @vdd[dc]
+let vsup_op = v(vdd)
+if abs(vsup_op - vsup_set) > 1e-3
+  echo "fc_search: the transient op left its supply ramp engaged; reset"
+  reset
+  set fc_reset = 1
 end
 solver_klu
 .endc

@@ -45,18 +45,21 @@ if $fc_ok = 1
   let plus_fb = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] / iplus
   let plus_out = abs(@n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmp0.nsg13_lv_pmos[ids])
   let plus_id = abs(@n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]) / iplus
+  * read each ratio where its diode's current first rises through 99% of its peak
   meas tran im_pk max iminus from=9m to=14m
-  meas tran tm_pk when iminus=im_pk from=9m to=14m
+  let im_99 = 0.99 * im_pk
+  meas tran tm_pk when iminus=im_99 rise=1 from=9m to=14m
   meas tran ip_pk max iplus from=9m to=14m
-  meas tran tp_pk when iplus=ip_pk from=9m to=14m
+  let ip_99 = 0.99 * ip_pk
+  meas tran tp_pk when iplus=ip_99 rise=1 from=9m to=14m
   meas tran r_mout find minus_out at=tm_pk
   meas tran r_mfb find minus_fb at=tm_pk
   meas tran r_mid find minus_id at=tm_pk
   meas tran r_pfb find plus_fb at=tp_pk
   meas tran r_pout find plus_out at=tp_pk
   meas tran r_pid find plus_id at=tp_pk
-  echo "copies of I- at its $&im_pk A peak: output $&r_mout, feedback $&r_mfb, Id $&r_mid of Q22"
-  echo "copies of I+ at its $&ip_pk A peak: output $&r_pout of Mp0, feedback $&r_pfb, Id $&r_pid of Q24"
+  echo "copies of I- near its $&im_pk A peak: output $&r_mout, feedback $&r_mfb, Id $&r_mid of Q22"
+  echo "copies of I+ near its $&ip_pk A peak: output $&r_pout of Mp0, feedback $&r_pfb, Id $&r_pid of Q24"
   write thd.raw v(nout)
 end
 .endc
