@@ -4,8 +4,8 @@ perlog sinh/cosh block bench: I+, I- and Id against the buffered capacitor volta
 * Id input, the splitter's input node with the host's source, and the next
 * stage's mirrors. ITUNE is held near the 1.6 kHz setting (4 nA at tt).
 * Currents are read at one unit of each 64-unit copy (Q24 and Q22 in the
-* loops, Q26 fed back) and at Mm2 (fed back), the two units of each Id copy
-* (Mdp1a and b for I+, Mdm1a and b for I-) and the output ammeters.
+* loops, Q26 fed back) and at Mm2 (fed back), Mp1 and Mm1 (Id) and the
+* output ammeters.
 * Writes blk_sinhcosh_down.raw and blk_sinhcosh_up.raw (the sweep below and
 * above the rest). Prints the rest and, from 1 A of AC into one node at a
 * time, the lags from the I+ mirror's node to IOUTP, from the I- mirror's
@@ -15,7 +15,6 @@ perlog sinh/cosh block bench: I+, I- and Id against the buffered capacitor volta
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
-.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 vhold xdut.vc 0 dc 0.8 pwl(0 0.8 1 0.8)
@@ -34,11 +33,10 @@ end
 
 * sweep 70 mV each way from the rest (I+ and I- from 2 to 500 nA), each half
 * from an op at the rest: an op 80 mV under it failed to converge at slow_cold
-save @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
-save @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic]
-save @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] @n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]
-save @n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]
-save @n.xdut.xsc.xmdm1a.nsg13_lv_pmos[ids] @n.xdut.xsc.xmdm1b.nsg13_lv_pmos[ids]
+save @q.xdut.xsc.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xq22_01.qnpn13g2[ic]
+save @q.xdut.xsc.xq26_01.qnpn13g2[ic] @q.xdut.xsc.xq25_01.qnpn13g2[ic]
+save @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]
+save @n.xdut.xsc.xmp1.nsg13_lv_pmos[ids] @n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]
 save i(vmp) i(vmn) i(vdd) i(vhold) v(xdut.vbp) v(xdut.xsc.cp) v(xdut.xsc.cm) v(xdut.id)
 let lo = $v_rest - 0.07
 let hi = $v_rest + 0.07
@@ -50,18 +48,18 @@ dc vhold $v_rest $hi 0.5m
 set up_plot = $curplot
 foreach sweep $down_plot $up_plot
   setplot $sweep
-  let iplus = 64 * @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic]
+  let iplus = 64 * @q.xdut.xsc.xq24_01.qnpn13g2[ic]
   let points = 0
   let points = length(iplus)
   if points < 141
     echo "error: dc sweep stopped after $&points points; no figure"
     quit 1
   end
-  let iminus = 64 * @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
-  let iplus_fb = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
+  let iminus = 64 * @q.xdut.xsc.xq22_01.qnpn13g2[ic]
+  let iplus_fb = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic]
   let iminus_fb = @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
-  let iplus_id = @n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]
-  let iminus_id = @n.xdut.xsc.xmdm1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdm1b.nsg13_lv_pmos[ids]
+  let iplus_id = @n.xdut.xsc.xmp1.nsg13_lv_pmos[ids]
+  let iminus_id = @n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]
   let iplus_out = i(vmp)
   let iminus_out = i(vmn)
   let v_cp = v(xdut.xsc.cp)

@@ -8,13 +8,13 @@
 * Out: shell variable v_rest (V), -1 when the steps did not settle within 1 uV.
 .control
 set v_rest = -1
-save @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] v(xdut.vcp) v(xdut.s4)
+save @q.xdut.xsc.xq26_01.qnpn13g2[ic] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] v(xdut.vcp) v(xdut.s4)
 let hr_v = 0.8
 let hr_k = 0
 while hr_k < 20
   alter vhold dc = $&hr_v
   op
-  let hr_p = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
+  let hr_p = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic]
   let hr_m = @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
   if hr_p <= 0
     break

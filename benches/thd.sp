@@ -4,7 +4,6 @@ perlog thd: THD at 1 kHz, fc 1.6 kHz, 120 and 240 nA peak (rows thd, thd_240n_st
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
-.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = (time>2m)*(120n + 120n*(time>8m))*sin(2*pi*1000*(time-2m))
 .control
@@ -13,12 +12,11 @@ source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set
   save v(nout) @n.xdut.xsc.xmb4.nsg13_lv_pmos[ids] @q.xdut.xdiv.xq16a.qnpn13g2[ic]
-  save @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic]
-  save @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
+  save @q.xdut.xsc.xq22_01.qnpn13g2[ic] @q.xdut.xsc.xq25_01.qnpn13g2[ic]
+  save @q.xdut.xsc.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xq26_01.qnpn13g2[ic]
   save @n.xdut.xsc.xmm0.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
   save @n.xdut.xsc.xmp0.nsg13_lv_pmos[ids] @n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]
-  save @n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]
-  save @n.xdut.xsc.xmdm1a.nsg13_lv_pmos[ids] @n.xdut.xsc.xmdm1b.nsg13_lv_pmos[ids]
+  save @n.xdut.xsc.xmp1.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]
   * a 2 us step limit: THD agrees with 0.5 us to 1e-4 points (tt)
   tran 0.5u 14m 0 2u
 
@@ -37,14 +35,14 @@ if $fc_ok = 1
   echo "q16_min_na = $&q16_min"
 
   * each copy of I+ and I- against its diode at the 240 nA peaks (W1, X4)
-  let iminus = 64 * @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
-  let iplus = 64 * @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic]
-  let minus_out = 64 * @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic] / iminus
+  let iminus = 64 * @q.xdut.xsc.xq22_01.qnpn13g2[ic]
+  let iplus = 64 * @q.xdut.xsc.xq24_01.qnpn13g2[ic]
+  let minus_out = 64 * @q.xdut.xsc.xq25_01.qnpn13g2[ic] / iminus
   let minus_fb = abs(@n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmm0.nsg13_lv_pmos[ids])
-  let minus_id = abs(@n.xdut.xsc.xmdm1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdm1b.nsg13_lv_pmos[ids]) / iminus
-  let plus_fb = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] / iplus
+  let minus_id = abs(@n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmm0.nsg13_lv_pmos[ids])
+  let plus_fb = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic] / iplus
   let plus_out = abs(@n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmp0.nsg13_lv_pmos[ids])
-  let plus_id = abs(@n.xdut.xsc.xmdp1a.nsg13_lv_pmos[ids] + @n.xdut.xsc.xmdp1b.nsg13_lv_pmos[ids]) / iplus
+  let plus_id = abs(@n.xdut.xsc.xmp1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmp0.nsg13_lv_pmos[ids])
   * read each ratio where its diode's current first rises through 99% of its peak
   meas tran im_pk max iminus from=9m to=14m
   let im_99 = 0.99 * im_pk
@@ -58,8 +56,8 @@ if $fc_ok = 1
   meas tran r_pfb find plus_fb at=tp_pk
   meas tran r_pout find plus_out at=tp_pk
   meas tran r_pid find plus_id at=tp_pk
-  echo "copies of I- near its $&im_pk A peak: output $&r_mout, feedback $&r_mfb, Id $&r_mid of Q22"
-  echo "copies of I+ near its $&ip_pk A peak: output $&r_pout of Mp0, feedback $&r_pfb, Id $&r_pid of Q24"
+  echo "copies of I- near its $&im_pk A peak: output $&r_mout of Q22, feedback $&r_mfb and Id $&r_mid of Mm0"
+  echo "copies of I+ near its $&ip_pk A peak: output $&r_pout and Id $&r_pid of Mp0, feedback $&r_pfb of Q24"
   write thd.raw v(nout)
 end
 .endc

@@ -205,9 +205,10 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        8.5 uA.
      - serious
      - I+ and I- clamps at 8 Ir onto C, the I- mirror at 0.75 Mohm, Id from
-       npn13G2 copies into undegenerated PMOS mirrors, and an output mute
-       while a clamp carries more than twice its threshold and for about
-       0.5 ms after (design plan, Bounds at overload and at every start).
+       npn13G2 copies into undegenerated PMOS mirrors (design plan, Bounds
+       at overload and at every start). The start mute is open: the one
+       built held the click to 57 nA at tt but made the op fail at
+       slow_cold and fast_hot, and is taken back (start_click pending).
      - overload bench (overload_gain, overload_clip, overload_balance,
        overload_step), startup bench (start_click, start_step), restart
        bench (restart_step, restart_click); the thd bench prints each copy
@@ -291,8 +292,8 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        timer had run out.
      - serious
      - A supply sense (a copy of VR's current against IP) holding the timer
-       at 0 V under about 1.0 V was built and taken back: with it and two
-       squaring inverters, the op failed gmin and source stepping at every
+       at 0 V under about 1.0 V was built and taken back with the whole
+       mute: with it, the op failed gmin and source stepping at every
        corner. Open.
      - restart_click (project row, pending).
    * - Y2
@@ -304,8 +305,8 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The two pins are released at different timer levels (IOUTP at about
        0.55 V, IOUTN at 0.94 V): a 37 nA step at the end of every start.
      - moderate
-     - Squaring inverters were built and taken back with the supply sense.
-       Open; under the 120 nA of start_click (27 nA at tt).
+     - Squaring inverters were built and taken back with the mute. Open
+       with the mute.
      - startup bench.
    * - Y4
      - The clamps' off leakage onto C is 0.43 nA each way at ff 70 C and

@@ -2,7 +2,7 @@
 include = "tests/cases/datasheet.limits.toml"
 
 [library]
-cells = ["ptat", "split_loop", "div_loop", "integrator", "sinh_loop"]
+cells = ["ptat", "split_loop", "div_loop", "integrator", "sinhcosh"]
 schematic = "cells/{cell}.spice"
 
 [[cell]]

@@ -16,7 +16,9 @@ current Id = I+ + I- = 2 Ir cosh(V/VT) from the same two currents, so
 dIout/dt = In Iin/(VT C) whatever the capacitor voltage. With -Iout fed back
 to the input the filter has gain +1 and fc = In/(2 pi VT C). The peak signal
 is not held under the bias: at 120 nA peak the quiescent 30 nA devices swing
-from 7 to 127 nA.
+from 7 to 127 nA. Beyond the signal range two clamps hold I+ and I- at
+8 Ir, so an overload clips both halves alike, about 250 nA out, and the
+loop stays closed.
 
 ```
               ITUNE   EN
@@ -34,6 +36,7 @@ from 7 to 127 nA.
                |  -Iout = I- - I+        +---------+-------------------------------------+
                +-------------------------| sinhcosh: I+ = Ir e^(Vin/VT), I- = Ir e^(-Vin/VT) |--> IOUTP (sources I+)
                                          | Vin = V'C - S4; slew boost into the divider's In  |--> IOUTN (sinks I-)
+                                         | (sinh_loop); I+ and I- clamped at 8 Ir onto C     |
                                          +---------------------------------------------------+
 ```
 
