@@ -5,15 +5,32 @@
 * more than 2 mV, a step moves vhold by that difference; then Newton steps of
 * VT/2 ln(I-/I+) of at most 2 mV. Ops far from the rest did not converge at
 * slow_cold and fast_hot, so no step is taken from an op that returned no current.
+* A reset keeps the mismatch sample and drops the caller's alters: the caller's
+* ITUNE and .ac input are put back.
 * Out: shell variable v_rest (V), -1 when the steps did not settle within 1 uV.
 .control
 set v_rest = -1
-save @q.xdut.xsc.xq26_01.qnpn13g2[ic] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] v(xdut.vcp) v(xdut.s4)
+save @q.xdut.xsc.xq26_01.qnpn13g2[ic] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] v(xdut.vcp) v(xdut.s4) v(vdd)
+let hr_vs = @vdd[dc]
+let hr_it = @vitset[dc]
+let hr_ac = @iac[acmag]
+set hr_its = "$&hr_it"
+set hr_acs = "$&hr_ac"
 let hr_v = 0.8
 let hr_k = 0
 while hr_k < 20
   alter vhold dc = $&hr_v
   op
+
+  * an op after a transient op sees the supply at 0 V (its ramp stays
+  * engaged): reset, put back the caller's settings and solve again
+  if abs(v(vdd) - hr_vs) > 1e-3
+    reset
+    alter vitset dc = $hr_its
+    alter iac acmag = $hr_acs
+    alter vhold dc = $&hr_v
+    op
+  end
   let hr_p = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic]
   let hr_m = @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
   if hr_p <= 0

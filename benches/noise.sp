@@ -16,7 +16,6 @@ perlog noise: dynamic range at fc 1.6 kHz (rows dynamic_range, dynamic_range_str
 bsig 0 ns i = (time>2m)*120n*sin(2*pi*1000*(time-2m))
 .control
 set fc_target = 1600
-set op_gain = 1
 source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set

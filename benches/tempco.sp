@@ -11,7 +11,6 @@ bsig 0 ns i = 0
 set trun = $temp
 option temp=27
 set fc_target = 1600
-set op_gain = 1
 source benches/fc_search.ctl
 
 * a reset in the search drops the 27 C option: refuse the setting then
@@ -24,12 +23,6 @@ if $fc_ok = 1
   option temp=$trun
   alter vitset dc = $itune_set
   source benches/op_check.ctl
-
-  * a reset in the op check drops the run's temperature: refuse its op then
-  if $op_reset = 1
-    echo "no figure: the op check reset the circuit, so its op is not at $trun C"
-    set op_ok = 0
-  end
   if $op_ok = 1
     source benches/fc_meas.ctl
     let fce = $fc_hz

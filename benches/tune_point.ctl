@@ -9,7 +9,6 @@
 * In: shell variables tp_itune (A) and tp_name, the figure's name. Prints
 * "tp_name = fc in kHz" only for a live op that passed its check.
 .control
-set op_gain = 1
 alter vitset dc = $tp_itune
 source benches/op_check.ctl
 if $op_ok = 1

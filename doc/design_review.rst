@@ -204,11 +204,13 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        I- output copy (npn13G2) had no bound; every start clicked at 2.5 to
        8.5 uA.
      - serious
-     - I+ and I- clamps at 8 Ir onto C, the I- mirror at 0.75 Mohm, Id from
-       npn13G2 copies into undegenerated PMOS mirrors (design plan, Bounds
-       at overload and at every start). The start mute is open: the one
-       built held the click to 57 nA at tt but made the op fail at
-       slow_cold and fast_hot, and is taken back (start_click pending).
+     - Planned and built, not landed: I+ and I- clamps at 8 Ir onto C, the
+       I- mirror at 0.75 Mohm, Id from npn13G2 copies into undegenerated
+       PMOS mirrors, and a start mute (design plan, Bounds at overload and
+       at every start). At tt the halves clipped at +249/-247 nA for 1 uA
+       in and the start click fell to 57 nA, but the fc search found no
+       live op at slow_cold and fast_hot, so the landed cells are still the
+       second circuit's. Open: the new rows stand in signoff/pending.
      - overload bench (overload_gain, overload_clip, overload_balance,
        overload_step), startup bench (start_click, start_step), restart
        bench (restart_step, restart_click); the thd bench prints each copy
@@ -225,8 +227,7 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - THD 3.99% at 4 kHz and the 8 kHz setting; 19.3 degrees of excess
        phase at 8 kHz (tt, extracted).
      - serious
-     - The wiring fix (W2); 1.75% at 4 kHz (step bench, tt, loops
-       extracted). The excess phase is a stretch row.
+     - The wiring fix (W2). The excess phase is a stretch row.
      - step bench: thd_4k (row) and excess_phase (stretch row).
    * - W4
      - ngspice's op landed in a dead state in some samples and corners.
@@ -278,9 +279,9 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
    * - X4
      - The Id copies clipped before the feedback.
      - serious
-     - Id from npn13G2 copies into undegenerated PMOS mirrors (W1). The Id
-       share of I+ still leaves its diode above about 190 nA at 1.2 V, 0 C,
-       slow, when a large positive input lifts the id node.
+     - Planned with W1 (Id from npn13G2 copies into undegenerated PMOS
+       mirrors), not landed. The thd bench prints each copy against its
+       diode at the 240 nA peaks.
      - thd bench prints each copy against its diode.
    * - X5
      - Pending must not hold a row that is met today.
@@ -312,7 +313,8 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The clamps' off leakage onto C is 0.43 nA each way at ff 70 C and
        cancels only by matching.
      - minor
-     - The clamp mirrors at l=4u, which halves both terms.
+     - The clamp mirrors at l=4u, which halves both terms (third circuit,
+       not landed).
      - offset row (tt); the rest rows at fast_hot.
    * - Y5
      - Stale plan text (block currents, mirror degeneration, the id row).

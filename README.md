@@ -16,9 +16,7 @@ current Id = I+ + I- = 2 Ir cosh(V/VT) from the same two currents, so
 dIout/dt = In Iin/(VT C) whatever the capacitor voltage. With -Iout fed back
 to the input the filter has gain +1 and fc = In/(2 pi VT C). The peak signal
 is not held under the bias: at 120 nA peak the quiescent 30 nA devices swing
-from 7 to 127 nA. Beyond the signal range two clamps hold I+ and I- at
-8 Ir, so an overload clips both halves alike, about 250 nA out, and the
-loop stays closed.
+from 7 to 127 nA.
 
 ```
               ITUNE   EN
@@ -36,7 +34,6 @@ loop stays closed.
                |  -Iout = I- - I+        +---------+-------------------------------------+
                +-------------------------| sinhcosh: I+ = Ir e^(Vin/VT), I- = Ir e^(-Vin/VT) |--> IOUTP (sources I+)
                                          | Vin = V'C - S4; slew boost into the divider's In  |--> IOUTN (sinks I-)
-                                         | (sinh_loop); I+ and I- clamped at 8 Ir onto C     |
                                          +---------------------------------------------------+
 ```
 
@@ -44,9 +41,13 @@ The datasheet, with pins, operating conditions, characteristics, typical
 curves, application circuits and layout, is `doc/datasheet.md`.
 
 Blocks, one subcircuit a file in `cells/`: `ptat`, `splitter` with its leaf
-`split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh` with
-its leaf `sinh_loop`, and the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP
-IOUTN). The three leaves are drawn by `perlog/layout.py` (pictures in `doc/`). The plan, with its noise,
+`split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh`, and
+the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP IOUTN). The two leaves
+are drawn by `perlog/layout.py` (pictures in `doc/`). A third leaf,
+`sinh_loop`, holds the translinear arrays of the bounded sinh/cosh stage that
+the plan describes (design plan, Bounds at overload and at every start); it
+is drawn and passes its own sign-off, but that stage is not in the landed
+cells yet, so the whole circuit does not use it. The plan, with its noise,
 offset and headroom budgets, is `doc/design.md`.
 
 ## Results

@@ -26,7 +26,7 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
 | divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
 | integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
-| sinhcosh | sinh_loop (Q21 to Q26, Id copies, clamp senses), degenerated I+ and I- mirrors, Id mirrors, clamps, slew boost | 505 nA |
+| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, slew boost | 460 nA |
 
 ## Noise budget
 
@@ -45,7 +45,7 @@ in Vin. Four changes carry the second circuit:
 - Degenerated PMOS mirrors. A source resistor R with gm R near 1 to 2 cuts a
   device's noise power by (1 + gm R)^2 and adds less than that as 4kT/R. The
   signal mirrors take R sized for the headroom at their peak current: 1 Mohm
-  in the splitter (Iq), 1.5 Mohm in the I+ mirror and 0.75 Mohm in the I- mirror (I+ and I- reach
+  in the splitter (Iq), 1.5 Mohm in the sinh/cosh mirrors (I+ and I- reach
   127 nA at 120 nA peak), and 3 Mohm on the divider's Iout1 mirror (6.5 nA
   at rest, 56 nA at rest at ITUNE 100 nA, where M18 must still clear VC with
   rhigh at wcs and 0 C).
@@ -135,7 +135,7 @@ One VBE and one mirror or source a branch. The tight nodes:
 | c15a (Iout1 mirror diode, Q15a collector) | VDD - R17 Iout1 - VSG, about 0.55 V at 20 nA peak | X of the divider (0.35 V) by 0.15 V |
 | cp (I+ mirror diode, Q24 collector) | VDD - R I+ - VSG, about 0.5 V at 127 nA | S4 (0.2 V) by 0.2 V |
 | r4, b23 (Ir source drains) | S4 or V'C + VBE(120 nA), about 0.92 V | VDD less 0.1 V of degeneration and 0.15 V of VSD |
-| id (Id copies' drains) | X + VBE(Q16, four units), about 0.95 V at rest, up to 1.15 V with 1 uA in | the undegenerated Id copies' VSD, 0.2 V at rest |
+| id (Id copies' drains) | X + VBE(Q16, four units), about 0.95 V | the I+ and I- copies' sources, VDD - 1.5 Mohm x I, 1.01 V at the 127 nA peak |
 | vc (M18's drain) | about 0.86 V | M18's source, VDD - 5 Mohm x Iout1, 0.93 V at ITUNE 100 nA |
 | X of the splitter | S + VT ln(I1/Iq) - VT ln 4, 0.2 V at I1 = Iq/8 | the tail units' VDS |
 | n1 (buffer) | VBE(Q20), about 0.7 V | VDD less 0.1 V and 0.15 V |
@@ -150,11 +150,15 @@ is held against two IP units, and an IP bleed into the boost's PMOS diode
 keeps its output off until the excess passes IP. The bleed also absorbs the
 NMOS leakage that fed the In node at fast_hot in the first circuit. The
 boost's current at rest and at 120 nA peak is held at most 0.1 nA (row
-boost_signal). With the clamps below, the boost runs only at a start.
+boost_signal).
 
-## Bounds at overload and at every start
+## Bounds at overload and at every start (third circuit, not in the landed cells)
 
-In the second circuit the output copy of I- (Q25, an npn13G2 array on the
+This section is the plan for the third circuit. It was built and simulated
+(figures below, schematic sinh/cosh stage), but in the whole sign-off run
+its fc search found no live op at slow_cold and fast_hot, so the landed
+cells are still the second circuit's (design failures, The bounded core's
+ops). In the second circuit the output copy of I- (Q25, an npn13G2 array on the
 I- loop's base and emitter) followed I- without bound, while the feedback
 copy of I- (Mm2, a degenerated PMOS mirror with its drain on the input node)
 stopped at 275 nA at tt and 190 nA at slow_cold. Beyond that the loop opened
@@ -193,8 +197,11 @@ output:
   Until it is rebuilt the output clicks at every start (rows start_click and
   restart_click, open).
 
-The clamps and the boost take C from 0 V to its rest in about 0.1 ms at tt
-(startup bench), where the second circuit needed about 0.5 ms.
+The clamps and the boost took C from 0 V to its rest in about 0.1 ms at tt
+(startup bench), where the second circuit needs about 0.5 ms. With 1 uA in,
+the halves clipped at +249/-247 nA at tt (overload bench, balance 3.1%) and
++263/-246 nA at slow_cold (quasi-static ramp, clamps at four times their
+excess).
 
 Every copy of I+ and I- against its diode at 1.2 V, 0 C, slow. The level is
 where the copy's drain or collector sits, and the limit is the current at
@@ -210,11 +217,24 @@ on the thd bench's print of each copy at the 240 nA peaks):
 | Mp2 (output of I+) | Mp0, 1.5 Mohm | IOUTP through its switch, about 0.25 V | about 330 nA, where Q24 saturates under Mp0 |
 | Mdp1a, b (Id share of I+) | Mdp0 | id, up to 1.15 V when 1 uA drives the positive half | 190 nA at 1.2 V (0.055 V of VSD at the clamp) |
 
-The clamp level, 8 Ir and its overshoot, stays under every limit but one:
+In the third circuit the clamp level, 8 Ir and its overshoot, stays under every limit but one:
 the Id share of I+ leaves its diode above about 190 nA at 1.2 V, 0 C, slow,
 because the id node rises with the divider's Iout1 when a large positive
 input drives the divider. The loop stays closed there, since the feedback
 copies still follow. It bends the 240 nA stretch condition at slow_cold.
+
+## Design targets beyond the rows
+
+These targets come from the review of the second landing. Each is
+recorded here with its best figure, because no row holds it.
+
+| target | aim | best figure | state |
+|---|---|---|---|
+| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | THD_TT at tt, THD_SC at slow_cold, THD_FH at fast_hot (thd bench, sign-off run) | STATE_THD |
+| dynamic range without mismatch | at least 67 dB at every corner | 66.71 dB at tt, 66.34 dB at slow_cold, 66.68 dB at fast_hot (noise bench, sign-off run) | missed: the noise budget is the second circuit's; the trade of the degeneration against the trough poles is not made yet |
+| dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | not run (make dr_seeds) | open |
+| splitter nullor loop | at least 55 degrees | PM_SPLIT | STATE_PM |
+| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 13.1 degrees at slow_cold, 15.4 at fast_hot (step bench) | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles |
 
 ## Stability
 

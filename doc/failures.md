@@ -454,12 +454,16 @@ run that showed them (bench, corner, schematic).
   five-line deck with a resistor and a diode shows the same. The filter has
   no dead state of its own. The earlier all-zero ops (V4) and the dead
   retries in the fc search were the same fault.
-- Fix: op_check.ctl solves its op twice and requires the supply, IDD and
-  vbp in the second one. With `op_gain` set (noise, tempco, tune_point) it
-  also requires the 10 Hz gain within 6 dB of 0 dB. A failed check is
-  retried once after a reset at the same ITUNE and sets op_reset. tempco
-  refuses its op after such a reset, because the reset drops its
-  temperature.
+- Fix, first cut: op_check.ctl solved its op twice and required the
+  supply, IDD and vbp in the second one, with the 10 Hz gain where
+  `op_gain` is set, and retried once after a reset. In the whole sign-off
+  run it cost figures it had given before: tune_top at fast_hot sample 1
+  gave none, and in the loops bench at slow_cold the reset restored the
+  harness's .ac input, so the loop gains read 4 to 10 degrees. op_check is
+  back to its single checked op; the loops bench silences the .ac input
+  after it. The fc search's retries and the block benches' rest search
+  (hold_rest.ctl) now reset when an op reads the supply at 0 V and put the
+  caller's settings back.
 - Still open: a retry whose op again needs the transient op ends dead
   again and gives no figure. A transient op without the ramp
   (`optran 1 1 1 1u 5m 0`) leaves nothing engaged, but in sample 11 at
@@ -589,3 +593,20 @@ run that showed them (bench, corner, schematic).
   bench, tt: 27 nA at power-up, 27 nA at EN rising, 57 nA from C at VDD,
   against 4.9 uA without it). A mute whose control leaves the op as easy
   as the clamps alone do is the next attempt.
+
+## The bounded core's ops (third circuit not landed)
+- Seen: the whole sign-off run on the clamps and Id copies alone (no mute),
+  fc search under Sparse: at slow_cold the ops at both ends of the fc search
+  passed nothing (10 Hz gain -48 dB) in func, noise and thd, and at
+  fast_hot the search's op at 6 nA did. The retries after a reset with the
+  sweep on its own op gave a live sweep at ITUNE 0 (1.3 kHz at slow_cold)
+  but a wrong one at 99.9 nA (4.9 kHz, gain under -6 dB), so no figure.
+- Cause: not found in this session. An op deck converged the same way on
+  the second circuit's cells and on the bounded core's (dynamic gmin
+  everywhere but slow_cold at ITUNE 100 nA), yet in the benches the bounded
+  core's ops failed more often, and every failure costs the figure through
+  ngspice's stuck ramp (W4).
+- State: the landed cells are the second circuit's. The bounded core is in
+  the history of main (cells at commit 621a9ab; with the start mute at 0629802);
+  sinh_loop, drawn for it, passes its own sign-off. The new
+  rows that the second circuit misses stand in signoff/pending.
