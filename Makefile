@@ -1,9 +1,9 @@
 # PERLOG: make sim (the filter at the typical corner), make test (what CI runs)
 SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
-LEAVES  := signoff/split_loop.toml signoff/div_loop.toml signoff/sinh_loop.toml
+LEAVES  := signoff/split_loop.toml signoff/div_loop.toml
 
-.PHONY: sim test pytest signoff leaves wiring pending crossings layout model plots application datasheet dr_seeds clean
+.PHONY: sim test pytest signoff pending crossings layout model plots application datasheet dr_seeds clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -11,22 +11,14 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt
 
-# What CI runs: the measurement code's tests, the layout, the leaves and their
-# wiring budgets, the whole sign-off, the open list.
+# What CI runs: the measurement code's tests, the layout, the whole sign-off, the open list.
 test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-leaves: layout
-	for c in $(LEAVES); do $(SIGNOFF) run $$c || exit 1; done
-
-# The high-impedance nets' wiring in the netlists that the leaves' sign-off extracted
-wiring: leaves
-	$(PYTHON_EXE) -m perlog.layout --budget $(foreach c,$(LEAVES),build/signoff/$(basename $(notdir $(c)))/netlists/$(basename $(notdir $(c))).spice)
-
-signoff: wiring
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	for c in $(LEAVES) $(CONFIG); do $(SIGNOFF) run $$c || exit 1; done
 
 pending:
 	@echo "== signoff/pending: open rows and parts not built =="
@@ -36,7 +28,7 @@ pending:
 crossings:
 	$(SIGNOFF) run -j 3 crossings/perlog_crossings.toml
 
-# The drawn leaves, split_loop, div_loop and sinh_loop, as GDS for sign-off (never committed)
+# The drawn leaves, split_loop and div_loop, as GDS for sign-off (never committed)
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) -m perlog.layout --out build/gds

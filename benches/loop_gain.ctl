@@ -9,24 +9,14 @@
 * (tests/cases/loop_toy.sp): its margin agrees within 0.5 degree.
 * Every other ac source of the deck must be silent.
 * In: shell variables lg_p, lg_z, lg_a, lg_b, lg_r (ohm). Out: lg_ok, lg_pm (deg).
-* Each sweep starts from a reset, with ITUNE ($lg_itune) and the quiet .ac
-* input put back: where its op needs ngspice's transient op, the sweep runs
-* on that op, but the op's supply ramp stays engaged and the next sweep
-* would see the circuit unpowered (slow_cold, ITUNE 100 nA: margins of 0).
 .control
 set lg_ok = 0
 set lg_pm = 0
-reset
-alter vitset dc = $lg_itune
-alter iac acmag = 0
 alter $lg_z acmag = 0
 alter $lg_p acmag = 1
 ac dec 10 100 1g
 let tv = -(v($lg_b) - $lg_r) / v($lg_b)
 set lg_pl = $curplot
-reset
-alter vitset dc = $lg_itune
-alter iac acmag = 0
 alter $lg_p acmag = 0
 alter $lg_z acmag = 1
 ac dec 10 100 1g

@@ -28,12 +28,7 @@ set pm_3 = 1000
 set n_ok = 0
 foreach it 0 100e-9
   alter vitset dc = $it
-  set lg_itune = $it
   source benches/op_check.ctl
-
-  * silence the harness's .ac input again: a retry's reset in op_check
-  * restores its ac 1, and the loop gains at slow_cold then read 4 to 10 degrees
-  alter iac acmag = 0
   if $op_ok = 1
     let rv = v(nref) / 1e-6
     set lg_r = "$&rv"

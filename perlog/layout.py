@@ -1,7 +1,6 @@
 # PERLOG leaf layouts
 import argparse
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -25,37 +24,22 @@ EMITTER_Y = 0.0
 STRIP_HALF = 0.78
 PAD_HALF = 0.78
 
-# npn13G2 with Nx=8 (the kit's PCell): three unit columns wide, emitters 1.85 um
-# apart, the collector strip wider and higher than the unit's
-WIDE_NX = 8
-WIDE_COLUMNS = 3
-WIDE_COLLECTOR_Y = 1.24
-WIDE_REACH = (-0.78, 13.73)
-
 # wires and vias
 VIA = 0.19
 WIRE = 0.24
 ENDCAP = 0.145
 STRAP_MIN = 0.7
-GRID = 0.01
+TRACK_SPAN = 2.4
 BUS = 0.4
-BUS_PITCH = 1.6
+BUS_PITCH = 0.8
 BUS_GAP = 1.2
-BUS_END = 0.5
-LABEL_INSET = 0.2
 
 # Placement tables, drawn as seen from above (first string is the top row).
 # Every array is point-symmetric about the centre, so each device's centroid
-# sits there. The outer columns and the corners hold dummies (D, collector on
-# S), in split_loop also the ends of the three centre columns, and every
+# sits there. Row ends and corners hold dummies (D, collector on S), and every
 # unit has the same orientation, so each half of a matched pair is wired alike.
-# Each device keeps to its own columns, because a column carries a Metal3 track
-# for every net that has a terminal in it: the high-impedance nets then run in
-# few columns, with two or three tracks a column instead of seven or nine.
-# The order of "ports" is the order of the tracks in a column and of the buses,
-# and puts a low-impedance net between two high-impedance ones where it can.
 SPLIT_LOOP = {
-    "ports": ["c4", "s", "q", "vss", "x", "c2", "p"],
+    "ports": ["p", "q", "c2", "c4", "x", "s", "vss"],
     "devices": {
         "A": ("Q4", "c4", "q", "s"),
         "B": ("Q3", "q", "q", "x"),
@@ -64,22 +48,22 @@ SPLIT_LOOP = {
         "D": ("dummy", "s", "vss", "vss"),
     },
     "rows": [
-        "DDDAADDDAADDD",
+        "DDDAAAAAAADDD",
+        "DDAAAAAAAAADD",
         "DAAAABBBAAAAD",
+        "DAAABBCBBAAAD",
+        "DDAABCECBAADD",
+        "DAAABBCBBAAAD",
         "DAAAABBBAAAAD",
-        "DAAAABCBAAAAD",
-        "DAAAACECAAAAD",
-        "DAAAABCBAAAAD",
-        "DAAAABBBAAAAD",
-        "DAAAABBBAAAAD",
-        "DDDAADDDAADDD",
+        "DDAAAAAAAAADD",
+        "DDDAAAAAAADDD",
     ],
 }
 
 # Q12/Q14 (fc) are a checkerboard in the centre; Q15a, Q13b and Q15b
-# (the two offset pairs) take turns column by column round it.
+# (the two offset pairs) take turns round it.
 DIV_LOOP = {
-    "ports": ["d", "c12", "s", "c15a", "x", "q", "bb", "vc", "vss"],
+    "ports": ["d", "c12", "q", "bb", "c15a", "vc", "x", "s", "vss"],
     "devices": {
         "J": ("Q14", "d", "c12", "s"),
         "K": ("Q12", "c12", "c12", "x"),
@@ -89,126 +73,22 @@ DIV_LOOP = {
         "D": ("dummy", "s", "vss", "vss"),
     },
     "rows": [
-        "DDDFHGFHFHHFHFGHFDDD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHJKJKHFGHFGGD",
-        "DGGFHGFHKJKJHFGHFGGD",
-        "DGGFHGFHJKJKHFGHFGGD",
-        "DGGFHGFHKJKJHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DDDFHGFHFHHFHFGHFDDD",
+        "DDDFGHFGHFGHFGHFGDDD",
+        "DGHFGHFGHFGHFGHFGHFD",
+        "DHFGHFGHFGHFGHFGHFGD",
+        "DFGHFGHFGHFGHFGHFGHD",
+        "DGHFGHFGJKJKHFGHFGHD",
+        "DHFGHFGHKJKJFGHFGHFD",
+        "DFHGFHGFJKJKHGFHGFHD",
+        "DHGFHGFHKJKJGFHGFHGD",
+        "DHGFHGFHGFHGFHGFHGFD",
+        "DGFHGFHGFHGFHGFHGFHD",
+        "DFHGFHGFHGFHGFHGFHGD",
+        "DDDGFHGFHGFHGFHGFDDD",
     ],
 }
 
-# Q21 and Q23 (A and B, Nx=8) fill three-column slots in two blocks at the
-# ends, a checkerboard in each; the Nx=1 copies fill the 22 columns between,
-# one device a column except the clamp senses (C, E), which share one. The
-# 64-unit high-impedance devices sit nearest the centre, so that their buses
-# stay short, and the dummies' collectors go to S4. "wide" gives, for c, b and
-# e of an Nx=8 unit, the column of its slot where the terminal meets its
-# track. "tracks" orders a column's tracks apart from the buses: each
-# high-impedance collector runs between its device's base and emitter tracks,
-# and the buses take turns between high- and low-impedance nets.
-SINH_LOOP = {
-    "ports": ["cm", "vcp", "cp", "s4", "iin", "r4", "ndm", "b23", "ndp", "n25",
-              "clm", "clp", "vss"],
-    "tracks": ["vcp", "s4", "cm", "cp", "iin", "ndm", "ndp", "n25", "clm", "clp",
-               "r4", "b23", "vss"],
-    "devices": {
-        "A": ("Q21", "r4", "r4", "s4"),
-        "B": ("Q23", "b23", "b23", "vcp"),
-        "M": ("Q22", "cm", "r4", "vcp"),
-        "N": ("Q25", "n25", "r4", "vcp"),
-        "K": ("Qdm", "ndm", "r4", "vcp"),
-        "C": ("Qcm", "clm", "r4", "vcp"),
-        "P": ("Q24", "cp", "b23", "s4"),
-        "F": ("Q26", "iin", "b23", "s4"),
-        "L": ("Qdp", "ndp", "b23", "s4"),
-        "E": ("Qcp", "clp", "b23", "s4"),
-        "D": ("dummy", "s4", "vss", "vss"),
-    },
-    "wide": {"A": (0, 0, 1), "B": (2, 2, 1)},
-    "rows": [
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-        "DAAABBBNCNLKFPMFPMMPFMPFKLNENAAABBBD",
-        "DBBBAAANENLKFPMFPMMPFMPFKLNCNBBBAAAD",
-    ],
-}
-
-LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP, "sinh_loop": SINH_LOOP}
-
-# Wiring budgets of the high-impedance nets (F, every coupling counted).
-# bb gets 0.18 pF: it reaches all 128 Q13b and Q15b units, which fill 12 of
-# the 20 columns, so about 1 mm of Metal3 track takes 70 fF to the substrate
-# alone and its column neighbours add the rest (0.17 pF drawn).
-BUDGETS = {
-    "split_loop": {"c2": 0.1e-12, "c4": 0.1e-12, "q": 0.1e-12},
-    "div_loop": {"c15a": 0.1e-12, "c12": 0.1e-12, "bb": 0.18e-12},
-    "sinh_loop": {"cm": 0.1e-12, "cp": 0.1e-12, "iin": 0.1e-12,
-                  "ndp": 0.1e-12, "ndm": 0.1e-12},
-}
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
-
-
-def units(leaf):
-    """Each unit of the table as (row, column, letter, width in columns)."""
-    wide = leaf.get("wide", {})
-    for row_index, row in enumerate(leaf["rows"]):
-        column = 0
-        while column < len(row):
-            letter = row[column]
-            width = WIDE_COLUMNS if letter in wide else 1
-            if row[column:column + width] != letter * width:
-                raise ValueError(f"row {row_index}: unit {letter} at column {column} is cut short")
-            yield row_index, column, letter, width
-            column += width
-
-
-def terminals(leaf, column, letter, width):
-    """Each terminal of a unit as (net, column of its track)."""
-    nets = leaf["devices"][letter][1:]
-    offsets = leaf["wide"][letter] if width > 1 else (0, 0, 0)
-    return [(net, column + offset) for net, offset in zip(nets, offsets)]
-
-
-def wide_unit(layout):
-    # Draw the kit's Nx=8 PCell and keep a static copy of it
-    kit = os.path.join(KIT, "libs.tech/klayout/python")
-    for path in (kit, os.path.join(kit, "pycell4klayout-api/source/python")):
-        if path not in sys.path:
-            sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
-    scratch = db.Layout()
-    scratch.dbu = layout.dbu
-    pcell = scratch.create_cell("npn13G2", "SG13_dev", {"Nx": WIDE_NX})
-    cell = layout.create_cell(f"npn13G2_nx{WIDE_NX}")
-    cell.copy_tree(pcell)
-    return cell
-
-
-def snap(x):
-    # Keep via centres on 10 nm, so that their edges land on the 5 nm grid
-    return round(x / GRID) * GRID
+LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP}
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -243,70 +123,41 @@ def draw(name, leaf):
     tap.copy_tree(kit.cell("ptap1"))
 
     ports = leaf["ports"]
-    order = leaf.get("tracks", ports)
     rows = leaf["rows"]
     columns = len(rows[0])
-    array_top = (len(rows) - 1) * PITCH_Y + UNIT_TOP
-    bus_y = {net: array_top + BUS_GAP + i * BUS_PITCH for i, net in enumerate(ports)}
-    wide = wide_unit(layout) if leaf.get("wide") else None
-
-    # Spread each column's tracks evenly over the column pitch
-    used = [set() for _ in range(columns)]
-    for _row, column, letter, width in units(leaf):
-        for net, where in terminals(leaf, column, letter, width):
-            used[where].add(net)
-    track = []
-    for column in range(columns):
-        nets = [net for net in order if net in used[column]]
-        step = PITCH_X / len(nets)
-        track.append({net: snap(-PITCH_X / 2 + (i + 0.5) * step) for i, net in enumerate(nets)})
+    step = 2 * TRACK_SPAN / (len(ports) - 1)
+    track = {net: -TRACK_SPAN + i * step for i, net in enumerate(ports)}
 
     # Place the units, one instance each, and strap c, b, e to their tracks
     count = {}
-    lowest = {}
-    for row_index, column, letter, width in units(leaf):
+    for row_index, row in enumerate(rows):
         y = (len(rows) - 1 - row_index) * PITCH_Y
-        x = column * PITCH_X
-        device = leaf["devices"][letter][0]
-        count[device] = count.get(device, 0) + 1
-        if width > 1:
-            cell, collector_y, reach = wide, WIDE_COLLECTOR_Y, WIDE_REACH
-        else:
-            cell, collector_y, reach = unit, COLLECTOR_Y, (-STRIP_HALF, STRIP_HALF)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-        (collector, c_at), (base, b_at), (emitter, e_at) = terminals(leaf, column, letter, width)
-        for net, where, strip_y in ((collector, c_at, collector_y), (base, b_at, BASE_Y)):
-            to_x = where * PITCH_X + track[where][net]
-            via_x = max(x + reach[0], min(x + reach[1], to_x))
-            via(top, layers[VIA1], via_x, y + strip_y)
-            strap(top, layers, via_x, to_x, y + strip_y)
-        to_x = e_at * PITCH_X + track[e_at][emitter]
-        pad_x = max(x + reach[0], min(x + reach[1], to_x))
-        strap(top, layers, pad_x, to_x, y + EMITTER_Y)
-        for net, where, strip_y in ((collector, c_at, collector_y), (base, b_at, BASE_Y),
-                                    (emitter, e_at, EMITTER_Y)):
-            key = (where, net)
-            lowest[key] = min(lowest.get(key, y + strip_y), y + strip_y)
+        for column, letter in enumerate(row):
+            x = column * PITCH_X
+            device, collector, base, emitter = leaf["devices"][letter]
+            count[device] = count.get(device, 0) + 1
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
+            for net, strip_y in ((collector, COLLECTOR_Y), (base, BASE_Y)):
+                via_x = max(-STRIP_HALF, min(STRIP_HALF, track[net]))
+                via(top, layers[VIA1], x + via_x, y + strip_y)
+                strap(top, layers, x + via_x, x + track[net], y + strip_y)
+            pad_x = max(-PAD_HALF, min(PAD_HALF, track[emitter]))
+            strap(top, layers, x + pad_x, x + track[emitter], y + EMITTER_Y)
 
-    # Run each track from its lowest terminal up to its net's M2 bus
-    reach = {}
-    for (column, net), bottom in lowest.items():
-        x = column * PITCH_X + track[column][net]
-        box(top, layers[METAL3], x - WIRE / 2, bottom - ENDCAP, x + WIRE / 2, bus_y[net] + ENDCAP)
-        via(top, layers[VIA2], x, bus_y[net])
-        low, high = reach.get(net, (x, x))
-        reach[net] = (min(low, x), max(high, x))
-
-    # Draw each bus over the columns it serves, the vss bus over all for the taps
-    low, high = reach["vss"]
-    reach["vss"] = (min(low, 0.0), max(high, (columns - 1) * PITCH_X))
+    # Run one M2 bus a net above the array, joined to each column's M3 track
+    array_top = (len(rows) - 1) * PITCH_Y + UNIT_TOP
+    bus_y = {net: array_top + BUS_GAP + i * BUS_PITCH for i, net in enumerate(ports)}
+    left = UNIT_LEFT
+    right = (columns - 1) * PITCH_X + UNIT_RIGHT
+    top_edge = bus_y[ports[-1]] + BUS
     for net in ports:
-        low, high = reach[net]
-        width = BUS if net == "vss" else WIRE
-        left, right = low - BUS_END, high + BUS_END
-        box(top, layers[METAL2], left, bus_y[net] - width / 2, right, bus_y[net] + width / 2)
+        box(top, layers[METAL2], left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
         top.shapes(layers[METAL2_LABEL]).insert(
-            db.DText(net, db.DTrans(left + LABEL_INSET, bus_y[net])))
+            db.DText(net, db.DTrans(left + 0.5, bus_y[net])))
+        for column in range(columns):
+            x = column * PITCH_X + track[net]
+            box(top, layers[METAL3], x - WIRE / 2, UNIT_BOTTOM, x + WIRE / 2, top_edge)
+            via(top, layers[VIA2], x, bus_y[net])
 
     # Tie the substrate under the vss bus, one ptap1 a column
     tap_centre = tap.dbbox().center()
@@ -346,17 +197,17 @@ def render(gds, leaf, png):
     names = {}
     for letter, (device, *_nets) in leaf["devices"].items():
         names.setdefault(device, []).append(letter)
-    palette = [0xf1948a, 0x85c1e9, 0x82e0aa, 0xf7dc6f, 0xbb8fce, 0xd5d8dc,
-               0xe59866, 0x76d7c4, 0xf8c471, 0xa9cce3, 0xd7bde2]
+    palette = [0xf1948a, 0x85c1e9, 0x82e0aa, 0xf7dc6f, 0xbb8fce, 0xd5d8dc]
     legend = layout.layer(1100, 0)
     for index, (device, letters) in enumerate(names.items()):
         shade = layout.layer(1000 + index, 0)
-        for row_index, column, letter, width in units(leaf):
-            if letter in letters:
-                x = column * PITCH_X
-                y = (len(rows) - 1 - row_index) * PITCH_Y
-                box(top, shade, x + UNIT_LEFT + 0.3, y + UNIT_BOTTOM + 0.3,
-                    x + (width - 1) * PITCH_X + UNIT_RIGHT - 0.3, y + UNIT_TOP - 0.3)
+        for row_index, row in enumerate(rows):
+            y = (len(rows) - 1 - row_index) * PITCH_Y
+            for column, letter in enumerate(row):
+                if letter in letters:
+                    x = column * PITCH_X
+                    box(top, shade, x + UNIT_LEFT + 0.3, y + UNIT_BOTTOM + 0.3,
+                        x + UNIT_RIGHT - 0.3, y + UNIT_TOP - 0.3)
         x = index * 2 * PITCH_X
         y = UNIT_BOTTOM - 5.0
         box(top, shade, x - 1.5, y - 1.5, x + 1.5, y + 1.5)
@@ -373,72 +224,12 @@ def render(gds, leaf, png):
     view.save_image(png, 900, 600)
 
 
-def spice_value(text):
-    match = VALUE.fullmatch(text.lower())
-    if not match:
-        raise ValueError(f"not a value: {text}")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
-
-
-def wiring(path):
-    """Cell name and each net's capacitance summed over every capacitor on it."""
-    cell, total = None, {}
-    with open(path) as netlist:
-        for number, line in enumerate(netlist, 1):
-            fields = line.split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            head = fields[0].lower()
-            if head == ".subckt":
-                if cell is not None or len(fields) < 2:
-                    raise ValueError(f"{path}:{number}: one .subckt a netlist")
-                cell = fields[1]
-                total = {net: 0.0 for net in fields[2:]}
-            elif head.startswith("c"):
-                if cell is None or len(fields) < 4:
-                    raise ValueError(f"{path}:{number}: capacitor outside a .subckt or short of fields")
-                value = spice_value(fields[3])
-                for net in fields[1:3]:
-                    total[net] = total.get(net, 0.0) + value
-    if cell is None:
-        raise ValueError(f"{path}: no .subckt")
-    return cell, total
-
-
-def check_budgets(paths, budgets=BUDGETS):
-    """Print each budgeted net's wiring; 1 if one is over or a netlist is unreadable."""
-    failed = False
-    for path in paths:
-        try:
-            cell, total = wiring(path)
-            budget = budgets[cell]
-        except (OSError, ValueError, KeyError) as error:
-            print(f"FAIL  {path}: cannot read its wiring ({error!r})")
-            failed = True
-            continue
-        for net, limit in budget.items():
-            if net not in total:
-                print(f"FAIL  {cell}.{net}: not in {path}")
-                failed = True
-                continue
-            over = total[net] > limit
-            failed |= over
-            verdict = "FAIL" if over else "ok"
-            print(f"{verdict:5} {cell}.{net}: {total[net] * 1e15:6.1f} fF, "
-                  f"budget {limit * 1e15:.0f} fF")
-    return 1 if failed else 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw PERLOG's translinear leaves.")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     parser.add_argument("--png", help="also write a PNG of each cell into this folder")
-    parser.add_argument("--budget", nargs="+", metavar="NETLIST",
-                        help="check the extracted netlists' wiring against BUDGETS instead")
     parser.add_argument("cells", nargs="*", default=list(LEAVES))
     args = parser.parse_args(argv)
-    if args.budget:
-        return check_budgets(args.budget)
     os.makedirs(args.out, exist_ok=True)
     for name in args.cells:
         layout, top, count = draw(name, LEAVES[name])

@@ -3,9 +3,7 @@ loop_toy: a loop with a known return ratio, for benches/loop_gain.ctl (input of 
 * RA || CA to ground, B has CB. The return ratio of the gm source is
 *   T = gm (ZA || (R + ZB)) ZB / (R + ZB),  ZA = RA || 1/(s CA),  ZB = 1/(s CB),
 * which the test computes itself and compares with the fragment's margin.
-* The probe sources are named and wired as in the loops bench; vitset and iac
-* stand for the harness's ITUNE setting and .ac input, which the fragment puts
-* back after each reset.
+* The probe sources are named and wired as in the loops bench.
 ra a 0 1meg
 ca a 0 1p
 rl a b 10k
@@ -13,16 +11,12 @@ cb b 0 10p
 g1 a 0 b 0 1e-3
 ilgp a b dc 0 ac 0
 ilgz 0 b dc 0 ac 0
-vitset nv 0 dc 0
-rv nv 0 1k
-iac 0 a dc 0 ac 0
 .control
 set lg_p = ilgp
 set lg_z = ilgz
 set lg_a = a
 set lg_b = b
 set lg_r = 10e3
-set lg_itune = 0
 source benches/loop_gain.ctl
 if $lg_ok = 1
   echo "lg_pm = $lg_pm"
