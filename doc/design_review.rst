@@ -219,15 +219,18 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - Extraction tripled THD (1.37% against 0.42% at tt): every Metal3
        track ran over the whole array.
      - serious
-     - Tracks only where a net has terminals, buses only over the columns
-       they serve, a wiring budget of 0.1 pF for each high-impedance net
-       (bb 0.18 pF) checked on every extraction (make wiring).
-     - thd bench at every corner; make wiring in CI.
+     - Built, not landed: tracks only where a net has terminals, buses only
+       over the columns they serve, a wiring budget of 0.1 pF for each
+       high-impedance net (bb 0.18 pF) checked on every extraction. THD
+       fell to 0.49% at tt and 0.51% at slow_cold, but with these leaves the
+       loops bench at slow_cold, ITUNE 100 nA, found no live op. Open.
+     - thd bench at every corner; the wiring check goes into CI with it.
    * - W3
      - THD 3.99% at 4 kHz and the 8 kHz setting; 19.3 degrees of excess
        phase at 8 kHz (tt, extracted).
      - serious
-     - The wiring fix (W2). The excess phase is a stretch row.
+     - The wiring fix (W2, not landed) gave 1.75% at 4 kHz (step bench, tt).
+       thd_4k stands in signoff/pending; the excess phase is a stretch row.
      - step bench: thd_4k (row) and excess_phase (stretch row).
    * - W4
      - ngspice's op landed in a dead state in some samples and corners.
@@ -274,8 +277,8 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
    * - X3
      - Shielding does not cure W2.
      - serious
-     - The wiring budget (W2).
-     - make wiring.
+     - The wiring budget (W2), not landed.
+     - the wiring check, with W2.
    * - X4
      - The Id copies clipped before the feedback.
      - serious

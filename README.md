@@ -43,17 +43,15 @@ curves, application circuits and layout, is `doc/datasheet.md`.
 Blocks, one subcircuit a file in `cells/`: `ptat`, `splitter` with its leaf
 `split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh`, and
 the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP IOUTN). The two leaves
-are drawn by `perlog/layout.py` (pictures in `doc/`). A third leaf,
-`sinh_loop`, holds the translinear arrays of the bounded sinh/cosh stage that
-the plan describes (design plan, Bounds at overload and at every start); it
-is drawn and passes its own sign-off, but that stage is not in the landed
-cells yet, so the whole circuit does not use it. The plan, with its noise,
+are drawn by `perlog/layout.py` (pictures in `doc/`). The plan, with its noise,
 offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit e44d43c, 27 minutes on
-8 cores; verdict SIGNOFF PASS, nothing in `signoff/pending`). split_loop and
+From the sign-off run of CI on a clean clone (commit 9ca9051, 20 minutes on
+8 cores; verdict SIGNOFF OPEN: every locked row and every project row met
+before passes, and the new rows of the bounded-core work that the circuit
+misses stand in `signoff/pending`). split_loop and
 div_loop are simulated from their extracted layout, the other blocks from
 their schematics with estimated wire loads; benches in `benches/` as named in
 each row. "tt" is typical process, 1.3 V, 27 C; the worst is over tt,
@@ -101,12 +99,28 @@ transistors'.
 | precharged_rest (project row) (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
 | tune_low_mismatch (project row): fc at ITUNE 0, 30 samples at slow_cold (tune_floor) | at most 1.6 kHz | | 1.52 kHz worst sample | met |
 | tune_high_mismatch (project row): fc at ITUNE 100 nA, 30 samples at fast_hot (tune_top) | at least 8 kHz | | 12.9 kHz worst sample | met |
+| overload_gain (project row, pending): output peak over input peak, 240 nA, 480 nA and 1 uA at 1 kHz (overload) | at most 1.0 | 13.1 | 17.6 (slow_cold) | missed: the negative half runs away (W1) |
+| overload_clip (project row): each half at 480 nA and 1 uA against its peak at 240 nA (overload) | at least 0.9 | 1.66 | 1.52 (slow_cold) | met, through the runaway |
+| overload_balance (project row, pending): the halves' peaks at 480 nA and 1 uA (overload) | at most 10% | 179% | 185% (slow_cold) | missed |
+| overload_step (project row): +10 nA step after the overload (overload) | within 1 nA | 0.005 nA | 0.009 nA (fast_hot) | met |
+| start_click (project row, pending): peak output at power-up, EN rising and from C at VDD (startup) | at most 120 nA | 6.4 uA | 8.5 uA (slow_cold) | missed: no start mute yet |
+| start_step (project row): +10 nA step at the end of each start-up run (startup) | within 1 nA | 0.003 nA | 0.008 nA (fast_hot) | met |
+| restart_click (project row, pending): peak output on the 10 ms ramp and the brown-out (restart) | at most 120 nA | 6.3 uA | 8.5 uA (slow_cold) | missed |
+| restart_step (project row): +10 nA step at the end of both restart runs (restart) | within 1 nA | 0.003 nA | 0.010 nA (fast_hot) | met |
+| thd_4k (project row, pending): 120 nA peak at 4 kHz, the 8 kHz setting (step) | at most 2% | 3.98% | 3.98% (tt) | missed (W2, W3) |
+| excess_phase (stretch): phase at 8 kHz against -45 degrees, the 8 kHz setting (step) | at most 5 deg | 19.4 deg | 20.7 deg (fast_hot) | stretch, missed |
 
 The planted faults: the crossed divider outputs (function_tt) and the PTAT's
 start-up injector on the wrong net (slow_ramp_alive, caught at slow_cold) in
 the whole circuit, the I+ mirror's Id copy at half width (cosh_departure, a
 figure of the model), and a Q4 unit's emitter on X in split_loop (LVS). All
 four are caught in that run.
+
+The bounded core (I+ and I- clamps at 8 Ir, Id from npn13G2 copies, a start
+mute) and the rewired leaves are planned in `doc/design.md` and were built
+and simulated, but they are not in the landed cells: with them, ngspice's
+op failed at slow_cold and fast_hot often enough that small-signal figures
+were lost (`doc/failures.md`).
 
 The review findings and their state are in `doc/design_review.rst`, each
 design failure with its cause and fix in `doc/failures.md`, and the runs at

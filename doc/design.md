@@ -230,11 +230,11 @@ recorded here with its best figure, because no row holds it.
 
 | target | aim | best figure | state |
 |---|---|---|---|
-| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | THD_TT at tt, THD_SC at slow_cold, THD_FH at fast_hot (thd bench, sign-off run) | STATE_THD |
-| dynamic range without mismatch | at least 67 dB at every corner | 66.71 dB at tt, 66.34 dB at slow_cold, 66.68 dB at fast_hot (noise bench, sign-off run) | missed: the noise budget is the second circuit's; the trade of the degeneration against the trough poles is not made yet |
+| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 1.37% at tt, 1.38% at slow_cold, 1.29% at fast_hot (thd bench, CI run on 9ca9051); 0.49% at tt and 0.51% at slow_cold with the rewired leaves, which are not landed | missed: the leaves' wiring (W2) |
+| dynamic range without mismatch | at least 67 dB at every corner | 66.59 dB at tt, 66.24 dB at slow_cold, 66.55 dB at fast_hot (noise bench, CI run on 9ca9051) | missed: the noise budget is the second circuit's; the trade of the degeneration against the trough poles is not made yet |
 | dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | not run (make dr_seeds) | open |
-| splitter nullor loop | at least 55 degrees | PM_SPLIT | STATE_PM |
-| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 13.1 degrees at slow_cold, 15.4 at fast_hot (step bench) | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles |
+| splitter nullor loop | at least 55 degrees | 47.4 degrees at tt, 45.6 at slow_cold (loops bench, CI run on 9ca9051) | missed: its second pole is not placed yet |
+| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 19.4 degrees at tt, 17.4 at slow_cold, 20.7 at fast_hot (step bench, CI run on 9ca9051) | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles |
 
 ## Stability
 

@@ -430,6 +430,11 @@ run that showed them (bench, corner, schematic).
   77.8 and 62.5 degrees (splitter, divider, buffer) at ITUNE 0, but at
   ITUNE 100 nA its op met a singular matrix (xdiv.xmt1, xsc.xmbp) and every
   margin read 0, so pm_split_deg has no valid figure there yet.
+- State: taken back. The whole sign-off run with these leaves gave 8.8, 4.1
+  and 9.6 degrees at slow_cold (the op at ITUNE 100 nA needed the transient
+  op, W4), and resetting before each loop sweep gave 0; the leaves are the
+  second circuit's again. The rewired layout.py is in the history of main
+  (merge bbf42e9), and the sinh_loop leaf drawn on it at 390a548.
 
 ## An .ac of two linear points gives one
 - Seen: the step bench's excess-phase lines failed with "indexing a scalar
@@ -608,5 +613,5 @@ run that showed them (bench, corner, schematic).
   ngspice's stuck ramp (W4).
 - State: the landed cells are the second circuit's. The bounded core is in
   the history of main (cells at commit 621a9ab; with the start mute at 0629802);
-  sinh_loop, drawn for it, passes its own sign-off. The new
+  sinh_loop, drawn for it at 390a548, passed its own sign-off there. The new
   rows that the second circuit misses stand in signoff/pending.
