@@ -158,7 +158,13 @@ This section is the plan for the third circuit. It was built and simulated
 (figures below, schematic sinh/cosh stage), but in the whole sign-off run
 its fc search found no live op at slow_cold and fast_hot, so the landed
 cells are still the second circuit's (design failures, The bounded core's
-ops). In the second circuit the output copy of I- (Q25, an npn13G2 array on the
+ops). The thd bench prints each copy against its diode near the 240 nA peaks. In
+the landed (second) circuit at slow_cold the I- feedback copy Mm2 carries
+0.82 of Mm0, and the Id copies Mm1 and Mp1 0.53 and 0.59 of their diodes; at
+tt and fast_hot the feedback copies stay within 0.3% and the Id copies at
+0.90 to 1.00 (CI run on 9ca9051).
+
+In the second circuit the output copy of I- (Q25, an npn13G2 array on the
 I- loop's base and emitter) followed I- without bound, while the feedback
 copy of I- (Mm2, a degenerated PMOS mirror with its drain on the input node)
 stopped at 275 nA at tt and 190 nA at slow_cold. Beyond that the loop opened
