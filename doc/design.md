@@ -158,7 +158,9 @@ This section is the plan for the third circuit. It was built and simulated
 (figures below, schematic sinh/cosh stage), but in the whole sign-off run
 its fc search found no live op at slow_cold and fast_hot, so the landed
 cells are still the second circuit's (design failures, The bounded core's
-ops). The thd bench prints each copy against its diode near the 240 nA peaks. In
+ops).
+
+The thd bench prints each copy against its diode near the 240 nA peaks. In
 the landed (second) circuit at slow_cold the I- feedback copy Mm2 carries
 0.82 of Mm0, and the Id copies Mm1 and Mp1 0.53 and 0.59 of their diodes; at
 tt and fast_hot the feedback copies stay within 0.3% and the Id copies at
