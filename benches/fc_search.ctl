@@ -18,7 +18,7 @@
 * in shell variables, which outlive the plots.
 * The dead op is ngspice's: a transient op with its supply ramp leaves the
 * ramp engaged, and every later op solves the circuit with its sources at
-* 0 V (op_check.ctl). The retry's reset clears it, and the retry runs the
+* 0 V (records/dead_state.sp). The retry's reset clears it, and the retry runs the
 * .ac sweep with no op before it: where the sweep's own op needs the
 * transient op, the sweep runs on that op, which is live.
 .control

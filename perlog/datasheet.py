@@ -55,6 +55,7 @@ TITLES = {
     "start_click": "Output peak during start-up",
     "start_step": "Error of a 10 nA step after each start",
     "restart_step": "Error of a 10 nA step after the slow ramp and the brown-out",
+    "restart_click": "Output peak during the slow ramp and the brown-out",
     "thd_4k": "THD, 4 kHz, 120 nA peak, fc 8 kHz",
     "excess_phase": "Excess phase at 8 kHz, fc 8 kHz, stretch goal",
 }
