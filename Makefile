@@ -57,11 +57,18 @@ application: layout
 	$(SIGNOFF) sim records/perlog_application.toml cascade ptat_tune --corner tt -j 2 --out $(RECORDS)/application
 
 # The dynamic range in 10 fixed-seed mismatch samples at slow_cold, outside
-# CI (W8): the sample rows' lines go to doc/dr_seeds.txt
+# CI (W8): signoff's summary and each sample's dr_db, or the fc search's
+# reason for none, go to doc/dr_seeds.txt
+DRS := $(RECORDS)/dr_seeds/spec/noise
 dr_seeds: layout
 	mkdir -p $(RECORDS)
 	-$(SIGNOFF) sim records/perlog_records.toml noise --corner slow_cold --samples 10 -j 4 --out $(RECORDS)/dr_seeds > $(RECORDS)/dr_seeds.log 2>&1
-	{ echo "# make dr_seeds: noise bench, slow_cold, 10 fixed-seed samples, loops extracted (generated)"; grep -E "dr_seeds|dynamic range|^noise" $(RECORDS)/dr_seeds.log; } > doc/dr_seeds.txt
+	{ echo "# make dr_seeds: noise bench, slow_cold, 10 fixed-seed samples, loops extracted (generated)"; \
+	  grep -E "dr_seeds|dynamic range|^noise" $(RECORDS)/dr_seeds.log; \
+	  for n in 1 2 3 4 5 6 7 8 9 10; do \
+	    f=$(DRS)/slow_cold_sample_$$n/run.log; \
+	    echo "sample $$n: $$(grep -h -E '^dr_db =|no setting found|no figure' $$f 2>/dev/null | tr '\n' ' ' || true)"; \
+	  done; } | sed 's#$(CURDIR)/##g' > doc/dr_seeds.txt
 
 # The datasheet's table from the last sign-off run (make signoff first)
 datasheet:

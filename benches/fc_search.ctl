@@ -2,8 +2,14 @@
 * fc_search: the ITUNE current that puts the .ac -3 dB corner at $fc_target Hz
 * In: shell variable fc_target. Out: shell variables itune_set (A), fc_found
 * (Hz), fc_reset (1 after a retry's reset) and fc_ok (1 only when the bracket
-* held, fc(0) <= target <= fc(100 nA), every meas succeeded and the corner
+* held, fc(0) <= target <= fc(itop), every meas succeeded and the corner
 * lies within 0.5% of the target).
+* The bracket's top is itop = 100 nA x target / 4 kHz, at most 100 nA: 40 nA
+* for 1.6 kHz, 100 nA for 8 kHz. 40 nA gives In of at least 40 nA, over twice
+* the In of 1.6 kHz at any corner or crossing (at most 16.4 nA, PERLOG
+* crossings), and keeps the search's ops off the top of the range, where
+* the op of some mismatch samples at slow_cold needs the transient op (make
+* dr_seeds, sample 4: its op converged at 40 nA, not at 60 or 100 nA).
 * fc bends at the low end of ITUNE, so each step is a secant through the last
 * two points, kept inside the bracket (a step that would leave it, or two
 * equal corners, bisects instead). At most six steps, each an op and an .ac
@@ -19,8 +25,11 @@
 * The dead op is ngspice's: a transient op with its supply ramp leaves the
 * ramp engaged, and every later op solves the circuit with its sources at
 * 0 V (records/dead_state.sp). The retry's reset clears it, and the retry runs the
-* .ac sweep with no op before it: where the sweep's own op needs the
-* transient op, the sweep runs on that op, which is live.
+* .ac sweep with no op before it, so the sweep solves its own op afresh.
+* Where that op needs the transient op again, the sweep is not to be
+* trusted (an .ac on a transient op read wrong on the clamped core: PERLOG
+* design failures, "The bounded core's ops, second look"), and the dead
+* check below refuses a sweep whose 10 Hz gain is under -6 dB.
 .control
 * the search's ops and .ac under Sparse 1.3 (harness.spice), KLU again after
 solver_sparse
@@ -30,9 +39,14 @@ set fc_found = 0
 set fc_reset = 0
 set nbad = 0
 
-* take the bracket's ends: ITUNE 0 and 100 nA
+* take the bracket's ends: ITUNE 0 and itop
+let ftop = 100e-9 * $fc_target / 4000
+if ftop > 100e-9
+  let ftop = 100e-9
+end
+set itop = "$&ftop"
 set k = 0
-foreach iend 0 100e-9
+foreach iend 0 $itop
   alter vitset dc = $iend
   op
   source benches/fc_meas.ctl
@@ -68,10 +82,10 @@ if $nbad = 0
   if inside = 1
     set ia = 0
     set fa = $fc_lo
-    set ib = 100e-9
+    set ib = $itop
     set fb = $fc_hi
     set ilo = 0
-    set ihi = 100e-9
+    set ihi = $itop
     set k = 0
     while $k < 6
       let dfab = $fb - $fa
@@ -135,7 +149,7 @@ if $nbad = 0
   end
 end
 if $fc_ok = 0
-  echo "fc_search: no setting found for $fc_target Hz (fc at 0 nA $fc_lo, at 100 nA $fc_hi, failed meas $nbad)"
+  echo "fc_search: no setting found for $fc_target Hz (fc at 0 nA $fc_lo, at $itop A $fc_hi, failed meas $nbad)"
 end
 
 * clear a ramp that the last sweep's transient op left engaged, so that the

@@ -28,14 +28,28 @@ if $fc_ok = 1
     write noise_src.raw
     let nt = onoise_total
     set nrms = "$&nt"
-    echo "integrated output noise, 100 Hz to 8 kHz: $nrms A rms (schematic)"
-    tran 1u 9m 0 4u
-    meas tran savg avg v(nout) from=4m to=9m
-    meas tran srms rms v(nout) from=4m to=9m
-    let sac = sqrt(srms^2 - savg^2)
-    echo "output signal: $&sac A rms"
-    let dr = 20 * log10(sac / $nrms)
-    echo "dr_db = $&dr"
+    * the .noise solves its own op. Where op_check's op needed the
+    * transient op, that op left the supply ramp engaged (W4), and the
+    * .noise ran on the circuit unpowered (make dr_seeds, seed 6: nodes
+    * near 1e-60 V, and 117.8 dB). Its gain at 100 Hz, output noise over
+    * input noise, must be the filter's 0 dB within 6 dB, or no figure
+    * (the spectra are in the plot before the totals)
+    setplot previous
+    let ngdb = 20 * log10(onoise_spectrum[0] / inoise_spectrum[0])
+    set noise_gain_db = "$&ngdb"
+    let nlive = (ngdb gt -6) & (ngdb lt 6)
+    if nlive = 1
+      echo "integrated output noise, 100 Hz to 8 kHz: $nrms A rms (schematic)"
+      tran 1u 9m 0 4u
+      meas tran savg avg v(nout) from=4m to=9m
+      meas tran srms rms v(nout) from=4m to=9m
+      let sac = sqrt(srms^2 - savg^2)
+      echo "output signal: $&sac A rms"
+      let dr = 20 * log10(sac / $nrms)
+      echo "dr_db = $&dr"
+    else
+      echo "noise: the .noise's gain at 100 Hz is $noise_gain_db dB, not the filter's; no figure"
+    end
   end
 end
 .endc

@@ -7,7 +7,8 @@
 * reset, 0.1 nA inside the range, which moves fc towards the middle of the
 * range: the figure stays on the safe side of both tuning limits.
 * In: shell variables tp_itune (A) and tp_name, the figure's name. Prints
-* "tp_name = fc in kHz" only for a live op that passed its check.
+* "tp_name = fc in kHz" and "gain_db = its 10 Hz gain" only for a live op
+* that passed its check.
 .control
 alter vitset dc = $tp_itune
 source benches/op_check.ctl
@@ -33,6 +34,9 @@ if $op_ok = 1
   if dead = 0
     let fck = $fc_hz / 1000
     echo "$tp_name = $&fck"
+    * the 10 Hz gain of the op that gave the figure (a retried dead op's
+    * g0 is printed by its .ac too, but is no figure)
+    echo "gain_db = $&g0"
   else
     echo "tune_point: no figure for $tp_name, the op passes nothing"
   end

@@ -6,7 +6,8 @@ second review of the plan (S1 to S3), of the review of the first landing (V1
 to V8), of the review of the second circuit's plan (D1 onwards), of the
 review of the second landing (W1 to W8), of the review of the order for
 the bounded core (X1 to X5) and of the review of the bounded core's plan
-and cells (Y1 to Y5). Each row
+and cells (Y1 to Y5), and the faults that this landing's records runs
+found in the benches (Z1 to Z3). Each row
 gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures name their run: "schematic" means the
 leaf blocks simulated from their SPICE netlists with estimated wire loads,
@@ -237,10 +238,16 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - serious
      - Not a state of the filter: ngspice leaves the transient op's supply
        ramp engaged, and every later DC solution sees the sources at 0 V.
-       op_check solves its op twice and checks the supply and the 10 Hz
-       gain, with a retry after a reset; the fc search runs under KLU.
+       A reset ends it: the fc search and tune_point retry a dead op once
+       after a reset, and the block benches' rest search resets when an op
+       reads the supply at 0 V. op_check checks each figure's op against a
+       settled transient. A source-stepping op also ends it but fails on
+       this circuit with an ngspice error, which voids a run, and an .ac on
+       a transient op without the ramp read wrong on the bounded core
+       (PERLOG design failures, "The bounded core's ops, second look"). Open
+       for the bounded core, whose op at slow_cold needs the transient op.
      - records/dead_state.sp (records configuration); op_check in every
-       small-signal bench.
+       small-signal bench; the dead check in the fc search and tune_point.
    * - W5
      - Supply current 2.06 to 2.13 uA at fast_hot.
      - minor
@@ -259,9 +266,13 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
    * - W8
      - Dynamic range 65.58 dB in one of four seeds at slow_cold.
      - moderate
-     - Design target 67 dB nominal at every corner; the record of 10 seeds
-       at slow_cold is not made yet.
-     - noise bench; the seed record is open.
+     - Design target 67 dB nominal at every corner, and every one of 10
+       seeds at slow_cold at 66 dB or more. Not met: the seed record gave
+       9 figures from 65.40 to 66.97 dB, 2 of them under 66 dB, and none in
+       seed 6, whose op needed the transient op (W4, Z1). The noise budget
+       is the second circuit's.
+     - noise bench; make dr_seeds (noise bench, slow_cold, 10 fixed seeds,
+       loops extracted), its record in doc/.
    * - X1
      - A silent or dead output would pass the new rows.
      - serious
@@ -324,3 +335,30 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - minor
      - Updated.
      - reading.
+   * - Z1
+     - The noise bench took a .noise on an unpowered op for the filter:
+       117.76 dB in seed 6 of make dr_seeds (slow_cold). op_check's op had
+       needed the transient op, and the .noise's own op after it saw the
+       sources at 0 V (W4).
+     - serious
+     - The bench checks the .noise's own gain at 100 Hz (output over input
+       noise) within 6 dB of 0 dB, or gives no figure: seed 6 then read
+       -51.7 dB and gave none; tt still gives 66.59 dB (noise bench,
+       schematic).
+     - noise bench (dynamic_range); make dr_seeds.
+   * - Z2
+     - The crossings' tune_gain read the gain of an .ac that tune_point
+       had refused and retried: -45.71 dB at slow_cold_1v4.
+     - moderate
+     - The row reads gain_db, the gain of the op behind each fc figure:
+       0.0068 and 0.0076 dB there on a re-run of the tune bench.
+     - make crossings (tune_gain).
+   * - Z3
+     - The fc search's top bracket, ITUNE 100 nA, needed the transient op
+       in mismatch seeds at slow_cold; seeds 4 and 9 of make dr_seeds gave
+       no figure.
+     - serious
+     - The top is 100 nA x target / 4 kHz (40 nA for 1.6 kHz, still over
+       twice the In of 1.6 kHz at any crossing); seeds 4 and 9 then gave
+       66.97 and 66.71 dB. The 8 kHz search keeps 100 nA, open with W4.
+     - every bench with the fc search; make dr_seeds.

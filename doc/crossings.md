@@ -50,7 +50,7 @@ of headroom.
 | div_loop | blk_div_loop | law_err_pct | div_law | at most 10% (as in `signoff/div_loop.toml`) |
 | splitter, divider, integrator, sinhcosh | func | err_db | function | at most 1 dB |
 | whole circuit | iq | idd_ua | quiescent_current | at most 2.0 uA |
-| whole circuit | tune | fc_min_khz, fc_max_khz, g0 | tune_low, tune_high, tune_gain | at most 1.6 kHz, at least 8 kHz, 10 Hz gain within 1 dB |
+| whole circuit | tune | fc_min_khz, fc_max_khz, gain_db | tune_low, tune_high, tune_gain | at most 1.6 kHz, at least 8 kHz, 10 Hz gain within 1 dB |
 
 The specification binds the quiescent current at typical process and 1.3 V
 only. A miss of that row at a crossing is a record for the budget, not a
@@ -78,59 +78,47 @@ corner.
 
 ## Results
 
-This first record comes from one `make crossings` on the cells of commit
-0a79216, with 32-unit pairs and no cell edited in the work tree. It took 7 min 54 s of wall time and 23 min
-of CPU time on three cores of a shared machine. The verdict was SIGNOFF FAIL,
-with 18 of 20 rows met and two missed (tune_gain and quiescent_current). Each
-line of the table is one run, named by its bench, its crossing and its
-netlist.
+This record comes from one `make crossings` on the cells of commit 6d51fb9
+(the second circuit: 64-unit pairs, gmin = 1e-14, the divider's Iout1 mirror
+at 3 Mohm), every block from its schematic. The spec item took 747 s of wall
+time with three runs at a time on a shared machine. The verdict was SIGNOFF
+FAIL, with 18 of 20 rows met and two missed: quiescent_current at
+fast_hot_rc_low, which the specification binds at tt alone, and tune_gain at
+slow_cold_1v4. The tune_gain miss was the bench's: its op at ITUNE 100 nA
+needed ngspice's transient op, whose stuck supply ramp left the next .ac
+unpowered (-45.71 dB; PERLOG design failures, "The core's dead DC state is ngspice's supply ramp (W4)"); tune_point retried it after
+a reset at 99.9 nA and gave a live figure, but the row read every .ac's g0,
+the refused one too. The row now reads the gain of the op that gave each fc
+figure (gain_db). The tune bench alone was run again at slow_cold_1v4 with
+that change: tune_gain met, 0.0068 and 0.0076 dB, the same retry, and the
+same fc figures.
 
-| bench | crossing | netlist | figure | verdict |
-|---|---|---|---|---|
-| blk_ptat | slow_cold_rc_high | schematic | start 72.4 us, EN start 66.2 us, IDD with EN low 0.18 nA, In0 7.45 nA, In at 100 nA 107.6 nA | met |
-| blk_ptat | slow_cold_1v4 | schematic | start 63.6 us, EN start 57.3 us, IDD with EN low 0.25 nA, In0 9.15 nA, In at 100 nA 109.5 nA | met |
-| blk_ptat | fast_hot_1v2 | schematic | start 62.7 us, EN start 57.3 us, IDD with EN low 1.55 nA, In0 9.35 nA, In at 100 nA 109.3 nA | met |
-| blk_ptat | fast_hot_rc_low | schematic | start 57.3 us, EN start 52.3 us, IDD with EN low 2.34 nA, In0 11.47 nA, In at 100 nA 111.6 nA | met |
-| blk_ptat | sf_1v2 | schematic | start 65.4 us, EN start 60.2 us, IDD with EN low 0.40 nA, In0 8.98 nA, In at 100 nA 109.2 nA | met |
-| blk_ptat | fs_1v2 | schematic | start 70.0 us, EN start 64.3 us, IDD with EN low 0.31 nA, In0 9.04 nA, In at 100 nA 109.1 nA | met |
-| blk_split_loop | slow_cold_rc_high | schematic | law_err_pct 3.14% | met |
-| blk_split_loop | slow_cold_1v4 | schematic | law_err_pct 3.14% | met |
-| blk_split_loop | fast_hot_1v2 | schematic | law_err_pct 1.62% | met |
-| blk_split_loop | fast_hot_rc_low | schematic | law_err_pct 1.62% | met |
-| blk_split_loop | sf_1v2 | schematic | law_err_pct 2.26% | met |
-| blk_split_loop | fs_1v2 | schematic | law_err_pct 2.26% | met |
-| blk_div_loop | slow_cold_rc_high | schematic | law_err_pct 5.64% | met |
-| blk_div_loop | slow_cold_1v4 | schematic | law_err_pct 5.64% | met |
-| blk_div_loop | fast_hot_1v2 | schematic | law_err_pct 14.3% | met |
-| blk_div_loop | fast_hot_rc_low | schematic | law_err_pct 14.3% | met |
-| blk_div_loop | sf_1v2 | schematic | law_err_pct 7.23% | met |
-| blk_div_loop | fs_1v2 | schematic | law_err_pct 7.23% | met |
-| func | slow_cold_rc_high | schematic | err_db 0.170 dB (ITUNE 6.07 nA for 1.6 kHz) | met |
-| func | slow_cold_1v4 | schematic | err_db 0.093 dB (ITUNE 2.00 nA) | met |
-| func | fast_hot_1v2 | schematic | err_db 0.099 dB (ITUNE 7.55 nA) | met |
-| func | fast_hot_rc_low | schematic | err_db 0.055 dB (ITUNE 2.40 nA) | met |
-| func | sf_1v2 | schematic | err_db 0.108 dB (ITUNE 4.55 nA) | met |
-| func | fs_1v2 | schematic | err_db 0.107 dB (ITUNE 4.51 nA) | met |
-| iq | slow_cold_rc_high | schematic | idd_ua 1.36 uA | met |
-| iq | slow_cold_1v4 | schematic | idd_ua 1.91 uA | met |
-| iq | fast_hot_1v2 | schematic | idd_ua 1.97 uA | met |
-| iq | fast_hot_rc_low | schematic | idd_ua 2.71 uA | missed (not a specification row here) |
-| iq | sf_1v2 | schematic | idd_ua 1.75 uA | met |
-| iq | fs_1v2 | schematic | idd_ua 1.77 uA | met |
-| tune | slow_cold_rc_high | schematic | fc 0.85 to 8.57 kHz, 10 Hz gain -1.79 dB at ITUNE 100 nA | tune_gain missed (tune_low and tune_high met) |
-| tune | slow_cold_1v4 | schematic | fc 1.30 to 22.5 kHz, gain within 0.007 dB | met |
-| tune | fast_hot_1v2 | schematic | fc 0.87 to 13.1 kHz, gain within 0.005 dB | met |
-| tune | fast_hot_rc_low | schematic | fc 1.32 to 16.1 kHz, gain within 0.009 dB | met |
-| tune | sf_1v2 | schematic | fc 1.04 to 17.3 kHz, gain within 0.005 dB | met |
-| tune | fs_1v2 | schematic | fc 1.05 to 17.4 kHz, gain within 0.005 dB | met |
+| row | bench | slow_cold_rc_high | slow_cold_1v4 | fast_hot_1v2 | fast_hot_rc_low | sf_1v2 | fs_1v2 | verdict |
+|---|---|---|---|---|---|---|---|---|
+| function (dB) | func | 0.191 | 0.110 | 0.111 | 0.064 | 0.122 | 0.121 | met |
+| ITUNE for 1.6 kHz (nA) | func | 5.96 | 1.91 | 7.74 | 2.56 | 4.46 | 4.41 | (fc search) |
+| quiescent_current (uA) | iq | 1.36 | 1.91 | 1.96 | 2.69 | 1.75 | 1.76 | missed at fast_hot_rc_low, recorded |
+| tune_low (kHz) | tune | 0.862 | 1.310 | 0.852 | 1.297 | 1.050 | 1.056 | met |
+| tune_high (kHz) | tune | 19.86 | 24.28 | 13.60 | 16.56 | 18.70 | 18.64 | met |
+| tune_gain (dB, ITUNE 0 and 100 nA) | tune | 0.003, -0.002 | 0.007, 0.008 (re-run) | 0.001, 0.006 | 0.006, 0.010 | 0.005, 0.006 | 0.005, 0.006 | met (slow_cold_1v4 on the re-run) |
+| split_law (%) | blk_split_loop | 3.20 | 3.20 | 1.72 | 1.72 | 2.32 | 2.32 | met |
+| div_law (%) | blk_div_loop | 6.06 | 6.06 | 4.81 | 4.81 | 4.27 | 4.27 | met (at most 10%) |
+| ptat_start (us) | blk_ptat | 72.4 | 63.6 | 62.7 | 57.4 | 65.4 | 70.1 | met |
+| ptat_enable (us) | blk_ptat | 66.2 | 57.3 | 57.4 | 52.3 | 60.2 | 64.3 | met |
+| ptat_off (nA) | blk_ptat | 0.06 | 0.12 | 1.44 | 2.21 | 0.28 | 0.19 | met |
+| In floor, In at 100 nA (nA) | blk_ptat | 7.44, 107.6 | 9.14, 109.5 | 9.33, 109.3 | 11.44, 111.6 | 8.97, 109.2 | 9.03, 109.1 | met |
 
-The PTAT works at every crossing. IP runs from 24.8 nA (slow_cold_rc_high) to
-37.9 nA (fast_hot_rc_low), In0/IP stays between 0.3007 and 0.3026, and the
-PMOS In copy follows ITUNE within 0.6%. The NMOS In copy on vnn, read with its
-drain at mid-rail, runs 8.6% short of ITUNE at 100 nA at slow_cold_rc_high
-(ictl_n_err_pct). No row holds that figure.
+The PTAT works at every crossing, and the loop laws stay within their
+configurations' limits with the margins of the locked corners. The first
+record of this page, on the cells of 0a79216 with 32-unit pairs, is
+replaced by this one: its div_law figures (up to 14.3% at fast_hot_1v2) were
+judged against that record's own limit, not the 10% that the divider's
+configuration sets today.
 
 ## Failures
+
+The analyses in this section were made on the first record, on the cells of
+0a79216; the Iout1 mirror has been mended since (open items).
 
 ### Divider Iout1 mirror out of headroom at ITUNE 100 nA
 
@@ -213,31 +201,10 @@ is named here. Except where a line says otherwise, they ran on the cells of
   Id 260 nA) both ways, on the cells of 6a52bac (the loop cells are the same
   in 0a79216).
 
-## Run on the second circuit
-
-`make crossings` was run again on the circuit that lands (64-unit pairs,
-gmin = 1e-14, the divider's mirror at 3 Mohm, the leaves from their
-schematics). It took 30 minutes of wall time on a shared machine (66 minutes
-of CPU) and ended SIGNOFF FAIL with 19 of 20 rows met: only the quiescent
-current at fast_hot_rc_low is over, which the specification binds at tt
-alone.
-
-| row | worst figure | where | verdict |
-|---|---|---|---|
-| function | 0.19 dB | slow_cold_rc_high | met |
-| quiescent_current | 2.69 uA (1.36 to 2.69) | fast_hot_rc_low | missed, recorded |
-| tune_low | 1.31 kHz | slow_cold_1v4 | met |
-| tune_high | 13.6 kHz | fast_hot_1v2 | met |
-| tune_gain | -0.002 to +0.010 dB | every crossing, ITUNE 0, 50 and 100 nA | met |
-| split_law | 3.2% | slow_cold_1v4 | met |
-| div_law | 6.1% | slow_cold_1v4 | met |
-| ptat_start, ptat_enable | 72 us, 66 us | slow_cold_rc_high | met |
-| ptat_off | 2.2 nA | fast_hot_rc_low | met |
-| ptat floor and reach | In0 7.4 to 11.4 nA, In at 100 nA 107.6 to 111.6 nA | every crossing | met |
-
 ## Open items
 
 | item | state |
 |---|---|
-| divider Iout1 mirror at ITUNE 100 nA | Mended: R17 and R18 went from 5 to 3 Mohm. tune_gain is met at every crossing in the run above, and stays as the row for the case. |
-| quiescent current | 2.71 uA at fast_hot_rc_low against 1.85 uA at tt. The VR branch grows most, because rhigh feeds it from VDD. The specification binds this row at tt only, so it is recorded, not mended. |
+| divider Iout1 mirror at ITUNE 100 nA | Mended: R17 and R18 went from 5 to 3 Mohm. tune_gain is met at every crossing in the record above, and stays as the row for the case. |
+| op at ITUNE 100 nA, slow_cold_1v4 | Needed the transient op, and the next .ac read the circuit unpowered (W4). tune_point's retry after a reset gave the figure; tune_gain now reads only the gain of the op behind each figure. The op itself stays open with W4. |
+| quiescent current | 2.69 uA at fast_hot_rc_low (2.71 uA in the first record) against 1.85 uA at tt. The VR branch grows most, because rhigh feeds it from VDD. The specification binds this row at tt only, so it is recorded, not mended. |

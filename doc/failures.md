@@ -454,8 +454,10 @@ run that showed them (bench, corner, schematic).
   argument of `optran`, 10 us here) engaged at time zero. Every later DC
   solution in the run, including the op inside .ac and .noise and the op
   of a transient, then has every independent source at 0 V. The next op in
-  sample 11 read VDD 0 V, IDD 0 and vbp 0 V. Only a reset clears it.
-  Changing `optran` back, a source-stepping op and a transient do not. A
+  sample 11 read VDD 0 V, IDD 0 and vbp 0 V. A reset clears it.
+  Changing `optran` back and a transient do not. (A source-stepping op
+  does clear it, contrary to this note's first version, but it fails on
+  this circuit: "The bounded core's ops, second look" below.) A
   five-line deck with a resistor and a diode shows the same. The filter has
   no dead state of its own. The earlier all-zero ops (V4) and the dead
   retries in the fc search were the same fault.
@@ -615,3 +617,99 @@ run that showed them (bench, corner, schematic).
   the history of main (cells at commit 621a9ab; with the start mute at 0629802);
   sinh_loop, drawn for it at 390a548, passed its own sign-off there. The new
   rows that the second circuit misses stand in signoff/pending.
+
+## The bounded core's ops, second look (W4)
+- Runs: plain ngspice on the run decks that `signoff sim` wrote for scratch
+  benches of the bounded core (cells of 621a9ab: sinh_loop from its
+  schematic, split_loop and div_loop extracted from that commit's layout),
+  one op or .ac at a time,
+  at tt and slow_cold; and a five-line deck (a 1.3 V source on two 1 kohm
+  resistors).
+- What ends the stuck ramp: the ramp is ngspice's source factor, which a
+  transient op with a ramp leaves at 0. The five-line deck read 0.65 V in
+  its transient op, 0 V in the next op and at time zero of a transient,
+  and 0.65 V in both with no ramp (`optran 0 0 0 1u 10u 0`). A
+  source-stepping op (`optran 0 0 1 0 0 0`, then `op`) sets the factor back
+  to 1 whether it converges or not: on the bounded core at tt, ITUNE 10 nA,
+  the op after a forced transient op read VDD 0 V, and after the failed
+  source-stepping op VDD 1.3 V, VC 0.788 V, 10 Hz gain 0.001 dB.
+- Why it is not used: source stepping never converges on this circuit. Its
+  first step, all sources at 0 V, meets a singular matrix at the internal
+  base node of a PTAT Q1 unit, and ngspice's VBIC temperature limiting
+  (the npn13G2 model) receives NaN; the same with the supplies, EN and ITUNE altered to 0 V and
+  with gshunt 1e-12. The failed op prints an ngspice error, and signoff
+  voids a run on any ngspice error; a bench's may_fail names measures, and
+  the error's text listed there did not keep the run (scratch bench, tt).
+  Direct Newton at full supply meets the same NaN at tt before dynamic gmin
+  stepping converges.
+- The transient op without a ramp, started from 0 V (`optran 0 0 0 1u 1m 0`):
+  at slow_cold, ITUNE 100 nA, it took 22 s and gave VC 0.861920 V (the
+  ramped 5 ms one: 0.861922 V), and a second op read the same with VDD at
+  1.2 V, so nothing stays engaged. Started from the failed Newton's last
+  point (`optran 1 0 0 ...`, `optran 1 1 0 ...`) it had not finished after
+  two minutes, and with the ramp from 0 V (`optran 0 0 0 1u 1m 10u`) it
+  failed at tt with "timestep too small". But an .ac whose op was this
+  transient op read -71.4 dB at 10 Hz at tt, ITUNE 0 (IOUTP -62.4 dB, IOUTN
+  -66.1 dB), while that op's node voltages were within 15 mV of the DC op's
+  (the clamp sense node; every other node within 1 mV). A small-signal
+  analysis cannot stand on it.
+- Costs at slow_cold, ITUNE 100 nA: the op took 72 s, of which failed gmin
+  stepping about 50 s and the transient op about 17 s (1 ms, 10 us steps).
+  Transient ops of 1 ms and 5 ms agreed on VC within 2 uV.
+- A nodeset of all 113 signal nodes at the live op's values (4 digits)
+  let Newton converge directly there (1.4 s; 10 Hz gain 0.005 dB). The same
+  nodes at tt's ITUNE 0 values (near-supply nodes referred to VDD), the 97
+  nodes inside the blocks alone, or seven harness nodes alone did not; nor
+  did gmin stepping with gminfactor 1.5, 2 or 3 and itl1 300. The failed
+  gmin stepping ended with every node but the sources at NaN, and 1 Gohm
+  or 100 Mohm from the clamp node clq (the one node that floats at rest)
+  to ground did not help. In the same deck the second circuit's sinh/cosh
+  stage converged by dynamic gmin stepping (17 s). With the bounded core's,
+  taking out the clamps' outputs onto C (Mco, the Qco copies), the clamp
+  senses (Qcm, Qcp) or the 32 dummy units, raising reltol to 1e-3 or itl1
+  to 1000, or KLU in place of Sparse, left it failing; so did the Id node
+  fed by the second circuit's degenerated PMOS copies in place of the new
+  Id copies, and the I- mirror back at 1.5 Mohm, each alone. No single
+  change of the bounded core is the cause. The next look is for the first
+  HBT unit whose model turns to NaN during the stepping, and at the
+  changes taken together.
+- State: every fallback that ngspice offers past gmin stepping is unusable
+  for the benches of this circuit, so the bounded core can land only once
+  its own DC op converges by Newton or gmin stepping at every corner,
+  ITUNE and sample, as the second circuit's does. The next attempt is in
+  the circuit: which loop of the clamps stops gmin stepping at slow_cold,
+  ITUNE 100 nA. No row's attempt count moved: this was a look at the
+  simulator, not a new design.
+
+## The fc search's top bracket needed the transient op (W4, W8)
+- Seen: make dr_seeds (noise bench, slow_cold, 10 fixed seeds, loops
+  extracted, the circuit of 6d51fb9): in seeds 2, 4, 8 and 9 the fc search's
+  op at ITUNE 100 nA needed the transient op, and the .ac after it read
+  about -48 dB at 10 Hz. The retry after a reset at 99.9 nA gave a live
+  sweep in seeds 2 and 8, and a wrong one in seeds 4 and 9 (fc 4.9 and
+  4.5 kHz with a failed meas), so those two gave no figure.
+- Cause: W4 at the top of the tuning range. In seed 4, plain ngspice on its
+  run deck (no transient op) converged by dynamic gmin stepping at 40 nA
+  and failed at 60 and 100 nA.
+- Fix: the search for 1.6 kHz no longer visits 100 nA. Its bracket's top is
+  100 nA x target / 4 kHz (40 nA for 1.6 kHz, 100 nA for 8 kHz), which still
+  holds the target at every corner and crossing: In of at least 40 nA against at most
+  16.4 nA for 1.6 kHz (PERLOG crossings). The 8 kHz search of the step bench
+  keeps 100 nA, and the op there stays open with W4. make dr_seeds then gave
+  66.97 and 66.71 dB in seeds 4 and 9, and no figure in seed 6 (next note).
+
+## The noise bench gave 117.8 dB on an unpowered .noise (W4)
+- Seen: make dr_seeds after the fc search's bracket change, seed 6 at
+  slow_cold: dr_db 117.76 dB, where the run before the change gave 65.58 dB.
+  The fc search found its setting; op_check's op at that ITUNE failed gmin
+  and source stepping under KLU and was solved by the transient op, which
+  passed the check; the .noise that followed solved its own op with the
+  supply ramp engaged and integrated next to no noise (its nodes read near
+  1e-60 V). The signal transient after it gave the filter's signal,
+  72.7 nA rms, so the ratio was huge. The row counted it as met.
+- Cause: W4. op_check checks the op it solves, but every analysis after it
+  solves its own op, and after a transient op that op is unpowered.
+- Fix: the noise bench reads the .noise's own gain at 100 Hz (output noise
+  over input noise) and gives no figure unless it lies within 6 dB of the
+  filter's 0 dB. Seed 6 then gives no figure (-51.7 dB), which fails the record's row
+  as "not measured" instead of passing it.
