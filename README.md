@@ -48,7 +48,7 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit 9ca9051, 20 minutes on
+From the sign-off run of CI on a clean clone (commit d03d23f, 29 minutes on
 8 cores; verdict SIGNOFF OPEN: every locked row and every project row met
 before passes, and the new rows of the bounded-core work that the circuit
 misses stand in `signoff/pending`). split_loop and
@@ -75,7 +75,7 @@ transistors'.
 | thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.91% | 5.07% (slow_cold) | stretch, missed at slow_cold |
 | tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.07 kHz | 1.31 kHz (slow_cold) | met |
 | tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 20.1 kHz | 14.6 kHz (fast_hot) | met |
-| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.67 (0 C), 1.52 (70 C) | met |
+| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.66 (0 C), 1.52 (70 C) | met |
 | offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | | 3.45 nA worst of 30 | met |
 | startup: supply current within 2% after the 10 us ramp, C from 0 V (startup) | at most 2 ms | 0.50 ms | 0.50 ms (tt) | met |
 | startup_alive: final supply current (startup) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
