@@ -57,8 +57,8 @@ application: layout
 	$(SIGNOFF) sim records/perlog_application.toml cascade ptat_tune --corner tt -j 2 --out $(RECORDS)/application
 
 # The dynamic range in 10 fixed-seed mismatch samples at slow_cold, outside
-# CI (W8): signoff's summary and each sample's dr_db, or the fc search's
-# reason for none, go to doc/dr_seeds.txt
+# CI (W8): signoff's summary and each sample's dr_db, or the bench's reason
+# for none, go to doc/dr_seeds.txt
 DRS := $(RECORDS)/dr_seeds/spec/noise
 dr_seeds: layout
 	mkdir -p $(RECORDS)

@@ -86,12 +86,16 @@ FAIL, with 18 of 20 rows met and two missed: quiescent_current at
 fast_hot_rc_low, which the specification binds at tt alone, and tune_gain at
 slow_cold_1v4. The tune_gain miss was the bench's: its op at ITUNE 100 nA
 needed ngspice's transient op, whose stuck supply ramp left the next .ac
-unpowered (-45.71 dB; PERLOG design failures, "The core's dead DC state is ngspice's supply ramp (W4)"); tune_point retried it after
-a reset at 99.9 nA and gave a live figure, but the row read every .ac's g0,
-the refused one too. The row now reads the gain of the op that gave each fc
+unpowered (-45.71 dB; PERLOG design failures, "The core's dead DC state is
+ngspice's supply ramp (W4)"); tune_point retried it after a reset at
+99.9 nA and gave a live figure, but the row read every .ac's g0, the
+refused one too. The row now reads the gain of the op that gave each fc
 figure (gain_db). The tune bench alone was run again at slow_cold_1v4 with
 that change: tune_gain met, 0.0068 and 0.0076 dB, the same retry, and the
-same fc figures.
+same fc figures. The record ran before the fc search's bracket top moved
+from 100 nA to 40 nA for 1.6 kHz (PERLOG design failures, "The fc search's
+top bracket needed the transient op"); the search ends within 0.5% of
+its target either way.
 
 | row | bench | slow_cold_rc_high | slow_cold_1v4 | fast_hot_1v2 | fast_hot_rc_low | sf_1v2 | fs_1v2 | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -109,11 +113,10 @@ same fc figures.
 | In floor, In at 100 nA (nA) | blk_ptat | 7.44, 107.6 | 9.14, 109.5 | 9.33, 109.3 | 11.44, 111.6 | 8.97, 109.2 | 9.03, 109.1 | met |
 
 The PTAT works at every crossing, and the loop laws stay within their
-configurations' limits with the margins of the locked corners. The first
-record of this page, on the cells of 0a79216 with 32-unit pairs, is
-replaced by this one: its div_law figures (up to 14.3% at fast_hot_1v2) were
-judged against that record's own limit, not the 10% that the divider's
-configuration sets today.
+configurations' limits (5% and 10%). The first record of this page, on the
+cells of 0a79216 with 32-unit pairs, is replaced by this one: it marked
+div_law at up to 14.3% (fast_hot_1v2) as met, against the 10% that the
+divider's configuration sets.
 
 ## Failures
 

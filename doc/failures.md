@@ -622,9 +622,8 @@ run that showed them (bench, corner, schematic).
 - Runs: plain ngspice on the run decks that `signoff sim` wrote for scratch
   benches of the bounded core (cells of 621a9ab: sinh_loop from its
   schematic, split_loop and div_loop extracted from that commit's layout),
-  one op or .ac at a time,
-  at tt and slow_cold; and a five-line deck (a 1.3 V source on two 1 kohm
-  resistors).
+  one op or .ac at a time, at tt and slow_cold; and a five-line deck (a
+  1.3 V source on two 1 kohm resistors).
 - What ends the stuck ramp: the ramp is ngspice's source factor, which a
   transient op with a ramp leaves at 0. The five-line deck read 0.65 V in
   its transient op, 0 V in the next op and at time zero of a transient,
@@ -636,8 +635,8 @@ run that showed them (bench, corner, schematic).
 - Why it is not used: source stepping never converges on this circuit. Its
   first step, all sources at 0 V, meets a singular matrix at the internal
   base node of a PTAT Q1 unit, and ngspice's VBIC temperature limiting
-  (the npn13G2 model) receives NaN; the same with the supplies, EN and ITUNE altered to 0 V and
-  with gshunt 1e-12. The failed op prints an ngspice error, and signoff
+  (the npn13G2 model) receives NaN; the same with the supplies, EN and
+  ITUNE altered to 0 V, and with gshunt 1e-12. The failed op prints an ngspice error, and signoff
   voids a run on any ngspice error; a bench's may_fail names measures, and
   the error's text listed there did not keep the run (scratch bench, tt).
   Direct Newton at full supply meets the same NaN at tt before dynamic gmin
@@ -676,10 +675,8 @@ run that showed them (bench, corner, schematic).
 - State: every fallback that ngspice offers past gmin stepping is unusable
   for the benches of this circuit, so the bounded core can land only once
   its own DC op converges by Newton or gmin stepping at every corner,
-  ITUNE and sample, as the second circuit's does. The next attempt is in
-  the circuit: which loop of the clamps stops gmin stepping at slow_cold,
-  ITUNE 100 nA. No row's attempt count moved: this was a look at the
-  simulator, not a new design.
+  ITUNE and sample, as the second circuit's does at its corners. No row's
+  attempt count moved: this was a look at the simulator, not a new design.
 
 ## The fc search's top bracket needed the transient op (W4, W8)
 - Seen: make dr_seeds (noise bench, slow_cold, 10 fixed seeds, loops
@@ -693,8 +690,8 @@ run that showed them (bench, corner, schematic).
   and failed at 60 and 100 nA.
 - Fix: the search for 1.6 kHz no longer visits 100 nA. Its bracket's top is
   100 nA x target / 4 kHz (40 nA for 1.6 kHz, 100 nA for 8 kHz), which still
-  holds the target at every corner and crossing: In of at least 40 nA against at most
-  16.4 nA for 1.6 kHz (PERLOG crossings). The 8 kHz search of the step bench
+  holds the target at every corner and crossing: In of at least 40 nA
+  against at most 16.4 nA for 1.6 kHz (PERLOG crossings). The 8 kHz search of the step bench
   keeps 100 nA, and the op there stays open with W4. make dr_seeds then gave
   66.97 and 66.71 dB in seeds 4 and 9, and no figure in seed 6 (next note).
 
@@ -711,5 +708,5 @@ run that showed them (bench, corner, schematic).
   solves its own op, and after a transient op that op is unpowered.
 - Fix: the noise bench reads the .noise's own gain at 100 Hz (output noise
   over input noise) and gives no figure unless it lies within 6 dB of the
-  filter's 0 dB. Seed 6 then gives no figure (-51.7 dB), which fails the record's row
-  as "not measured" instead of passing it.
+  filter's 0 dB. Seed 6 then gives no figure (-51.7 dB), which fails the
+  record's row as "not measured" instead of passing it.
