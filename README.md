@@ -48,7 +48,7 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit d03d23f, 29 minutes on
+From the sign-off run of CI on a clean clone (commit f796982, 29 minutes on
 8 cores; verdict SIGNOFF OPEN: every locked row and every project row met
 before passes, and the new rows of the bounded-core work that the circuit
 misses stand in `signoff/pending`). split_loop and
