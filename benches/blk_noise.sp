@@ -25,7 +25,9 @@ alter vhold dc = $v_rest
 op
 let idd_op = -i(vdd)
 let vbp_op = v(xdut.vbp)
+let vdd_op = v(vdd)
 set idd_noise = "$&idd_op"
+set vdd_noise = "$&vdd_op"
 set vbp_noise = "$&vbp_op"
 
 * .noise only under Sparse 1.3 (harness.spice)
@@ -39,6 +41,18 @@ write blk_noise_cap_lo.raw
 noise v(ncap) iac lin 10 9.5k 10.5k 1
 write blk_noise_cap_hi.raw
 solver_klu
+
+* check the supply after the noise runs
+* An op solved by the transient op leaves its supply ramp engaged (W4), and
+* every later analysis then runs unpowered. The op that follows shows it.
+op
+let vdd_after = v(vdd)
+set vdd_late = "$&vdd_after"
+let e0 = abs(vdd_after - $vdd_noise)
+if e0 > 1e-3
+  echo "error: the supply read $vdd_late V after the noise runs, $vdd_noise V before; no figure"
+  quit 1
+end
 
 * the noise runs' op against a settled transient
 set pu_hold = $v_rest

@@ -18,12 +18,21 @@ if $fc_ok = 1
 
     * take the density plot, made just before the integrated one
     setplot previous
-    write noise_spectrum.raw onoise_spectrum
-    let n1k = onoise_spectrum[40]
-    let f1k = frequency[40]
-    echo "onoise at $&f1k Hz: $&n1k A/sqrt(Hz)"
-    let npa = n1k * 1e12
-    echo "onoise_1k_pa = $&npa"
+
+    * refuse an unpowered .noise (W4): its gain at 10 Hz must be the filter's 0 dB
+    let ngdb = 20 * log10(onoise_spectrum[0] / inoise_spectrum[0])
+    set noise_gain_db = "$&ngdb"
+    let nlive = (ngdb gt -6) & (ngdb lt 6)
+    if nlive = 1
+      write noise_spectrum.raw onoise_spectrum
+      let n1k = onoise_spectrum[40]
+      let f1k = frequency[40]
+      echo "onoise at $&f1k Hz: $&n1k A/sqrt(Hz)"
+      let npa = n1k * 1e12
+      echo "onoise_1k_pa = $&npa"
+    else
+      echo "noise_spectrum: the .noise's gain at 10 Hz is $noise_gain_db dB, not the filter's; no figure"
+    end
   end
 end
 .endc
