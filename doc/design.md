@@ -239,7 +239,7 @@ recorded here with its best figure, because no row holds it.
 | target | aim | best figure | state |
 |---|---|---|---|
 | THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 1.37% at tt, 1.38% at slow_cold, 1.29% at fast_hot (thd bench, CI run on 9ca9051); 0.49% at tt and 0.51% at slow_cold with the rewired leaves, which are not landed | missed: the leaves' wiring (W2) |
-| dynamic range without mismatch | at least 67 dB at every corner | 66.59 dB at tt, 66.24 dB at slow_cold, 66.55 dB at fast_hot (noise bench, CI run on 9ca9051) | missed: the noise budget is the second circuit's; the trade of the degeneration against the trough poles is not made yet |
+| dynamic range without mismatch | at least 67 dB at every corner | 66.59 dB at tt, 66.24 dB at slow_cold, 66.55 dB at fast_hot (noise bench, CI run on 9ca9051) | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
 | dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | 9 of 10 seeds gave a figure, from 65.40 to 66.97 dB; 2 of them under 66 dB (65.40 and 65.94); seed 6 gave none, because its op needed the transient op and its .noise ran unpowered (W4) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of 6d51fb9 with the fc search's 40 nA bracket) | missed: the noise budget is the second circuit's, and W4 |
 | splitter nullor loop | at least 55 degrees | 47.4 degrees at tt, 45.6 at slow_cold (loops bench, CI run on 9ca9051) | missed: its second pole is not placed yet |
 | excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 19.4 degrees at tt, 17.4 at slow_cold, 20.7 at fast_hot (step bench, CI run on 9ca9051) | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles |
@@ -324,3 +324,78 @@ THD at 120 nA peak still meets its 2% row at every corner (thd bench,
 The schematic run at slow_cold gave no figure, because the fc search found no
 operating point at ITUNE 100 nA. The extracted leaves raise THD about three
 times, and these runs do not show which of their nodes causes it.
+
+## Degeneration: noise, trough poles and headroom
+
+Each degenerated PMOS mirror trades three figures through its source
+resistor. A device's own noise power falls as 1/(1 + gm R)^2 and its
+resistor adds 4kT gm x gm R/(1 + gm R)^2, so the pair falls about as
+1/(1 + gm R) of the undegenerated device. The diode's impedance, and with it
+the trough pole's time constant, rises by 1 + gm R taken at the trough
+current. The headroom falls by R times the peak current. This section gives
+the trade mirror by mirror and what doubling or halving each R would do.
+
+The noise shares come from the noise bench's noise_src.raw (every source's
+integrated output noise, 100 Hz to 8 kHz, leaves extracted), grouped by
+mirror, each with its devices and their resistors. The same runs gave
+34.12 pA and 66.59 dB at tt, and 35.51 pA and 66.24 dB at slow_cold. R and
+gm R are read at rest from the op that the noise bench checks, in a scratch
+deck run with `signoff sim` on the same circuit (tt and slow_cold, leaves
+extracted). The trough poles are the schematic figures of the node table
+above, with the extracted figure in parentheses. The headroom is the least
+VSD of the mirror's copies over the last two periods of a 1 kHz, 240 nA
+peak input at the 1.6 kHz setting (the same scratch deck, slow_cold, leaves
+extracted). R at slow_cold is rhigh at its low corner (res bcs) and 0 C.
+
+| mirror | R, tt / slow_cold | gm R at rest, tt / slow_cold | noise power, tt / slow_cold | trough pole | headroom, slow_cold, 240 nA | R x 2 | R / 2 |
+|---|---|---|---|---|---|---|---|
+| I2 mirror, M8 to M11 (c2) | 1.20 / 0.96 Mohm | 1.02 / 0.89 | 3.5% / 3.6% | 31 kHz (26 kHz) | 0.18 V (M11 at 137 nA) | +0.06 dB, 26 kHz (22), 0.05 V | -0.06 dB, 34 kHz (29), 0.24 V |
+| Iout1 mirror, M17 and M18 (c15a) | 3.59 / 2.86 Mohm | 0.74 / 0.58 | 18.9% / 22.2% | 17 kHz (8 kHz) | 0.25 V (M18 at 28 nA) | +0.24 dB, 14 kHz (6.7), 0.17 V | -0.20 dB, 19 kHz (8.8), 0.29 V |
+| I- mirror, Mm0 to Mm2 (cm) | 1.80 / 1.44 Mohm | 1.69 / 1.38 | 2.6% / 2.6% | 35 kHz | none: Mm1 0.002 V, Mm2 0.006 V at 242 nA (Q22 keeps 0.25 V of VCE) | +0.05 dB, 27 kHz, 0.35 V less | -0.06 dB, 41 kHz, 0.17 V more |
+| I+ mirror, Mp0 to Mp2 (cp) | 1.80 / 1.44 Mohm | 1.71 / 1.39 | 9.4% / 9.3% | 35 kHz | none: Mp1 0.002 V at 221 nA (Mp2 0.64 V, Q24 0.23 V of VCE) | +0.16 dB, 27 kHz, 0.32 V less | -0.18 dB, 41 kHz, 0.16 V more |
+| Ir sources, M21 and M23 | 0.99 / 0.79 Mohm | 2.56 / 2.06 | 1.0% / 1.0% | static (r4 and b23 are Q21's and Q23's diodes) | 0.33 V (M23 at 113 nA) | +0.02 dB, 0.24 V | -0.02 dB, 0.38 V |
+| Ir reference, Mrf (sinhcosh) | 3.94 / 3.14 Mohm | 2.55 / 2.06 | 0.1% / 0.1% | static | diode | 0.00 dB | 0.00 dB |
+| boost sense, Mbm and Mbp | 7.17 / 5.72 Mohm | 1.76 / 1.44 | under 0.01% | gates on cm and cp | 0.62 V (at 61 nA) | 0.00 dB, 0.27 V | 0.00 dB, 0.79 V |
+| buffer sources, Mb1 and Mb2 | 0.99 and 0.49 / 0.79 and 0.39 Mohm | 2.56 / 2.06 | 2.9% / 2.9% | static (n1 and n1r are set by their 1 pF) | 0.41 V (Mb1 at 113 nA, Mb2 at 226 nA) | +0.05 dB, 0.32 V | -0.07 dB, 0.45 V |
+| buffer reference, Mrf (integrator) | 3.94 / 3.14 Mohm | 2.55 / 2.06 | under 0.01% | static | diode | 0.00 dB | 0.00 dB |
+
+The dB columns are first-order figures at tt, from each mirror's device and
+resistor shares in the tt run and its gm R at rest. The boost sense must keep
+four times the degeneration of the I+ and I- mirrors, so it follows them.
+The headroom of the Iout1 mirror is also bound at the top of the control
+range: at ITUNE 100 nA Iout1 rests near 56 nA, and 3 Mohm leaves M18 about
+0.1 V above VC at 1.2 V, 0 C, with rhigh at wcs (the crossings). At 240 nA
+peak at slow_cold the Id copies of the I+ and I- mirrors (Mm1, Mp1) and the
+I- feedback copy (Mm2) already leave their diodes (W1), so those mirrors
+have no headroom to give to a larger R.
+
+The degenerated mirrors carry 38% of the output noise power at tt and 42%
+at slow_cold. Even with every R doubled, which the I2, I+ and I- mirrors
+cannot take, the first-order gain is about 0.6 dB: 67.2 dB at tt and
+66.8 dB at slow_cold. The 67 dB target at slow_cold needs 16% of the noise
+power removed, and the rest lies in the divider loop (20%), the I+ and I-
+loops' npn13G2 arrays (17 to 20%), VR (7%) and the main buffer's Q19 (6%).
+Degeneration alone does not reach 67 dB at every corner.
+
+Measured changes (noise and thd benches, leaves extracted; the baseline gave
+THD 1.367% at tt):
+
+| change | dr_db, tt | dr_db, slow_cold | THD at tt | state |
+|---|---|---|---|---|
+| none (cells of this page) | 66.59 dB | 66.24 dB | 1.367% | |
+| buffer sources and their reference at 0.3 V in place of 0.1 V (Rrf, Rb1, Rb2 three times longer) | 66.62 dB | 66.28 dB | 1.371% | not landed: THD rose by 0.004 points |
+| Iout1 mirror at 6 Mohm nominal (R17, R18 twice as long) | 66.74 dB | | 2.31% | failed on THD |
+| both of the above | | 66.47 dB | 2.32% | failed on THD |
+| Iout1 mirror at 6 Mohm with M17 and M18 at w=8u l=2u (a quarter of the gate area) | 66.74 dB | | 1.85% | failed on THD |
+
+The buffer sources at 0.3 V keep 0.25 V of VSD at 240 nA peak at 1.2 V,
+0 C, slow, and the buffer loop kept 62.5 degrees (loops bench, slow_cold).
+Their currents fell 8% (104 nA in place of 113 nA for Mb1 at slow_cold),
+because the reference's NMOS copy Mrn then sits 0.18 V lower on the vbd
+node; part of the 0.04 dB comes from that. The Iout1
+mirror's test shows where THD at 120 nA peak comes from: a trough pole
+on c15a about 16% lower raised THD from 1.37% to 2.31%, and a
+quarter of the gate area won back about half of that. The c15a node, which
+the extracted div_loop wiring already doubles, is therefore the first node
+to make faster for W2, and the Iout1 mirror's noise (the largest
+degenerated share) can only fall with it.

@@ -710,3 +710,33 @@ run that showed them (bench, corner, schematic).
   over input noise) and gives no figure unless it lies within 6 dB of the
   filter's 0 dB. Seed 6 then gives no figure (-51.7 dB), which fails the
   record's row as "not measured" instead of passing it.
+
+## The Iout1 mirror at twice its degeneration raised THD (W8)
+- Seen: R17 and R18 at 6 Mohm in place of 3 Mohm (twice as long) gave
+  66.74 dB at tt (noise bench, leaves extracted), 0.15 dB more, but THD at
+  120 nA peak rose from 1.37% to 2.31% (thd bench, tt, leaves extracted).
+  With the buffer sources' change below as well, slow_cold gave 66.47 dB and
+  THD at tt 2.32%.
+- Cause: the trough pole of c15a. At the 2 nA trough of Iout1, gm R rises
+  from 0.23 to 0.46, so the pole falls about 16% (8 kHz to 6.7 kHz with the
+  extracted div_loop). THD at 120 nA follows that pole closely.
+- Second attempt: M17 and M18 at w=8u l=2u (same W/L, a quarter of the gate
+  area) with the 6 Mohm. 66.74 dB at tt and THD 1.85%: the gates' share of
+  c15a is too small to give back the pole, and the extracted wiring holds
+  the rest.
+- State: not landed. The Iout1 mirror keeps 3 Mohm. Its noise can only fall
+  once c15a is faster (the div_loop wiring, W2).
+
+## Buffer sources at three times their degeneration: 0.04 dB (W8)
+- Seen: Rrf, Rb1 and Rb2 of the integrator three times as long (0.3 V across
+  each at its current in place of 0.1 V) gave 66.62 dB at tt and 66.28 dB at
+  slow_cold against 66.59 and 66.24 dB (noise bench, leaves extracted), with
+  THD at tt 1.371% against 1.367% (thd bench) and the buffer loop at
+  62.5 degrees (loops bench, slow_cold).
+- Cause of the small gain: the sources' resistors already carry most of
+  their noise at gm R near 2.5, and the buffer sources hold 2.9% of the
+  output noise power. Their currents also fell 8%, because the reference's
+  NMOS copy Mrn sits 0.18 V lower on vbd.
+- State: not landed, because THD rose by 0.004 points where the target asks
+  for no rise. It is the only change of R found that keeps the trough poles
+  and 0.1 V of headroom.
