@@ -329,7 +329,7 @@ times, and these runs do not show which of their nodes causes it.
 
 Each degenerated PMOS mirror trades three figures through its source
 resistor. A device's own noise power falls as 1/(1 + gm R)^2 and its
-resistor adds 4kT gm x gm R/(1 + gm R)^2, so the pair falls about as
+resistor adds 4kT gm (gm R)/(1 + gm R)^2, so the pair falls about as
 1/(1 + gm R) of the undegenerated device. The diode's impedance, and with it
 the trough pole's time constant, rises by 1 + gm R taken at the trough
 current. The headroom falls by R times the peak current. This section gives
