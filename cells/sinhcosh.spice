@@ -1,5 +1,5 @@
 * Sinh/cosh stage
-.subckt sinhcosh vdd vss vbp vbn vcp s4 id iin ioutp ioutn bstp bstn
+.subckt sinhcosh vdd vss vbp vbn vcp s4 vc id iin ioutp ioutn bstp bstn
 
 * bias reference for the degenerated Ir sources
 * 0.1 V across 3.3 Mohm at IP: gm R about 3, so each source's own noise is
@@ -370,6 +370,69 @@ xq26_62 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_63 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_64 iin b23 s4 vss npn13G2 Nx=1 selft=0
 
+* clamps: I+ and I- held at 8 Ir. A 16-unit copy (I/4) meets two IP units;
+* the excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
+* neither current can leave the range of its feedback copy (W1). Both
+* thresholds are npn copies against vbp units, so the halves clip alike.
+* Mco and Mcpo sit at VSG = 0 below the threshold. At ff 70 C at l=2u, Mco
+* put 0.43 nA onto C and the Qco copies of Mcpo's leak took 0.43 nA off it;
+* l=4u halves both, whose difference is a matter of matching
+* I- sense: a 16-unit copy of Q22 (I-/4)
+xqcm_01 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_02 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_03 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_04 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_05 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_06 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_07 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_08 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_09 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_10 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_11 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_12 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_13 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_14 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_15 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_16 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xmcm1 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcm2 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcd clm clm vdd vdd sg13_lv_pmos w=1u l=4u
+* times eight: at times four the I+ clamp let I+ run 19% over its threshold
+* at 1 uA in (slow_cold), and the halves differed by 7%
+xmco vc clm vdd vdd sg13_lv_pmos w=1u l=4u m=8
+* I+ sense: a 16-unit copy of Q24 (I+/4)
+xqcp_01 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_02 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_03 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_04 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_05 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_06 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_07 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_08 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_09 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_10 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_11 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_12 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_13 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_14 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_15 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_16 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xmcp1 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcp2 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcpd clp clp vdd vdd sg13_lv_pmos w=1u l=4u
+xmcpo clq clp vdd vdd sg13_lv_pmos w=1u l=4u
+* npn diode and copies: with no excess clq floats near 0.3 V, so the copies
+* draw pA from C
+xqcq clq clq vss vss npn13G2 Nx=1 selft=0
+xqco_1 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_2 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_3 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_4 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_5 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_6 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_7 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_8 vc clq vss vss npn13G2 Nx=1 selft=0
+
 * slew boost sense: Id/4, from quarter copies of the mirrors with four times
 * their degeneration, so that the copy follows the mirrors at every current;
 * small gates keep the signal mirrors' trough pole (R9)
@@ -398,4 +461,7 @@ cw2 b23 vss 5f
 cw3 cm vss 5f
 cw4 cp vss 5f
 cw5 nb vss 5f
+cw8 clm vss 5f
+cw9 clp vss 5f
+cw10 clq vss 5f
 .ends sinhcosh

@@ -152,84 +152,66 @@ NMOS leakage that fed the In node at fast_hot in the first circuit. The
 boost's current at rest and at 120 nA peak is held at most 0.1 nA (row
 boost_signal).
 
-## Bounds at overload and at every start (third circuit, not in the landed cells)
-
-This section is the plan for the third circuit. It was built and simulated
-(figures below, schematic sinh/cosh stage), but in the whole sign-off run
-its fc search found no live op at slow_cold and fast_hot, so the landed
-cells are still the second circuit's (design failures, The bounded core's
-ops).
-
-The thd bench prints each copy against its diode near the 240 nA peaks. In
-the landed (second) circuit at slow_cold the I- feedback copy Mm2 carries
-0.82 of Mm0, and the Id copies Mm1 and Mp1 0.53 and 0.59 of their diodes; at
-tt and fast_hot the feedback copies stay within 0.3% and the Id copies at
-0.90 to 1.00 (CI run on 9ca9051).
+## Bounds at overload and at every start
 
 In the second circuit the output copy of I- (Q25, an npn13G2 array on the
 I- loop's base and emitter) followed I- without bound, while the feedback
 copy of I- (Mm2, a degenerated PMOS mirror with its drain on the input node)
-stopped at 275 nA at tt and 190 nA at slow_cold. Beyond that the loop opened
-and C ran down, so 480 nA in gave -6.3 uA out (W1). The I+ side was the other
-way round: its feedback copy (Q26) is an npn13G2 array, its output copy (Mp2)
-a PMOS mirror, so it clipped gracefully. The Id copies (Mm1 and Mp1, copies
-of the same degenerated mirrors with their drains on the id node at about
-1.0 V) stopped first, at 210 nA at tt and 130 nA at slow_cold. The third
-circuit bounds both halves alike and keeps the start from reaching the
-output:
+stopped at 275 nA at tt and 190 nA at slow_cold. Beyond that the loop
+opened and C ran down, so 480 nA in gave -6.3 uA out (W1). The I+ side was
+the other way round: its feedback copy (Q26) is an npn13G2 array, its output
+copy (Mp2) a PMOS mirror, so it clipped gracefully.
 
-- Clamps. I+ and I- are each held at 8 Ir (240 nA at tt). A 16-unit copy in
-  the loop (I/4) meets two IP units. The excess, times eight, charges C
-  (I- clamp, through a PMOS mirror) or empties it (I+ clamp, through a PMOS
-  and an npn13G2 mirror), which turns the current back. Both thresholds are
+The landed circuit bounds both halves with clamps on C:
+
+- I+ and I- are each held at 8 Ir (240 nA at tt). A 16-unit copy in the
+  loop (I/4) meets two IP units. The excess, times eight, charges C (I-
+  clamp, through a PMOS mirror) or empties it (I+ clamp, through a PMOS and
+  an npn13G2 mirror), which turns the current back. Both thresholds are
   npn13G2 copies against vbp units, so the halves clip at the same level.
-  The clamp acts on C at (8/4) dI/dVC, about 18 uS at the threshold, so the
+- The clamp acts on C at (8/4) dI/dVC, about 18 uS at the threshold, so the
   divider's pump at 1 uA in (a few tens of nA) moves the clamp level by a
   few percent. Below the threshold the clamp's output devices sit at
-  VSG = 0 or VBE near 0.3 V: pA onto C.
-- Feedback with more range than the clamp. The I- mirror (Mm0, Mm2) takes
-  0.75 Mohm in place of 1.5 Mohm, so the feedback copy still follows its
-  diode at the clamp level at 1.2 V, 0 C, slow. Its noise enters at the input
-  node and is low-passed like the signal.
-- Id from npn13G2 copies. I+/2 and I-/2 come from 32-unit copies on the
-  loops' bases and emitters, each into an undegenerated PMOS diode, and are
-  copied 1:2 into the id node. These copies keep their VSD at any current;
-  their noise only multiplies the signal. Each side costs Id/2 more supply
-  current (30 nA at rest).
-- Mute at every start: not built yet. A mute that turned the output copies
-  off the pins while a clamp carried more than twice its threshold (I+ or
-  I- above 16 Ir, which no input reaches while the clamps hold) and for
-  about 0.5 ms after held the click to 27 to 57 nA at tt, but its control
-  made ngspice's op fail into the transient op at slow_cold and fast_hot,
-  where the stuck supply ramp (W4) then cost every small-signal figure.
-  Until it is rebuilt the output clicks at every start (rows start_click and
-  restart_click, open).
+  VSG = 0 or VBE near 0.3 V, which puts pA onto C.
+- The mirrors and the Id copies are the second circuit's. The third
+  circuit also gave the I- mirror 0.75 Mohm and took Id from npn13G2 copies
+  into undegenerated PMOS diodes, for headroom at 1.2 V, 0 C, slow. With
+  both of those, ngspice's op failed at slow_cold at every ITUNE, and with
+  the second circuit's mirrors and copies it converges (design failures,
+  The bounded core's ops, third look).
 
-The clamps and the boost took C from 0 V to its rest in about 0.1 ms at tt
-(startup bench), where the second circuit needs about 0.5 ms. With 1 uA in,
-the halves clipped at +249/-247 nA at tt (overload bench, balance 3.1%) and
-+263/-246 nA at slow_cold (quasi-static ramp, clamps at four times their
-excess).
+At 1.2 V, 0 C, slow the clamp level lies above the feedback copy's limit.
+The copies of I+ and I- against their diodes at the 240 nA input peak there
+(least VSD over the last two periods, leaves extracted, second circuit's
+cells, see Degeneration: noise, trough poles and headroom):
 
-Every copy of I+ and I- against its diode at 1.2 V, 0 C, slow. The level is
-where the copy's drain or collector sits, and the limit is the current at
-which the copy leaves its diode by 2% (hand figures from the levels, checked
-on the thd bench's print of each copy at the 240 nA peaks):
-
-| copy | diode | drain or collector at | limit at 1.2 V, 0 C, slow |
+| copy | diode | drain or collector at | VSD left at the 240 nA peak |
 |---|---|---|---|
-| Mm2 (feedback of I-) | Mm0, 0.75 Mohm | input node, about 0.75 V | about 300 nA |
-| Q25 (output of I-) | Q22 | IOUTN through its switch, about 0.7 V | none (npn13G2) |
-| Mdm1a, b (Id share of I-) | Mdm0 | id, 0.95 V at rest, 1.05 V at the clamp | above the clamp |
-| Q26 (feedback of I+) | Q24 | input node | none (npn13G2) |
-| Mp2 (output of I+) | Mp0, 1.5 Mohm | IOUTP through its switch, about 0.25 V | about 330 nA, where Q24 saturates under Mp0 |
-| Mdp1a, b (Id share of I+) | Mdp0 | id, up to 1.15 V when 1 uA drives the positive half | 190 nA at 1.2 V (0.055 V of VSD at the clamp) |
+| Mm2 (feedback of I-) | Mm0, 1.5 Mohm | input node | 0.006 V at 242 nA |
+| Q25 (output of I-) | Q22 | IOUTN | no limit (npn13G2) |
+| Mm1 (Id share of I-) | Mm0 | id, about 1.0 V | 0.002 V |
+| Q26 (feedback of I+) | Q24 | input node | no limit (npn13G2) |
+| Mp2 (output of I+) | Mp0, 1.5 Mohm | IOUTP | 0.64 V |
+| Mp1 (Id share of I+) | Mp0 | id | 0.002 V at 221 nA |
 
-In the third circuit the clamp level, 8 Ir and its overshoot, stays under every limit but one:
-the Id share of I+ leaves its diode above about 190 nA at 1.2 V, 0 C, slow,
-because the id node rises with the divider's Iout1 when a large positive
-input drives the divider. The loop stays closed there, since the feedback
-copies still follow. It bends the 240 nA stretch condition at slow_cold.
+The Id copies and the I- feedback copy leave their diodes before the clamp
+level at slow_cold (the thd bench printed 0.53, 0.59 and 0.82 of their
+diodes near the 240 nA peaks, CI run on 9ca9051, before the clamps). The Id copies bend Id above the THD
+condition and set the 240 nA stretch figure there (4.87%, thd bench). Where
+Mm2 falls behind, the negative half's loop gain falls, and the clamp, which
+the output copy Q25 follows, bounds the output. With the clamps the overload
+rows hold at every corner (overload bench, schematic sinh/cosh stage,
+leaves extracted): the largest output peak over the input's is 0.875 at tt,
+0.994 at slow_cold and 0.846 at fast_hot, and the halves agree within 0.9%,
+3.7% and 2.4%. The 0.994 at slow_cold leaves little margin, because the
+feedback there does not cover the clamp level.
+
+The start is not muted yet. A mute that turned the output copies off the
+pins while a clamp carried more than twice its threshold and for about
+0.5 ms after held the click to 27 to 57 nA at tt in the third circuit, but
+its control made ngspice's op fail at slow_cold and fast_hot. Until a mute
+lands, the output clicks at every start (rows start_click and
+restart_click, open).
 
 ## Design targets beyond the rows
 
