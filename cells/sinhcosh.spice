@@ -372,8 +372,9 @@ xq26_64 iin b23 s4 vss npn13G2 Nx=1 selft=0
 
 * clamps: I+ and I- held at 8 Ir. A 16-unit copy (I/4) meets two IP units;
 * the excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
-* neither current can leave the range of its feedback copy (W1). Both
-* thresholds are npn copies against vbp units, so the halves clip alike.
+* the output copies stay bounded where a feedback copy falls behind its diode
+* (W1; Mm2 does from 190 nA at 1.2 V, 0 C, slow). Both thresholds are npn
+* copies against vbp units, so the halves clip alike.
 * Mco and Mcpo sit at VSG = 0 below the threshold. At ff 70 C at l=2u, Mco
 * put 0.43 nA onto C and the Qco copies of Mcpo's leak took 0.43 nA off it;
 * l=4u halves both, whose difference is a matter of matching

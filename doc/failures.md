@@ -678,6 +678,44 @@ run that showed them (bench, corner, schematic).
   ITUNE and sample, as the second circuit's does at its corners. No row's
   attempt count moved: this was a look at the simulator, not a new design.
 
+## The bounded core's ops, third look (W1, W4)
+- Runs: plain ngspice on the op decks of the second look (the third
+  circuit's run deck at slow_cold, ITUNE 100 nA, Sparse, gmin 1e-14), one op
+  and one .ac each, up to seven at once.
+- The third circuit made four changes to the sinh/cosh stage: the clamps,
+  the I- mirror at 0.75 Mohm, Id from npn13G2 copies, and 32 dummy units.
+  All 16 combinations were run. The op converged (12 to 18 s, 10 Hz gain
+  0.006 to 0.016 dB) only with the clamps in, the I- mirror at 1.5 Mohm and
+  the second circuit's degenerated PMOS Id copies, with or without the
+  dummies. Every other combination failed, including the second circuit's
+  stage alone in this deck, which an earlier deck of the same corner had
+  solved by dynamic gmin stepping. The op's outcome turns on small changes,
+  so one corner's deck cannot show that a circuit converges everywhere.
+- Options that did not help: gmin 1e-12 and 1e-13, rshunt 1e11 and 1e12,
+  pivrel 0.1 and 0.01, pivtol 1e-18, abstol 1e-15, vntol 1e-7, KLU with
+  pivrel 0.1, 200 gmin and source steps.
+- Nodesets: all 113 nodes at the live values converge (second look). Every
+  subset failed: any one block's nodes, the bias generator's with any one
+  other block's, all but the harness's nodes, all but the bias generator's.
+  The harness's ten bias nodesets at this corner's values, or none, failed
+  too.
+- Every rhigh and rppd replaced by an ideal resistor of its drawn value (a
+  scratch deck): still failed, so the resistor model is not the cause.
+- The transient op (`optran 0 0 0 1u 1m 0`) gave VC within 2 uV of the DC op,
+  but the .ac on it read -10.6 dB at 10 Hz (and -29.9 dB at ITUNE 0), with
+  IOUTP and IOUTN both low, so the harness's output CCVS is not the cause.
+  A two-device deck shows the kind of error: an npn13G2 common-emitter stage
+  read 14.66 dB after the transient op and 14.86 dB after the DC op, while a
+  PSP NMOS stage read the same after both. A small-signal analysis cannot
+  stand on the transient op in this circuit.
+- Fix: the clamps land on the second circuit's mirrors and Id copies
+  (Bounds at overload and at every start). That circuit's benches were run
+  one at a time at the hard corners before the whole sign-off run: overload
+  at all three, func, loops, step, thd, noise, startup and restart at
+  slow_cold, iq and offset at tt. The I- mirror at 0.75 Mohm and the npn Id
+  copies, which gave the third circuit its headroom at 1.2 V, 0 C, slow,
+  stay out until their op converges.
+
 ## The fc search's top bracket needed the transient op (W4, W8)
 - Seen: make dr_seeds (noise bench, slow_cold, 10 fixed seeds, loops
   extracted, the circuit of 6d51fb9): in seeds 2, 4, 8 and 9 the fc search's
