@@ -31,6 +31,15 @@ xm10 n6 c2 s10 vdd sg13_lv_pmos w=8u l=8u
 xr10 vdd s10 vss rhigh w=0.5u l=92u b=3
 xm11 i2out c2 s11 vdd sg13_lv_pmos w=8u l=8u
 xr11 vdd s11 vss rhigh w=0.5u l=92u b=3
+* Bypass R8 and R9 above the band: near the nullor's 70 kHz crossover c2
+* then sits at about 1/gm of M8, which moves its pole (2.2 Mohm with 0.7 pF,
+* 100 kHz at rest, slow_cold) up. R9's cap stays small (zero near 80 kHz),
+* because a bypassed M9 lifts the crossover and adds noise at the band's top.
+* M10 and M11 stay degenerated: bypassing them as well cost 5 degrees.
+* PLUS (the model's 55 mohm and its inner node) goes on vdd. With PLUS on
+* s8 and s9 the op at tt failed gmin stepping
+xcb8 vdd s8 cap_cmim w=64u l=64u
+xcb9 vdd s9 cap_cmim w=37u l=37u
 * return mirror (NMOS): sinks the I2 copy from X, so Q5 stays at 2 Iq
 * n6: 0.12 pF, pole 280 kHz at the 7 nA trough
 xm6 n6 n6 vss vss sg13_lv_nmos w=2u l=10u

@@ -238,8 +238,28 @@ run that showed them (bench, corner, schematic).
 - Attempts: 2 pF more on the input node gave 33 degrees, and 1 pF on the Q
   node (Q3's diode with the bases of Q4 and Q15a) 40 degrees; both were
   dropped.
-- State: met, with little margin. The second pole is not yet placed: the
-  candidates are the Q node and the splitter's degenerated I2 mirror gate.
+- Poles: the same run with the loop's node ratios printed (a copy of the
+  bench's run deck, 0 V sources in M9's drain and in the collectors of Q2
+  and Q4). At the 80 kHz crossover the follower lagged 11 degrees, the
+  input node 55 (its load is partly resistive) and the transconductance from
+  X into the input node 68. The second pole is the I2 mirror's gate c2:
+  2.2 Mohm (1/gm of M8 with R8, read at 100 Hz) with about 0.7 pF, near
+  100 kHz, 39 degrees at the crossover. The third is the Q node: Q3's diode
+  at IP (about 0.8 Mohm) with about 0.7 pF, near 280 kHz, 16 degrees. S,
+  shared with the divider, also moves at the crossover (P, which follows it,
+  at 0.37 of X and 45 degrees ahead) and takes about 30 degrees more out of
+  Q4's VBE.
+- Fix: R8 and R9 bypassed with cap_cmim, 6 pF on R8 and 2 pF on R9. Above
+  the band c2 sits at about 1/gm of M8, which moves its pole up, and M9
+  still mirrors 1:1. Results (loops bench, leaves extracted): 65.6 degrees
+  at tt, 59.4 at slow_cold and 68.4 at fast_hot. Noise at tt 66.552 dB
+  (66.586 before), THD at tt 1.24% (1.37% before).
+- Also tried at slow_cold, ITUNE 0 (the copy of the run deck): R9 bypassed
+  alone gave 53.9 degrees with 3 pF and 51.6 with 6 pF, because the lead
+  lifts the crossover. R8 alone with 4.5 pF gave 54.4. All four of R8 to R11
+  with 3 pF gave 53.1, against 57.9 for R8 and R9 alone. 10 pF from S to
+  ground gave 51.6. R8 and R9 with 4.5 pF each gave 60.0 degrees but cost
+  0.054 dB of dynamic range at tt.
 
 ## Ops not found in some mismatch samples with the extracted 64-unit leaves
 - Seen: 1 of 30 offset samples (tt) and 3 of 30 tuning samples (fast_hot)
@@ -710,3 +730,16 @@ run that showed them (bench, corner, schematic).
   over input noise) and gives no figure unless it lies within 6 dB of the
   filter's 0 dB. Seed 6 then gives no figure (-51.7 dB), which fails the
   record's row as "not measured" instead of passing it.
+
+## Bypass capacitors stopped the op at tt
+- Seen: loops bench at tt with R8 and R9 bypassed: the op at ITUNE 0 failed
+  dynamic gmin, true gmin and source stepping and fell to the transient op,
+  so the margins that followed were read unpowered (W4), and the op at
+  100 nA came back all zero. The same netlist without the two capacitors
+  converged by dynamic gmin stepping (op deck, tt).
+- Cause: not proven. The kit's cap_cmim puts 55 mohm from PLUS to an inner
+  node, and with PLUS on s8 and s9 that conductance sat on nodes that
+  otherwise see about 1 uS at DC. The divider's 2 pF has PLUS on id and
+  converges, so the stepping path of W4 may be the rest of the reason.
+- Fix: PLUS on vdd and MINUS on s8 and s9. The op converges by dynamic gmin
+  stepping at both ITUNE settings (op deck and loops bench, tt).
