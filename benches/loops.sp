@@ -22,6 +22,8 @@ iref 0 nref dc 1u
 .control
 * the harness's .ac input stays silent here: only the probe sources excite
 alter iac acmag = 0
+set op_gain = 1
+set op_iac = 0
 set pm_1 = 1000
 set pm_2 = 1000
 set pm_3 = 1000

@@ -219,6 +219,8 @@ xq24_64 cp b23 s4 vss npn13G2 Nx=1 selft=0
 * 1.5 Mohm degeneration: 45 mV at rest, 0.19 V at the 127 nA peak of I+ or
 * I-, which leaves Q22 and Q24 0.2 V of VCE at 1.2 V; each device's noise
 * power falls about 2.5 times. W/L = 4 gives back about 50 mV of VSG.
+* At 1.2 V, 0 C, slow Mm2 falls behind its diode from 190 nA, under the
+* clamp level; 1.0 Mohm covered it, but the op at slow_cold then failed
 * cm: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz
 xmm0 cm cm smm0 vdd sg13_lv_pmos w=16u l=4u
 xrmm0 vdd smm0 vss rhigh w=0.5u l=92u b=5
@@ -370,14 +372,14 @@ xq26_62 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_63 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_64 iin b23 s4 vss npn13G2 Nx=1 selft=0
 
-* clamps: I+ and I- held at 8 Ir. A 16-unit copy (I/4) meets two IP units;
+* clamps: I+ and I- held at 8 IP. A 16-unit copy (I/4) meets two IP units;
 * the excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
 * the output copies stay bounded where a feedback copy falls behind its diode
-* (W1; Mm2 does from 190 nA at 1.2 V, 0 C, slow). Both thresholds are npn
-* copies against vbp units, so the halves clip alike.
-* Mco and Mcpo sit at VSG = 0 below the threshold. At ff 70 C at l=2u, Mco
-* put 0.43 nA onto C and the Qco copies of Mcpo's leak took 0.43 nA off it;
-* l=4u halves both, whose difference is a matter of matching
+* (W1). Both thresholds are npn copies against vbp units, so the halves
+* clip alike. Below the threshold the IP units sit in triode and Mco and
+* Mcpo near VSG = 0: at ff 70 C Mco leaks about 0.2 nA onto C at rest and
+* the Qco copies of Mcpo's leak take nearly as much off it (l=4u; l=2u
+* leaked twice as much)
 * I- sense: a 16-unit copy of Q22 (I-/4)
 xqcm_01 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xqcm_02 clm r4 vcp vss npn13G2 Nx=1 selft=0
@@ -398,8 +400,8 @@ xqcm_16 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xmcm1 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcm2 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcd clm clm vdd vdd sg13_lv_pmos w=1u l=4u
-* times eight: at times four the I+ clamp let I+ run 19% over its threshold
-* at 1 uA in (slow_cold), and the halves differed by 7%
+* times eight: the excess gain sets how far I+ and I- pass their threshold
+* at 1 uA in; at times four the halves differed by 7% (slow_cold)
 xmco vc clm vdd vdd sg13_lv_pmos w=1u l=4u m=8
 * I+ sense: a 16-unit copy of Q24 (I+/4)
 xqcp_01 clp b23 s4 vss npn13G2 Nx=1 selft=0

@@ -26,7 +26,7 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
 | divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
 | integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
-| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, slew boost | 460 nA |
+| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, I+ and I- clamps (16-unit senses), slew boost | 472 nA (the clamps take 12 nA: iq bench, tt) |
 
 ## Noise budget
 
@@ -164,26 +164,37 @@ copy (Mp2) a PMOS mirror, so it clipped gracefully.
 
 The landed circuit bounds both halves with clamps on C:
 
-- I+ and I- are each held at 8 Ir (240 nA at tt). A 16-unit copy in the
+- I+ and I- are each held at 8 IP (240 nA at tt). A 16-unit copy in the
   loop (I/4) meets two IP units. The excess, times eight, charges C (I-
   clamp, through a PMOS mirror) or empties it (I+ clamp, through a PMOS and
   an npn13G2 mirror), which turns the current back. Both thresholds are
   npn13G2 copies against vbp units, so the halves clip at the same level.
 - The clamp acts on C at (8/4) dI/dVC, about 18 uS at the threshold, so the
   divider's pump at 1 uA in (a few tens of nA) moves the clamp level by a
-  few percent. Below the threshold the clamp's output devices sit at
-  VSG = 0 or VBE near 0.3 V, which puts pA onto C.
+  few percent.
+- Below the threshold the two IP units of each sense sit in triode, so
+  the clamp's output devices are not quite off. At tt they put a few pA
+  onto C. At fast_hot Mco leaks about 0.23 nA onto C at rest, 0.4 nA at the
+  THD condition's peak and 1.2 nA at the 240 nA peak, and the I+ side's
+  leak nearly cancels it at rest (hand figures from a device deck).
+- At 1.2 V, 0 C, slow the I- feedback copy Mm2 falls behind its diode from
+  190 nA, under the clamp level. There the clamp, not the feedback, bounds
+  the negative half, and overload_gain reads 0.994 at slow_cold, 0.6%
+  inside its row. The I- mirror at 1.0 Mohm covered the clamp level
+  (0.907 at slow_cold), but with it the loops bench's op at slow_cold
+  failed (design failures, The I- mirror at 1.0 Mohm), so the mirror keeps
+  1.5 Mohm.
 - The mirrors and the Id copies are the second circuit's. The third
-  circuit also gave the I- mirror 0.75 Mohm and took Id from npn13G2 copies
-  into undegenerated PMOS diodes, for headroom at 1.2 V, 0 C, slow. With
-  both of those, ngspice's op failed at slow_cold at every ITUNE, and with
-  the second circuit's mirrors and copies it converges (design failures,
-  The bounded core's ops, third look).
+  circuit took Id from npn13G2 copies into undegenerated PMOS diodes and
+  gave the I- mirror 0.75 Mohm, for headroom at 1.2 V, 0 C, slow. With
+  those, ngspice's op failed at slow_cold (ITUNE 100 nA, and with the npn
+  copies alone also at 0 to 80 nA) where the landed stage converges (design
+  failures, The bounded core's ops, third look).
 
-At 1.2 V, 0 C, slow the clamp level lies above the feedback copy's limit.
-The copies of I+ and I- against their diodes at the 240 nA input peak there
-(least VSD over the last two periods, leaves extracted, second circuit's
-cells, see Degeneration: noise, trough poles and headroom):
+The copies of I+ and I- against their diodes at the 240 nA input peak,
+1.2 V, 0 C, slow, in the second circuit (least VSD over the last two
+periods, leaves extracted, see Degeneration: noise, trough poles and
+headroom):
 
 | copy | diode | drain or collector at | VSD left at the 240 nA peak |
 |---|---|---|---|
@@ -194,17 +205,12 @@ cells, see Degeneration: noise, trough poles and headroom):
 | Mp2 (output of I+) | Mp0, 1.5 Mohm | IOUTP | 0.64 V |
 | Mp1 (Id share of I+) | Mp0 | id | 0.002 V at 221 nA |
 
-The Id copies and the I- feedback copy leave their diodes before the clamp
-level at slow_cold (the thd bench printed 0.53, 0.59 and 0.82 of their
-diodes near the 240 nA peaks, CI run on 9ca9051, before the clamps). The Id copies bend Id above the THD
-condition and set the 240 nA stretch figure there (4.87%, thd bench). Where
-Mm2 falls behind, the negative half's loop gain falls, and the clamp, which
-the output copy Q25 follows, bounds the output. With the clamps the overload
-rows hold at every corner (overload bench, schematic sinh/cosh stage,
-leaves extracted): the largest output peak over the input's is 0.875 at tt,
-0.994 at slow_cold and 0.846 at fast_hot, and the halves agree within 0.9%,
-3.7% and 2.4%. The 0.994 at slow_cold leaves little margin, because the
-feedback there does not cover the clamp level.
+The thd bench prints each copy against its diode near the 240 nA peaks. At
+slow_cold with the clamps it printed 0.82 of Mm0 for Mm2, and 0.53 and 0.59
+of their diodes for the Id copies Mm1 and Mp1, as before the clamps. The Id
+copies bend Id above the THD condition. The 240 nA stretch figure at
+slow_cold (4.87%, thd bench) carries that, Mm2's gain error and the
+clamp's onset.
 
 The start is not muted yet. A mute that turned the output copies off the
 pins while a clamp carried more than twice its threshold and for about

@@ -736,6 +736,19 @@ run that showed them (bench, corner, schematic).
   copies, which gave the third circuit its headroom at 1.2 V, 0 C, slow,
   stay out until their op converges.
 
+## The I- mirror at 1.0 Mohm (W1, review of the clamps)
+- Seen: with the clamps, overload_gain read 0.994 at slow_cold (overload
+  bench), 0.6% inside its row: the I- feedback copy Mm2 falls behind its
+  diode from 190 nA, so the negative half rides up to the clamp level.
+- Tried: Mm0 to Mm2 at 1.0 Mohm (rhigh b=3) and the boost's I- sense at four
+  times that. At slow_cold overload_gain read 0.907 and balance 5.7%
+  (overload bench), func 0.17 dB and dynamic range 66.19 dB (66.24 dB
+  before). The loops bench at slow_cold then printed margins of 0.0 degrees:
+  its op needed the transient op, and the .ac loop sweeps ran on it (W4).
+- State: taken back; the mirror keeps 1.5 Mohm, and the small margin at
+  slow_cold stands (review row K1). The loops bench printed 0.0 degrees as
+  figures, which fail their rows but are no measurement (review row Z4).
+
 ## The fc search's top bracket needed the transient op (W4, W8)
 - Seen: make dr_seeds (noise bench, slow_cold, 10 fixed seeds, loops
   extracted, the circuit of 6d51fb9): in seeds 2, 4, 8 and 9 the fc search's
