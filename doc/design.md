@@ -26,7 +26,7 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
 | divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
 | integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
-| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, I+ and I- clamps (16-unit senses), slew boost | 472 nA (the clamps take 12 nA: iq bench, tt) |
+| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, slew boost | 460 nA |
 
 ## Noise budget
 
@@ -152,7 +152,7 @@ NMOS leakage that fed the In node at fast_hot in the first circuit. The
 boost's current at rest and at 120 nA peak is held at most 0.1 nA (row
 boost_signal).
 
-## Bounds at overload and at every start
+## Bounds at overload and at every start (not in the landed cells)
 
 In the second circuit the output copy of I- (Q25, an npn13G2 array on the
 I- loop's base and emitter) followed I- without bound, while the feedback
@@ -162,7 +162,14 @@ opened and C ran down, so 480 nA in gave -6.3 uA out (W1). The I+ side was
 the other way round: its feedback copy (Q26) is an npn13G2 array, its output
 copy (Mp2) a PMOS mirror, so it clipped gracefully.
 
-The landed circuit bounds both halves with clamps on C:
+The clamped circuit below bounds both halves with clamps on C. It was
+built on the landed cells and met the overload rows at every corner, but in
+the whole sign-off run its ops at fast_hot needed ngspice's transient op,
+and the noise, tune, loops and model benches gave no figure there (design
+failures, The clamps lost the op at fast_hot). The landed cells are
+therefore still the second circuit's, and the output's negative half still
+runs away at overload (W1). The clamped cells are in the history of main
+(sinh/cosh stage at commit 575eb32).
 
 - I+ and I- are each held at 8 IP (240 nA at tt). A 16-unit copy in the
   loop (I/4) meets two IP units. The excess, times eight, charges C (I-
@@ -182,14 +189,14 @@ The landed circuit bounds both halves with clamps on C:
   the negative half, and overload_gain reads 0.994 at slow_cold, 0.6%
   inside its row. The I- mirror at 1.0 Mohm covered the clamp level
   (0.907 at slow_cold), but with it the loops bench's op at slow_cold
-  failed (design failures, The I- mirror at 1.0 Mohm), so the mirror keeps
-  1.5 Mohm.
-- The mirrors and the Id copies are the second circuit's. The third
+  failed (design failures, The I- mirror at 1.0 Mohm), so the clamped
+  circuit kept 1.5 Mohm.
+- The mirrors and the Id copies were the second circuit's. The third
   circuit took Id from npn13G2 copies into undegenerated PMOS diodes and
   gave the I- mirror 0.75 Mohm, for headroom at 1.2 V, 0 C, slow. With
   those, ngspice's op failed at slow_cold (ITUNE 100 nA, and with the npn
-  copies alone also at 0 to 80 nA) where the landed stage converges (design
-  failures, The bounded core's ops, third look).
+  copies alone also at 0 to 80 nA), where the clamped stage converged at
+  slow_cold (design failures, The bounded core's ops, third look).
 
 The copies of I+ and I- against their diodes at the 240 nA input peak,
 1.2 V, 0 C, slow, in the second circuit (least VSD over the last two

@@ -728,13 +728,28 @@ run that showed them (bench, corner, schematic).
   read 14.66 dB after the transient op and 14.86 dB after the DC op, while a
   PSP NMOS stage read the same after both. A small-signal analysis cannot
   stand on the transient op in this circuit.
-- Fix: the clamps land on the second circuit's mirrors and Id copies
-  (Bounds at overload and at every start). That circuit's benches were run
-  one at a time at the hard corners before the whole sign-off run: overload
-  at all three, func, loops, step, thd, noise, startup and restart at
-  slow_cold, iq and offset at tt. The I- mirror at 0.75 Mohm and the npn Id
-  copies, which gave the third circuit its headroom at 1.2 V, 0 C, slow,
-  stay out until their op converges.
+- Next: the clamps on the second circuit's mirrors and Id copies, which
+  converged here (next notes).
+
+## The clamps lost the op at fast_hot (W1, W4)
+- Seen: the clamps of the third circuit on the second circuit's mirrors and
+  Id copies (with the splitter's bypass capacitors) met the overload rows
+  at every corner when each bench ran alone: overload_gain 0.875, 0.994 and
+  0.846, balance 0.9%, 3.7% and 2.4% at tt, slow_cold and fast_hot
+  (overload bench). At slow_cold func, loops, step, thd, noise, startup and
+  restart, and at tt offset over 30 samples (3.45 nA worst) and iq
+  (1.862 uA), gave figures within their rows or as before. The whole
+  sign-off run (CI on 575eb32) then lost every small-signal figure at
+  fast_hot: the ops needed ngspice's transient op, op_check read IDD 0 A,
+  the .noise's gain read -96 dB, and noise, tune, loops and the model gave
+  no figure. The loops bench at fast_hot failed the same way on the clamps
+  without the bypass capacitors, and gave figures on the bypass capacitors
+  without the clamps (68.4, 64.6 and 69.4 degrees).
+- Cause: the clamps' op at fast_hot, not found. No bench had been run at
+  fast_hot on the clamps except the overload bench, whose transient does
+  not stand on a small-signal analysis.
+- State: taken back. The landed cells keep the second circuit's sinh/cosh
+  stage, and the overload rows stand in signoff/pending again.
 
 ## The I- mirror at 1.0 Mohm (W1, review of the clamps)
 - Seen: with the clamps, overload_gain read 0.994 at slow_cold (overload
