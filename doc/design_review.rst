@@ -6,8 +6,9 @@ second review of the plan (S1 to S3), of the review of the first landing (V1
 to V8), of the review of the second circuit's plan (D1 onwards), of the
 review of the second landing (W1 to W8), of the review of the order for
 the bounded core (X1 to X5) and of the review of the bounded core's plan
-and cells (Y1 to Y5), and the faults that this landing's records runs
-found in the benches (Z1 to Z3). Each row
+and cells (Y1 to Y5), the faults that the records runs found in the
+benches (Z1 to Z4), and the review of the clamps on the second circuit (K1
+to K7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures name their run: "schematic" means the
 leaf blocks simulated from their SPICE netlists with estimated wire loads,
@@ -205,13 +206,16 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        I- output copy (npn13G2) had no bound; every start clicked at 2.5 to
        8.5 uA.
      - serious
-     - Planned and built, not landed: I+ and I- clamps at 8 Ir onto C, the
-       I- mirror at 0.75 Mohm, Id from npn13G2 copies into undegenerated
-       PMOS mirrors, and a start mute (design plan, Bounds at overload and
-       at every start). At tt the halves clipped at +249/-247 nA for 1 uA
-       in and the start click fell to 57 nA, but the fc search found no
-       live op at slow_cold and fast_hot, so the landed cells are still the
-       second circuit's. Open: the new rows stand in signoff/pending.
+     - Two designs built, neither landed. The third circuit (clamps at 8 IP
+       onto C, the I- mirror at 0.75 Mohm, Id from npn13G2 copies, a start
+       mute) lost its op at slow_cold and fast_hot. The clamps alone on the
+       second circuit's mirrors and Id copies met the overload rows at
+       every corner (overload_gain 0.875, 0.994 and 0.846, balance 0.9%,
+       3.7% and 2.4% at tt, slow_cold and fast_hot, overload bench) but
+       lost every small-signal figure at fast_hot in the whole sign-off run
+       (PERLOG design failures, "The clamps lost the op at fast_hot"). The
+       landed cells are the second circuit's; the new rows stand in
+       signoff/pending at attempt 2 of 3.
      - overload bench (overload_gain, overload_clip, overload_balance,
        overload_step), startup bench (start_click, start_step), restart
        bench (restart_step, restart_click); the thd bench prints each copy
@@ -244,10 +248,18 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        settled transient. A source-stepping op also ends it but fails on
        this circuit with an ngspice error, which voids a run, and an .ac on
        a transient op without the ramp read wrong on the bounded core
-       (PERLOG design failures, "The bounded core's ops, second look"). Open
-       for the bounded core, whose op at slow_cold needs the transient op.
+       (PERLOG design failures, "The bounded core's ops, second look"). The
+       third look bisected the bounded core's changes, ngspice's options,
+       nodesets and the resistor model: only the full nodeset or one
+       combination of the changes converged at slow_cold, and an .ac on a
+       transient op reads wrong even on one npn13G2 stage. The loops bench's
+       op_check now also requires the filter's 10 Hz gain (Z4), and the
+       noise_spectrum and blk_noise benches check their .noise's gain or
+       supply. Open for the bounded core and the clamps.
      - records/dead_state.sp (records configuration); op_check in every
-       small-signal bench; the dead check in the fc search and tune_point.
+       small-signal bench, with the 10 Hz gain in the loops bench; the dead
+       check in the fc search and tune_point; the .noise checks of the
+       noise, noise_spectrum and blk_noise benches.
    * - W5
      - Supply current 2.06 to 2.13 uA at fast_hot.
      - minor
@@ -362,3 +374,75 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        twice the In of 1.6 kHz at any crossing); seeds 4 and 9 then gave
        66.97 and 66.71 dB. The 8 kHz search keeps 100 nA, open with W4.
      - every bench with the fc search; make dr_seeds.
+   * - Z4
+     - The loops bench printed margins of 0.0 degrees at slow_cold on the
+       clamps with the I- mirror at 1.0 Mohm: op_check passed a transient
+       op (IDD and vbp matched), and the loop sweeps ran on it (W4).
+     - moderate
+     - op_check takes op_gain: the op must also give the filter's 0 dB at
+       10 Hz within 1 dB. The loops bench sets it; the same case then
+       printed a 10 Hz gain of -48.2 dB and no figure, and tt gave 65.6,
+       63.6 and 65.9 degrees as before (loops bench).
+     - loops bench (loop_splitter, loop_divider, loop_buffer).
+   * - K1
+     - overload_gain 0.994 at slow_cold with the clamps, 0.6% inside its
+       row: Mm2 falls behind its diode from 190 nA, under the 8 IP clamp
+       level, so the negative half rides up to the clamp; a 1% rise of IP
+       misses the row.
+     - serious
+     - The I- mirror at 1.0 Mohm covered the clamp level (0.907 at
+       slow_cold) but lost the loops bench's op at slow_cold (PERLOG design
+       failures, "The I- mirror at 1.0 Mohm"). Open with the clamps, which
+       are not landed.
+     - overload bench at every corner; the thd bench's copy prints.
+   * - K2
+     - At fast_hot the clamp's Mco leaks about 0.23 nA onto C at rest,
+       0.4 nA at the THD condition's peak and 1.2 nA at the 240 nA peak:
+       the sense's IP units go into triode below the threshold and raise
+       the VSG of Mcd and Mco (device deck, hand figures). The cell's
+       "VSG = 0" and the design notes' "pA onto C" were wrong there.
+     - moderate
+     - No row missed (thd 1.20% and rest output 1.19 nA at fast_hot, thd
+       and startup benches). Comments and design notes corrected; a higher
+       threshold with more feedback range (K1) is the cure.
+     - thd and startup benches at fast_hot.
+   * - K3
+     - Net rest error onto C at fast_hot about 18 pA (0.08 nA at the
+       output); about 7 pA at tt, where the offset row runs.
+     - minor
+     - None needed: offset 3.45 nA worst of 30 at tt with the clamps,
+       3.45 nA without (offset bench).
+     - offset bench.
+   * - K4
+     - The clamp loop (sense, mirror, C, VC) crosses over near 57 to
+       70 kHz; the clm pole moves from about 40 to 250 kHz with the excess
+       current, about 30 to 45 degrees by hand at the clamp's onset. No
+       bench probes it.
+     - moderate
+     - Not built: a probe of the clamp loop in the loops bench, with its
+       own row, comes with the clamps when they land. No latch was found:
+       C from 0 V, C at VDD and EN rising all ended live.
+     - startup bench (start_step, precharged_rest); the loop probe is open.
+   * - K5
+     - The halves clip alike in threshold; the balance (0.9% to 3.7%)
+       comes from the divider's pump, which differs between the halves.
+     - minor
+     - None needed.
+     - overload bench (overload_balance).
+   * - K6
+     - Statements untrue to the clamped cell: the device comment that no
+       current leaves its feedback copy's range, "failed at every ITUNE",
+       the 240 nA stretch figure laid on the Id copies alone, a stale
+       19% figure in a comment, 8 Ir for 8 IP, and the block table without
+       the clamps' current.
+     - minor
+     - Corrected in the clamped cell's comments (commit 149b45d) and in the
+       design notes.
+     - none (documents).
+   * - K7
+     - The mismatch benches and fast_hot had not been run on the clamps
+       before landing.
+     - serious
+     - The whole sign-off run did run them and lost every small-signal
+       figure at fast_hot; the clamps were taken back.
+     - the whole sign-off run (CI).

@@ -48,7 +48,7 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit f796982, 29 minutes on
+From the sign-off run of CI on a clean clone (commit c4bf5a0, 28 minutes on
 8 cores; verdict SIGNOFF OPEN: every locked row and every project row met
 before passes, and the new rows of the bounded-core work that the circuit
 misses stand in `signoff/pending`). split_loop and
@@ -71,22 +71,22 @@ transistors'.
 | function: the same at every corner (func) | at most 1 dB | 0.17 dB | 0.17 dB (slow_cold) | met |
 | dynamic_range: 1 kHz 120 nA peak over .noise 100 Hz-8 kHz (noise) | at least 66 dB | 66.6 dB | 66.2 dB (slow_cold) | met |
 | dynamic_range_stretch (noise) | at least 72 dB | 66.6 dB | 66.2 dB (slow_cold) | stretch, missed |
-| thd: 1 kHz, fc 1.6 kHz, 120 nA peak (thd) | at most 2% | 1.37% | 1.38% (slow_cold) | met |
-| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.91% | 5.07% (slow_cold) | stretch, missed at slow_cold |
-| tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.07 kHz | 1.31 kHz (slow_cold) | met |
-| tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 20.1 kHz | 14.6 kHz (fast_hot) | met |
-| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.66 (0 C), 1.52 (70 C) | met |
-| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | | 3.45 nA worst of 30 | met |
+| thd: 1 kHz, fc 1.6 kHz, 120 nA peak (thd) | at most 2% | 1.24% | 1.30% (slow_cold) | met |
+| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.74% | 5.15% (slow_cold) | stretch, missed at slow_cold |
+| tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.07 kHz | 1.32 kHz (slow_cold) | met |
+| tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 23.1 kHz | 17.0 kHz (fast_hot) | met |
+| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.67 (0 C), 1.51 (70 C) | met |
+| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | | 3.34 nA worst of 30 | met |
 | startup: supply current within 2% after the 10 us ramp, C from 0 V (startup) | at most 2 ms | 0.50 ms | 0.50 ms (tt) | met |
 | startup_alive: final supply current (startup) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
 | startup_rest: final output magnitude (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
 | startup_enable: settling after EN rises (startup) | at most 2 ms | 0.62 ms | 0.62 ms (tt) | met |
 | step_overshoot: 20 nA step at the 8 kHz setting (step) | at most 5% | 0.006% | 0.006% (fast_hot) | met |
 | quiescent_current: fc 1.6 kHz, ITUNE included (iq, tt) | at most 2.0 uA | 1.85 uA | (tt only) | met |
-| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 47.4 deg | 45.6 deg (slow_cold) | met |
-| loop_divider (loops) | at least 45 deg | 63.7 deg | 63.2 deg (slow_cold) | met |
+| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 65.6 deg | 59.4 deg (slow_cold) | met |
+| loop_divider (loops) | at least 45 deg | 63.6 deg | 63.1 deg (slow_cold) | met |
 | loop_buffer (loops) | at least 45 deg | 65.8 deg | 62.3 deg (slow_cold) | met |
-| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.10 pp | 0.22 pp (fast_hot) | met |
+| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.03 pp | 0.06 pp (fast_hot) | met |
 | cosh_departure (project row): Id against VT dIfb/dV at rest, fitted by the model (model_fit) | at most 2% | 0.19% | 0.53% (fast_hot) | met |
 | boost_signal (project row): slew boost into In at rest and at 120 nA peak (thd) | at most 100 pA | 0.26 pA | 12.8 pA (fast_hot) | met |
 | slow_ramp (project row): settling after a 10 ms supply ramp (restart) | at most 2 ms | 0 ms | 0 ms | met |
@@ -95,10 +95,10 @@ transistors'.
 | brownout_alive (project row) (restart) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
 | overload_recovery (project row): settling after a -350 nA overload at ITUNE 0 (startup) | at most 2 ms | 0.40 ms | 0.40 ms (tt) | met |
 | overload_rest (project row): output 7 ms after the overload (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
-| precharged_start (project row): settling from C at VDD (startup) | at most 2 ms | 0.66 ms | 0.78 ms (fast_hot) | met |
+| precharged_start (project row): settling from C at VDD (startup) | at most 2 ms | 0.65 ms | 0.77 ms (fast_hot) | met |
 | precharged_rest (project row) (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
 | tune_low_mismatch (project row): fc at ITUNE 0, 30 samples at slow_cold (tune_floor) | at most 1.6 kHz | | 1.52 kHz worst sample | met |
-| tune_high_mismatch (project row): fc at ITUNE 100 nA, 30 samples at fast_hot (tune_top) | at least 8 kHz | | 12.9 kHz worst sample | met |
+| tune_high_mismatch (project row): fc at ITUNE 100 nA, 30 samples at fast_hot (tune_top) | at least 8 kHz | | 14.4 kHz worst sample | met |
 | overload_gain (project row, pending): output peak over input peak, 240 nA, 480 nA and 1 uA at 1 kHz (overload) | at most 1.0 | 13.1 | 17.6 (slow_cold) | missed: the negative half runs away (W1) |
 | overload_clip (project row): each half at 480 nA and 1 uA against its peak at 240 nA (overload) | at least 0.9 | 1.66 | 1.52 (slow_cold) | met, through the runaway |
 | overload_balance (project row, pending): the halves' peaks at 480 nA and 1 uA (overload) | at most 10% | 179% | 185% (slow_cold) | missed |
@@ -107,8 +107,8 @@ transistors'.
 | start_step (project row): +10 nA step at the end of each start-up run (startup) | within 1 nA | 0.003 nA | 0.008 nA (fast_hot) | met |
 | restart_click (project row, pending): peak output on the 10 ms ramp and the brown-out (restart) | at most 120 nA | 6.3 uA | 8.5 uA (slow_cold) | missed |
 | restart_step (project row): +10 nA step at the end of both restart runs (restart) | within 1 nA | 0.003 nA | 0.010 nA (fast_hot) | met |
-| thd_4k (project row, pending): 120 nA peak at 4 kHz, the 8 kHz setting (step) | at most 2% | 3.98% | 3.98% (tt) | missed (W2, W3) |
-| excess_phase (stretch): phase at 8 kHz against -45 degrees, the 8 kHz setting (step) | at most 5 deg | 19.4 deg | 20.7 deg (fast_hot) | stretch, missed |
+| thd_4k (project row, pending): 120 nA peak at 4 kHz, the 8 kHz setting (step) | at most 2% | 3.69% | 3.69% (tt) | missed (W2, W3) |
+| excess_phase (stretch): phase at 8 kHz against -45 degrees, the 8 kHz setting (step) | at most 5 deg | 23.4 deg | 26.1 deg (fast_hot) | stretch, missed |
 
 The planted faults: the crossed divider outputs (function_tt) and the PTAT's
 start-up injector on the wrong net (slow_ramp_alive, caught at slow_cold) in
@@ -116,11 +116,12 @@ the whole circuit, the I+ mirror's Id copy at half width (cosh_departure, a
 figure of the model), and a Q4 unit's emitter on X in split_loop (LVS). All
 four are caught in that run.
 
-The bounded core (I+ and I- clamps at 8 Ir, Id from npn13G2 copies, a start
-mute) and the rewired leaves are planned in `doc/design.md` and were built
-and simulated, but they are not in the landed cells: with them, ngspice's
-op failed at slow_cold and fast_hot often enough that small-signal figures
-were lost (`doc/failures.md`).
+Two bounded designs of the sinh/cosh stage were built and simulated but
+are not in the landed cells. The bounded core (clamps at 8 IP, Id from
+npn13G2 copies, a start mute) lost ngspice's op at slow_cold and fast_hot.
+The clamps alone on the landed mirrors met the overload rows at every
+corner, but lost every small-signal figure at fast_hot in the whole
+sign-off run (`doc/failures.md`). The rewired leaves are not landed either.
 
 The review findings and their state are in `doc/design_review.rst`, each
 design failure with its cause and fix in `doc/failures.md`, and the runs at
