@@ -169,7 +169,7 @@ and the noise, tune, loops and model benches gave no figure there (design
 failures, The clamps lost the op at fast_hot). The landed cells are
 therefore still the second circuit's, and the output's negative half still
 runs away at overload (W1). The clamped cells are in the history of main
-(sinh/cosh stage at commit 575eb32).
+(sinh/cosh stage at commit 149b45d).
 
 - I+ and I- are each held at 8 IP (240 nA at tt). A 16-unit copy in the
   loop (I/4) meets two IP units. The excess, times eight, charges C (I-
