@@ -279,10 +279,12 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - Dynamic range 65.58 dB in one of four seeds at slow_cold.
      - moderate
      - Design target 67 dB nominal at every corner, and every one of 10
-       seeds at slow_cold at 66 dB or more. Not met: the seed record gave
-       9 figures from 65.40 to 66.97 dB, 2 of them under 66 dB, and none in
-       seed 6, whose op needed the transient op (W4, Z1). The noise budget
-       is the second circuit's.
+       seeds at slow_cold at 66 dB or more. Not met: on the circuit of
+       c4bf5a0 the seed record gave a figure in every seed, from 65.59 to
+       66.92 dB, 5 of them under 66 dB (on 6d51fb9: 9 figures, 2 under
+       66 dB, none in seed 6, W4, Z1). No change of the degeneration reaches
+       the target (PERLOG design notes, "Degeneration: noise, trough poles
+       and headroom").
      - noise bench; make dr_seeds (noise bench, slow_cold, 10 fixed seeds,
        loops extracted), its record in doc/.
    * - X1

@@ -235,7 +235,7 @@ recorded here with its best figure, because no row holds it.
 |---|---|---|---|
 | THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 1.24% at tt, 1.30% at slow_cold, 1.15% at fast_hot (thd bench, CI run on c4bf5a0); 0.49% at tt and 0.51% at slow_cold with the rewired leaves, which are not landed | missed: the leaves' wiring (W2) |
 | dynamic range without mismatch | at least 67 dB at every corner | 66.55 dB at tt, 66.21 dB at slow_cold, 66.50 dB at fast_hot (noise bench, CI run on c4bf5a0) | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
-| dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | 9 of 10 seeds gave a figure, from 65.40 to 66.97 dB; 2 of them under 66 dB (65.40 and 65.94); seed 6 gave none, because its op needed the transient op and its .noise ran unpowered (W4) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of 6d51fb9 with the fc search's 40 nA bracket) | missed: the noise budget is the second circuit's, and W4 |
+| dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | every seed gave a figure, from 65.59 to 66.92 dB; 5 of them under 66 dB, the lowest 65.59 (seed 8) and 65.61 dB (seed 6) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of c4bf5a0); on the circuit of 6d51fb9, 9 seeds gave 65.40 to 66.97 dB, 2 under 66 dB | missed: the degenerated mirrors and the loops' arrays set the noise (Degeneration: noise, trough poles and headroom) |
 | splitter nullor loop | at least 55 degrees | 65.6 degrees at tt, 59.4 at slow_cold, 68.4 at fast_hot (loops bench, CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
 | excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 23.4 degrees at tt, 20.0 at slow_cold, 26.1 at fast_hot (step bench, CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
 
