@@ -95,7 +95,9 @@ that change: tune_gain met, 0.0068 and 0.0076 dB, the same retry, and the
 same fc figures. The record ran before the fc search's bracket top moved
 from 100 nA to 40 nA for 1.6 kHz (PERLOG design failures, "The fc search's
 top bracket needed the transient op"); the search ends within 0.5% of
-its target either way.
+its target either way. Since then the splitter's
+I2 mirror gained its bypass capacitors (6 pF on R8, 2 pF on R9, commit
+c4bf5a0), and `make crossings` has not been run on that circuit.
 
 | row | bench | slow_cold_rc_high | slow_cold_1v4 | fast_hot_1v2 | fast_hot_rc_low | sf_1v2 | fs_1v2 | verdict |
 |---|---|---|---|---|---|---|---|---|

@@ -149,7 +149,9 @@ curves are simulated with the extracted loops. `make model` runs the model
 bench and writes the records (THD sweeps, noise spectra and dynamic range at
 both settings, with the failures) to the records page. `make plots` runs the
 transistor decks of the records configuration and draws every PNG with
-perlog/plots.py.
+perlog/plots.py. The PNGs below were drawn on the cells of commit e2fe170
+and have not been redrawn for later circuits. The records page is from
+`make model` on the circuit of c4bf5a0.
 
 ![THD against input amplitude](thd_amplitude.png)
 

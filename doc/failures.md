@@ -762,7 +762,9 @@ run that showed them (bench, corner, schematic).
   its op needed the transient op, and the .ac loop sweeps ran on it (W4).
 - State: taken back; the mirror keeps 1.5 Mohm, and the small margin at
   slow_cold stands (review row K1). The loops bench printed 0.0 degrees as
-  figures, which fail their rows but are no measurement (review row Z4).
+  figures, which fail their rows but are no measurement. Its op check now
+  also requires the filter's 10 Hz gain, and the same case gives no figure
+  (review row Z4).
 
 ## The fc search's top bracket needed the transient op (W4, W8)
 - Seen: make dr_seeds (noise bench, slow_cold, 10 fixed seeds, loops
