@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
 LEAVES  := signoff/split_loop.toml signoff/div_loop.toml
 
-.PHONY: sim test pytest signoff pending crossings layout model plots application datasheet dr_seeds clean
+.PHONY: sim test pytest signoff pending crossings layout leaves model plots application datasheet dr_seeds clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -17,7 +17,7 @@ test: pytest layout signoff pending
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+signoff: leaves
 	for c in $(LEAVES) $(CONFIG); do $(SIGNOFF) run $$c || exit 1; done
 
 pending:
@@ -33,12 +33,25 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) -m perlog.layout --out build/gds
 
+# The leaves as the whole circuit simulates them: Magic's netlist with selft=0
+# on each npn13G2 unit, as the schematics set it. Magic's carries nx only, and
+# the kit's default selft=1 gave every unit a thermal node, on which the
+# whole circuit's op failed at fast_hot (PERLOG design failures, "Self-heating
+# in the extracted leaves").
+LEAF_CELLS := split_loop div_loop
+leaves: layout
+	mkdir -p build/leaves
+	for c in $(LEAF_CELLS); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
+	  python3 -m perlog.extracted build/extracted/$$c.spice build/leaves/$$c.spice || exit 1; \
+	done
+
 # Long records from the model, once, outside CI (doc/records.md). A run that
 # fails does not stop make: perlog.records writes it down as a failed record
 # and then exits with an error. The model bench runs its six decks at once, so
 # its corners run one at a time.
 RECORDS := build/records
-model: layout
+model: leaves
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 1 --out $(RECORDS)/model
 	-$(SIGNOFF) sim $(CONFIG) noise --corner tt --out $(RECORDS)/noise
 	-$(SIGNOFF) sim records/perlog_records.toml noise_spectrum --corner tt --out $(RECORDS)/noise_spectrum
@@ -46,21 +59,21 @@ model: layout
 
 # The datasheet's curves in doc/: the model's from the last make model, the
 # transistors' from the record decks (records/perlog_records.toml)
-plots: layout
+plots: leaves
 	-$(SIGNOFF) sim records/perlog_records.toml fc_sweep startup_curve --corner tt,slow_cold,fast_hot -j 2 --out $(RECORDS)/curves
 	-$(SIGNOFF) sim records/perlog_records.toml fc_temp --corner tt --out $(RECORDS)/fc_temp
 	python3 -m perlog.plots --data $(RECORDS)/records.json --runs $(RECORDS) --out doc
 
 # The datasheet's application circuits at tt: two PERLOGs in cascade, and
 # ITUNE from a PTAT source (records/perlog_application.toml)
-application: layout
+application: leaves
 	$(SIGNOFF) sim records/perlog_application.toml cascade ptat_tune --corner tt -j 2 --out $(RECORDS)/application
 
 # The dynamic range in 10 fixed-seed mismatch samples at slow_cold, outside
 # CI (W8): signoff's summary and each sample's dr_db, or the bench's reason
 # for none, go to doc/dr_seeds.txt
 DRS := $(RECORDS)/dr_seeds/spec/noise
-dr_seeds: layout
+dr_seeds: leaves
 	mkdir -p $(RECORDS)
 	-$(SIGNOFF) sim records/perlog_records.toml noise --corner slow_cold --samples 10 -j 4 --out $(RECORDS)/dr_seeds > $(RECORDS)/dr_seeds.log 2>&1
 	{ echo "# make dr_seeds: noise bench, slow_cold, 10 fixed-seed samples, loops extracted (generated)"; \

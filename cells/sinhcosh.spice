@@ -1,5 +1,5 @@
 * Sinh/cosh stage
-.subckt sinhcosh vdd vss vbp vbn vcp s4 id iin ioutp ioutn bstp bstn
+.subckt sinhcosh vdd vss vbp vbn vcp s4 vc id iin ioutp ioutn bstp bstn
 
 * bias reference for the degenerated Ir sources
 * 0.1 V across 3.3 Mohm at IP: gm R about 3, so each source's own noise is
@@ -219,6 +219,8 @@ xq24_64 cp b23 s4 vss npn13G2 Nx=1 selft=0
 * 1.5 Mohm degeneration: 45 mV at rest, 0.19 V at the 127 nA peak of I+ or
 * I-, which leaves Q22 and Q24 0.2 V of VCE at 1.2 V; each device's noise
 * power falls about 2.5 times. W/L = 4 gives back about 50 mV of VSG.
+* At 1.2 V, 0 C, slow Mm2 falls behind its diode from 190 nA, under the
+* clamp level; 1.0 Mohm covered it, but the op at slow_cold then failed
 * cm: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz
 xmm0 cm cm smm0 vdd sg13_lv_pmos w=16u l=4u
 xrmm0 vdd smm0 vss rhigh w=0.5u l=92u b=5
@@ -370,6 +372,70 @@ xq26_62 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_63 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_64 iin b23 s4 vss npn13G2 Nx=1 selft=0
 
+* clamps: I+ and I- held at 8 IP. A 16-unit copy (I/4) meets two IP units;
+* the excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
+* the output copies stay bounded where a feedback copy falls behind its diode
+* (W1). Both thresholds are npn copies against vbp units, so the halves
+* clip alike. Below the threshold the IP units sit in triode and Mco and
+* Mcpo near VSG = 0: at ff 70 C Mco leaks about 0.2 nA onto C at rest and
+* the Qco copies of Mcpo's leak take nearly as much off it (l=4u; l=2u
+* leaked twice as much)
+* I- sense: a 16-unit copy of Q22 (I-/4)
+xqcm_01 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_02 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_03 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_04 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_05 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_06 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_07 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_08 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_09 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_10 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_11 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_12 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_13 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_14 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_15 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_16 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xmcm1 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcm2 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcd clm clm vdd vdd sg13_lv_pmos w=1u l=4u
+* times eight: the excess gain sets how far I+ and I- pass their threshold
+* at 1 uA in; at times four the halves differed by 7% (slow_cold)
+xmco vc clm vdd vdd sg13_lv_pmos w=1u l=4u m=8
+* I+ sense: a 16-unit copy of Q24 (I+/4)
+xqcp_01 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_02 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_03 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_04 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_05 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_06 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_07 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_08 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_09 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_10 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_11 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_12 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_13 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_14 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_15 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_16 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xmcp1 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcp2 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
+xmcpd clp clp vdd vdd sg13_lv_pmos w=1u l=4u
+xmcpo clq clp vdd vdd sg13_lv_pmos w=1u l=4u
+* npn diode and copies: with no excess clq floats near 0.3 V, so the copies
+* draw pA from C
+xqcq clq clq vss vss npn13G2 Nx=1 selft=0
+xqco_1 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_2 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_3 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_4 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_5 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_6 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_7 vc clq vss vss npn13G2 Nx=1 selft=0
+xqco_8 vc clq vss vss npn13G2 Nx=1 selft=0
+
 * slew boost sense: Id/4, from quarter copies of the mirrors with four times
 * their degeneration, so that the copy follows the mirrors at every current;
 * small gates keep the signal mirrors' trough pole (R9)
@@ -398,4 +464,7 @@ cw2 b23 vss 5f
 cw3 cm vss 5f
 cw4 cp vss 5f
 cw5 nb vss 5f
+cw8 clm vss 5f
+cw9 clp vss 5f
+cw10 clq vss 5f
 .ends sinhcosh
