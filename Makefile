@@ -1,7 +1,7 @@
 # PERLOG: make sim (the filter at the typical corner), make test (what CI runs)
 SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
-LEAVES  := signoff/split_loop.toml signoff/div_loop.toml
+LEAVES  := signoff/split_loop.toml signoff/div_loop.toml signoff/sinh_loop.toml
 
 .PHONY: sim test pytest signoff pending crossings layout leaves model plots application datasheet dr_seeds clean
 
@@ -28,7 +28,7 @@ pending:
 crossings:
 	$(SIGNOFF) run -j 3 crossings/perlog_crossings.toml
 
-# The drawn leaves, split_loop and div_loop, as GDS for sign-off (never committed)
+# The drawn leaves, split_loop, div_loop and sinh_loop, as GDS for sign-off (never committed)
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) -m perlog.layout --out build/gds
@@ -38,12 +38,12 @@ layout:
 # the kit's default selft=1 gave every unit a thermal node, on which the
 # whole circuit's op failed at fast_hot (PERLOG design failures, "Self-heating
 # in the extracted leaves").
-LEAF_CELLS := split_loop div_loop
+LEAF_CELLS := split_loop div_loop sinh_loop
 leaves: layout
 	mkdir -p build/leaves
 	for c in $(LEAF_CELLS); do \
 	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
-	  python3 -m perlog.extracted build/extracted/$$c.spice build/leaves/$$c.spice || exit 1; \
+	  python3 -m perlog.extracted build/extracted/$$c.spice build/leaves/$$c.spice --schematic cells/$$c.spice || exit 1; \
 	done
 
 # Long records from the model, once, outside CI (doc/records.md). A run that

@@ -33,8 +33,8 @@ end
 
 * sweep 70 mV each way from the rest (I+ and I- from 2 to 500 nA), each half
 * from an op at the rest: an op 80 mV under it failed to converge at slow_cold
-save @q.xdut.xsc.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xq22_01.qnpn13g2[ic]
-save @q.xdut.xsc.xq26_01.qnpn13g2[ic] @q.xdut.xsc.xq25_01.qnpn13g2[ic]
+save @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
+save @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic]
 save @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]
 save @n.xdut.xsc.xmp1.nsg13_lv_pmos[ids] @n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]
 save i(vmp) i(vmn) i(vdd) i(vhold) v(xdut.vbp) v(xdut.xsc.cp) v(xdut.xsc.cm) v(xdut.id)
@@ -48,15 +48,15 @@ dc vhold $v_rest $hi 0.5m
 set up_plot = $curplot
 foreach sweep $down_plot $up_plot
   setplot $sweep
-  let iplus = 64 * @q.xdut.xsc.xq24_01.qnpn13g2[ic]
+  let iplus = 64 * @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic]
   let points = 0
   let points = length(iplus)
   if points < 141
     echo "error: dc sweep stopped after $&points points; no figure"
     quit 1
   end
-  let iminus = 64 * @q.xdut.xsc.xq22_01.qnpn13g2[ic]
-  let iplus_fb = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic]
+  let iminus = 64 * @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
+  let iplus_fb = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
   let iminus_fb = @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
   let iplus_id = @n.xdut.xsc.xmp1.nsg13_lv_pmos[ids]
   let iminus_id = @n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]

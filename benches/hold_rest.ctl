@@ -10,7 +10,7 @@
 * Out: shell variable v_rest (V), -1 when the steps did not settle within 1 uV.
 .control
 set v_rest = -1
-save @q.xdut.xsc.xq26_01.qnpn13g2[ic] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] v(xdut.vcp) v(xdut.s4) v(vdd)
+save @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids] v(xdut.vcp) v(xdut.s4) v(vdd)
 let hr_vs = @vdd[dc]
 let hr_it = @vitset[dc]
 let hr_ac = @iac[acmag]
@@ -31,7 +31,7 @@ while hr_k < 20
     alter vhold dc = $&hr_v
     op
   end
-  let hr_p = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic]
+  let hr_p = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
   let hr_m = @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
   if hr_p <= 0
     break

@@ -12,8 +12,8 @@ source benches/fc_search.ctl
 if $fc_ok = 1
   alter vitset dc = $itune_set
   save v(nout) @n.xdut.xsc.xmb4.nsg13_lv_pmos[ids] @q.xdut.xdiv.xq16a.qnpn13g2[ic]
-  save @q.xdut.xsc.xq22_01.qnpn13g2[ic] @q.xdut.xsc.xq25_01.qnpn13g2[ic]
-  save @q.xdut.xsc.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xq26_01.qnpn13g2[ic]
+  save @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic]
+  save @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic] @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic]
   save @n.xdut.xsc.xmm0.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]
   save @n.xdut.xsc.xmp0.nsg13_lv_pmos[ids] @n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]
   save @n.xdut.xsc.xmp1.nsg13_lv_pmos[ids] @n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]
@@ -35,12 +35,12 @@ if $fc_ok = 1
   echo "q16_min_na = $&q16_min"
 
   * each copy of I+ and I- against its diode at the 240 nA peaks (W1, X4)
-  let iminus = 64 * @q.xdut.xsc.xq22_01.qnpn13g2[ic]
-  let iplus = 64 * @q.xdut.xsc.xq24_01.qnpn13g2[ic]
-  let minus_out = 64 * @q.xdut.xsc.xq25_01.qnpn13g2[ic] / iminus
+  let iminus = 64 * @q.xdut.xsc.xloop.xq22_01.qnpn13g2[ic]
+  let iplus = 64 * @q.xdut.xsc.xloop.xq24_01.qnpn13g2[ic]
+  let minus_out = 64 * @q.xdut.xsc.xloop.xq25_01.qnpn13g2[ic] / iminus
   let minus_fb = abs(@n.xdut.xsc.xmm2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmm0.nsg13_lv_pmos[ids])
   let minus_id = abs(@n.xdut.xsc.xmm1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmm0.nsg13_lv_pmos[ids])
-  let plus_fb = 64 * @q.xdut.xsc.xq26_01.qnpn13g2[ic] / iplus
+  let plus_fb = 64 * @q.xdut.xsc.xloop.xq26_01.qnpn13g2[ic] / iplus
   let plus_out = abs(@n.xdut.xsc.xmp2.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmp0.nsg13_lv_pmos[ids])
   let plus_id = abs(@n.xdut.xsc.xmp1.nsg13_lv_pmos[ids]) / abs(@n.xdut.xsc.xmp0.nsg13_lv_pmos[ids])
   * read each ratio where its diode's current first rises through 99% of its peak

@@ -24,6 +24,13 @@ EMITTER_Y = 0.0
 STRIP_HALF = 0.78
 PAD_HALF = 0.78
 
+# npn13G2 with Nx=8 (the kit's PCell): three unit columns wide, emitters 1.85 um
+# apart, the collector strip wider and higher than the unit's
+WIDE_NX = 8
+WIDE_COLUMNS = 3
+WIDE_COLLECTOR_Y = 1.24
+WIDE_REACH = (-0.78, 13.73)
+
 # wires and vias
 VIA = 0.19
 WIRE = 0.24
@@ -33,6 +40,12 @@ TRACK_SPAN = 2.4
 BUS = 0.4
 BUS_PITCH = 0.8
 BUS_GAP = 1.2
+
+# sparse wiring (leaves with a "tracks" order)
+GRID = 0.01
+SPARSE_BUS_PITCH = 2.0
+BUS_END = 0.5
+LABEL_INSET = 0.2
 
 # Placement tables, drawn as seen from above (first string is the top row).
 # Every array is point-symmetric about the centre, so each device's centroid
@@ -88,7 +101,102 @@ DIV_LOOP = {
     ],
 }
 
-LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP}
+# Q21 and Q23 (A and B, Nx=8) fill three-column slots at the ends, Q21
+# outside; the 64-unit copies fill the 16 columns between, each pair
+# interleaved column by column (Q22 with Q25, Q24 with Q26), and the dummies
+# take the outer columns, collectors on S4. Every column holds 16 units, so
+# every device has the same share of units on the array's top and bottom
+# edges. The wiring is sparse: a column carries a Metal3 track only for the
+# nets that meet it there, and each track runs from its lowest terminal up to
+# its own bus, which spans only the columns it serves. "reach" gives, for c,
+# b and e of a unit, the column (from its own first one) where the terminal
+# meets its track: Q22 and Q24 take their bases and emitters from the track
+# of their pair's column, so cm and cp run alone in their columns. The right
+# half is wired as the mirror image of the left, and "tracks" orders a
+# column's tracks from the array's edge toward its centre line.
+SINH_LOOP = {
+    "ports": ["ioutn", "vcp", "cm", "s4", "cp", "vss", "iin", "r4", "b23"],
+    "tracks": ["r4", "b23", "vss", "vcp", "s4", "cm", "cp", "ioutn", "iin"],
+    "devices": {
+        "A": ("Q21", "r4", "r4", "s4"),
+        "B": ("Q23", "b23", "b23", "vcp"),
+        "M": ("Q22", "cm", "r4", "vcp"),
+        "N": ("Q25", "ioutn", "r4", "vcp"),
+        "P": ("Q24", "cp", "b23", "s4"),
+        "F": ("Q26", "iin", "b23", "s4"),
+        "D": ("dummy", "s4", "vss", "vss"),
+    },
+    "wide": {"A": (0, 0, 1), "B": (2, 2, 1)},
+    "reach": {"M": (0, 1, 1), "P": (0, 1, 1)},
+    "rows": [
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
+    ],
+}
+
+LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP, "sinh_loop": SINH_LOOP}
+
+
+def units(leaf):
+    """Each unit of the table as (row, column, letter, width in columns)."""
+    wide = leaf.get("wide", {})
+    for row_index, row in enumerate(leaf["rows"]):
+        column = 0
+        while column < len(row):
+            letter = row[column]
+            width = WIDE_COLUMNS if letter in wide else 1
+            if row[column:column + width] != letter * width:
+                raise ValueError(f"row {row_index}: unit {letter} at column {column} is cut short")
+            yield row_index, column, letter, width
+            column += width
+
+
+def mirrored(leaf, column):
+    """True for a column in the right half of the array."""
+    return 2 * column > len(leaf["rows"][0]) - 1
+
+
+def terminals(leaf, column, letter, width):
+    """Each terminal of a unit as (net, column of its track)."""
+    nets = leaf["devices"][letter][1:]
+    offsets = leaf.get("wide", {}).get(letter) or leaf.get("reach", {}).get(letter, (0, 0, 0))
+    if mirrored(leaf, column):
+        offsets = [width - 1 - offset for offset in offsets]
+    return [(net, column + offset) for net, offset in zip(nets, offsets)]
+
+
+def wide_unit(layout):
+    # Draw the kit's Nx=8 PCell and keep a static copy of it
+    kit = os.path.join(KIT, "libs.tech/klayout/python")
+    for path in (kit, os.path.join(kit, "pycell4klayout-api/source/python")):
+        if path not in sys.path:
+            sys.path.append(path)
+    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    scratch = db.Layout()
+    scratch.dbu = layout.dbu
+    pcell = scratch.create_cell("npn13G2", "SG13_dev", {"Nx": WIDE_NX})
+    cell = layout.create_cell(f"npn13G2_nx{WIDE_NX}")
+    cell.copy_tree(pcell)
+    return cell
+
+
+def snap(x):
+    # Keep via centres on 10 nm, so that their edges land on the 5 nm grid
+    return round(x / GRID) * GRID
 
 
 def box(cell, layer, x0, y0, x1, y1):
@@ -121,43 +229,93 @@ def draw(name, leaf):
     unit.copy_tree(kit.cell("npn13G2"))
     tap = layout.create_cell("ptap1")
     tap.copy_tree(kit.cell("ptap1"))
+    wide = wide_unit(layout) if leaf.get("wide") else None
 
     ports = leaf["ports"]
     rows = leaf["rows"]
     columns = len(rows[0])
-    step = 2 * TRACK_SPAN / (len(ports) - 1)
-    track = {net: -TRACK_SPAN + i * step for i, net in enumerate(ports)}
+    sparse = "tracks" in leaf
+    array_top = (len(rows) - 1) * PITCH_Y + UNIT_TOP
+    pitch = SPARSE_BUS_PITCH if sparse else BUS_PITCH
+    bus_y = {net: array_top + BUS_GAP + i * pitch for i, net in enumerate(ports)}
+
+    # Spread each column's tracks over the column, or give every port a track
+    # at the same place in every column
+    if sparse:
+        used = [set() for _ in range(columns)]
+        for _row, column, letter, width in units(leaf):
+            for net, where in terminals(leaf, column, letter, width):
+                used[where].add(net)
+        track = []
+        for column in range(columns):
+            order = leaf["tracks"][::-1] if mirrored(leaf, column) else leaf["tracks"]
+            nets = [net for net in order if net in used[column]]
+            step = PITCH_X / max(len(nets), 1)
+            track.append({net: snap(-PITCH_X / 2 + (i + 0.5) * step) for i, net in enumerate(nets)})
+    else:
+        step = 2 * TRACK_SPAN / (len(ports) - 1)
+        track = [{net: -TRACK_SPAN + i * step for i, net in enumerate(ports)}] * columns
 
     # Place the units, one instance each, and strap c, b, e to their tracks
     count = {}
-    for row_index, row in enumerate(rows):
+    lowest = {}
+    for row_index, column, letter, width in units(leaf):
         y = (len(rows) - 1 - row_index) * PITCH_Y
-        for column, letter in enumerate(row):
-            x = column * PITCH_X
-            device, collector, base, emitter = leaf["devices"][letter]
-            count[device] = count.get(device, 0) + 1
-            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, y)))
-            for net, strip_y in ((collector, COLLECTOR_Y), (base, BASE_Y)):
-                via_x = max(-STRIP_HALF, min(STRIP_HALF, track[net]))
-                via(top, layers[VIA1], x + via_x, y + strip_y)
-                strap(top, layers, x + via_x, x + track[net], y + strip_y)
-            pad_x = max(-PAD_HALF, min(PAD_HALF, track[emitter]))
-            strap(top, layers, x + pad_x, x + track[emitter], y + EMITTER_Y)
+        x = column * PITCH_X
+        device = leaf["devices"][letter][0]
+        count[device] = count.get(device, 0) + 1
+        if width > 1:
+            cell, collector_y, reach = wide, WIDE_COLLECTOR_Y, WIDE_REACH
+        else:
+            cell, collector_y, reach = unit, COLLECTOR_Y, (-STRIP_HALF, STRIP_HALF)
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        (collector, c_at), (base, b_at), (emitter, e_at) = terminals(leaf, column, letter, width)
+        for net, where, strip_y in ((collector, c_at, collector_y), (base, b_at, BASE_Y)):
+            to_x = where * PITCH_X + track[where][net]
+            via_x = max(x + reach[0], min(x + reach[1], to_x))
+            via(top, layers[VIA1], via_x, y + strip_y)
+            strap(top, layers, via_x, to_x, y + strip_y)
+        to_x = e_at * PITCH_X + track[e_at][emitter]
+        pad_x = max(x + reach[0], min(x + reach[1], to_x))
+        strap(top, layers, pad_x, to_x, y + EMITTER_Y)
+        for net, where, strip_y in ((collector, c_at, collector_y), (base, b_at, BASE_Y),
+                                    (emitter, e_at, EMITTER_Y)):
+            key = (where, net)
+            lowest[key] = min(lowest.get(key, y + strip_y), y + strip_y)
 
-    # Run one M2 bus a net above the array, joined to each column's M3 track
-    array_top = (len(rows) - 1) * PITCH_Y + UNIT_TOP
-    bus_y = {net: array_top + BUS_GAP + i * BUS_PITCH for i, net in enumerate(ports)}
-    left = UNIT_LEFT
-    right = (columns - 1) * PITCH_X + UNIT_RIGHT
-    top_edge = bus_y[ports[-1]] + BUS
-    for net in ports:
-        box(top, layers[METAL2], left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
-        top.shapes(layers[METAL2_LABEL]).insert(
-            db.DText(net, db.DTrans(left + 0.5, bus_y[net])))
-        for column in range(columns):
-            x = column * PITCH_X + track[net]
-            box(top, layers[METAL3], x - WIRE / 2, UNIT_BOTTOM, x + WIRE / 2, top_edge)
+    if sparse:
+        # Run each track from its lowest terminal up to its net's M2 bus
+        reach = {}
+        for (column, net), bottom in sorted(lowest.items()):
+            x = column * PITCH_X + track[column][net]
+            box(top, layers[METAL3], x - WIRE / 2, bottom - ENDCAP, x + WIRE / 2, bus_y[net] + ENDCAP)
             via(top, layers[VIA2], x, bus_y[net])
+            low, high = reach.get(net, (x, x))
+            reach[net] = (min(low, x), max(high, x))
+
+        # Draw each bus over the columns it serves, the vss bus over all for the taps
+        low, high = reach["vss"]
+        reach["vss"] = (min(low, 0.0), max(high, (columns - 1) * PITCH_X))
+        for net in ports:
+            low, high = reach[net]
+            width = BUS if net == "vss" else WIRE
+            left, right = low - BUS_END, high + BUS_END
+            box(top, layers[METAL2], left, bus_y[net] - width / 2, right, bus_y[net] + width / 2)
+            top.shapes(layers[METAL2_LABEL]).insert(
+                db.DText(net, db.DTrans(left + LABEL_INSET, bus_y[net])))
+    else:
+        # Run one M2 bus a net above the array, joined to each column's M3 track
+        left = UNIT_LEFT
+        right = (columns - 1) * PITCH_X + UNIT_RIGHT
+        top_edge = bus_y[ports[-1]] + BUS
+        for net in ports:
+            box(top, layers[METAL2], left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
+            top.shapes(layers[METAL2_LABEL]).insert(
+                db.DText(net, db.DTrans(left + 0.5, bus_y[net])))
+            for column in range(columns):
+                x = column * PITCH_X + track[column][net]
+                box(top, layers[METAL3], x - WIRE / 2, UNIT_BOTTOM, x + WIRE / 2, top_edge)
+                via(top, layers[VIA2], x, bus_y[net])
 
     # Tie the substrate under the vss bus, one ptap1 a column
     tap_centre = tap.dbbox().center()
@@ -197,17 +355,16 @@ def render(gds, leaf, png):
     names = {}
     for letter, (device, *_nets) in leaf["devices"].items():
         names.setdefault(device, []).append(letter)
-    palette = [0xf1948a, 0x85c1e9, 0x82e0aa, 0xf7dc6f, 0xbb8fce, 0xd5d8dc]
+    palette = [0xf1948a, 0x85c1e9, 0x82e0aa, 0xf7dc6f, 0xbb8fce, 0xd5d8dc, 0xe59866]
     legend = layout.layer(1100, 0)
     for index, (device, letters) in enumerate(names.items()):
         shade = layout.layer(1000 + index, 0)
-        for row_index, row in enumerate(rows):
-            y = (len(rows) - 1 - row_index) * PITCH_Y
-            for column, letter in enumerate(row):
-                if letter in letters:
-                    x = column * PITCH_X
-                    box(top, shade, x + UNIT_LEFT + 0.3, y + UNIT_BOTTOM + 0.3,
-                        x + UNIT_RIGHT - 0.3, y + UNIT_TOP - 0.3)
+        for row_index, column, letter, width in units(leaf):
+            if letter in letters:
+                x = column * PITCH_X
+                y = (len(rows) - 1 - row_index) * PITCH_Y
+                box(top, shade, x + UNIT_LEFT + 0.3, y + UNIT_BOTTOM + 0.3,
+                    x + (width - 1) * PITCH_X + UNIT_RIGHT - 0.3, y + UNIT_TOP - 0.3)
         x = index * 2 * PITCH_X
         y = UNIT_BOTTOM - 5.0
         box(top, shade, x - 1.5, y - 1.5, x + 1.5, y + 1.5)

@@ -190,7 +190,7 @@ def test_markers_must_be_there_once(document):
 def test_project_configuration_and_datasheet():
     corners, rows, layouts = load_config("signoff/perlog.toml", ROOT)
     assert list(corners) == ["tt", "slow_cold", "fast_hot"]
-    assert sorted(layouts) == ["div_loop", "split_loop"]
+    assert sorted(layouts) == ["div_loop", "sinh_loop", "split_loop"]
     names = [row["name"] for row in rows]
     assert "dynamic_range" in names and "boost_signal" in names
     text = (ROOT / "doc" / "datasheet.md").read_text()

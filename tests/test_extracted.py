@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from perlog.extracted import main, without_self_heating  # noqa: E402
+from perlog.extracted import main, with_schematic_names, without_self_heating  # noqa: E402
 
 MAGIC = """* leaf, extracted by Magic
 .subckt leaf c b e vss
@@ -59,3 +59,39 @@ def test_command_line(tmp_path):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+
+
+SCHEMATIC = """* leaf
+.subckt leaf c b e vss
+xqa_01 c b e vss npn13G2 Nx=1 selft=0
+xqa_02 c b e vss npn13G2 Nx=1 selft=0
+xqb_01 c b e vss npn13G2 Nx=8 selft=0
+.ends leaf
+"""
+
+DRAWN = """.subckt leaf c b e vss
+X0 c b e vss npn13g2 nx=1
+X1 C B E VSS npn13g2 nx=8
+X2 c b e vss npn13g2 nx=1
+Cw0 c b 1.2e-15
+.ends
+"""
+
+
+def test_drawn_units_take_schematic_names():
+    text = with_schematic_names(DRAWN, SCHEMATIC)
+    names = [line.split()[0] for line in text.splitlines() if "npn13g2" in line]
+    print(names)
+    assert names == ["xqa_01", "xqb_01", "xqa_02"]
+    assert "Cw0 c b 1.2e-15" in text
+
+
+def test_a_drawn_unit_on_other_nets_fails():
+    with pytest.raises(ValueError):
+        with_schematic_names(DRAWN.replace("X2 c b e", "X2 c e b"), SCHEMATIC)
+
+
+def test_a_schematic_unit_not_drawn_fails():
+    drawn = DRAWN.replace("X2 c b e vss npn13g2 nx=1\n", "")
+    with pytest.raises(ValueError):
+        with_schematic_names(drawn, SCHEMATIC)

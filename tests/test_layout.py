@@ -10,14 +10,16 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from perlog.layout import LEAVES, main  # noqa: E402
+from perlog.layout import LEAVES, WIDE_NX, main, units  # noqa: E402
 
 
 def schematic_units(cell):
-    """Unit count of each device (xq4_01 counts for Q4) in the leaf's netlist."""
+    """Unit count and Nx of each device (xq4_01 counts for Q4) in the leaf's netlist."""
     text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    names = re.findall(r"^x(q\w+?)_\d+\s.*npn13G2", text, re.M | re.I)
-    return Counter(name.upper() for name in names)
+    found = re.findall(r"^x(q\w+?)_\d+\s.*npn13G2\s+Nx=(\d+)", text, re.M | re.I)
+    count = Counter(name.upper() for name, _nx in found)
+    nx = {name.upper(): int(value) for name, value in found}
+    return count, nx
 
 
 @pytest.fixture(scope="module")
@@ -31,13 +33,17 @@ def gds(tmp_path_factory):
 def test_tables_match_schematic(cell):
     leaf = LEAVES[cell]
     drawn = Counter()
+    nx = {}
     for row in leaf["rows"]:
         assert len(row) == len(leaf["rows"][0])
-        for letter in row:
-            drawn[leaf["devices"][letter][0].upper()] += 1
+    for _row, _column, letter, width in units(leaf):
+        device = leaf["devices"][letter][0].upper()
+        drawn[device] += 1
+        nx[device] = WIDE_NX if width > 1 else 1
     # Name the dummies as the schematic does (xqd_01)
     drawn["QD"] = drawn.pop("DUMMY", 0)
-    assert drawn == schematic_units(cell)
+    nx["QD"] = nx.pop("DUMMY", 1)
+    assert (drawn, nx) == schematic_units(cell)
 
 
 @pytest.mark.parametrize("cell", sorted(LEAVES))
@@ -54,10 +60,12 @@ def test_gds_units_and_ports(cell, gds):
     top = layout.top_cell()
     assert top.name == cell
 
-    # Count the unit instances, dummies included
+    # Count the unit instances, dummies and Nx=8 units included
     leaf = LEAVES[cell]
-    units = sum(1 for inst in top.each_inst() if inst.cell.name == "npn13G2")
-    assert units == sum(len(row) for row in leaf["rows"])
+    placed = Counter(inst.cell.name for inst in top.each_inst() if inst.cell.name.startswith("npn13G2"))
+    table = Counter("npn13G2" if width == 1 else f"npn13G2_nx{WIDE_NX}"
+                    for *_place, width in units(leaf))
+    assert placed == table
 
     # Check that each port has one label, on Metal2 of its bus
     metal2 = db.Region(top.begin_shapes_rec(layout.find_layer(10, 0)))
