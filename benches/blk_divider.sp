@@ -11,6 +11,7 @@ perlog divider block bench: C's current against the input, and the node lags at 
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 isig 0 ns dc 0
 vhold xdut.vc 0 dc 0.8 pwl(0 0.8 1 0.8)

@@ -9,6 +9,7 @@ perlog noise block bench: each device's noise at the output and into C, with C h
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 vhold xdut.vc 0 dc 0.8 pwl(0 0.8 1 0.8)

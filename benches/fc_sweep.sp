@@ -2,6 +2,7 @@ perlog fc_sweep: fc against ITUNE
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

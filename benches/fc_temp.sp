@@ -2,6 +2,7 @@ perlog fc_temp: fc against temperature at the 1.6 kHz setting
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

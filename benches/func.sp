@@ -12,6 +12,7 @@ perlog func: the whole circuit as a low-pass at fc 1.6 kHz (rows function_tt, fu
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 * signal: rest to 1 ms, +10 nA from 1 to 2 ms (10 us edges), tones from 2 ms
 bsig 0 ns i = 10n*min(max((time-1m)/10u,0),1)*min(max((2m-time)/10u,0),1) + (time>2m)*(50n*sin(2*pi*200*(time-2m)) + 50n*sin(2*pi*4000*(time-2m)))

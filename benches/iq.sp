@@ -4,6 +4,7 @@ perlog iq: quiescent supply current at fc 1.6 kHz (row quiescent_current)
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

@@ -9,6 +9,7 @@ perlog loops: phase margin of each local loop (rows loop_splitter, loop_divider,
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 ilgp1 iin xdut.xsplit.b5 dc 0 ac 0

@@ -5,6 +5,7 @@ perlog model THD: the thd bench's 120 nA tone, for the model's comparison (row m
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = (time>2m)*120n*sin(2*pi*1000*(time-2m))
 .control

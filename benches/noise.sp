@@ -12,6 +12,7 @@ perlog noise: dynamic range at fc 1.6 kHz (rows dynamic_range, dynamic_range_str
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = (time>2m)*120n*sin(2*pi*1000*(time-2m))
 .control

@@ -2,6 +2,7 @@ perlog noise_spectrum: output noise density at fc 1.6 kHz, 10 Hz to 100 kHz
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

@@ -6,6 +6,7 @@ perlog overload: 1 kHz at 240 nA, 480 nA and 1 uA peak, fc 1.6 kHz, then a 10 nA
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = (time>1m)*(time<16m)*(240n + 240n*(time>6m) + 520n*(time>11m))*sin(2*pi*1000*(time-1m))
 + + 10n*min(max((time-19m)/1u,0),1)

@@ -5,6 +5,7 @@ perlog restart: 10 ms supply ramp and a brown-out to 0.3 V, ITUNE 0, each run en
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 10n*v(nstp)
 vstp nstp 0 dc 0 pwl(0 0 1 0)

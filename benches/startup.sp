@@ -6,6 +6,7 @@ perlog startup: power-up, enable, overload and C from VDD, ITUNE 0, each run end
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = -350n*v(novl) + 10n*v(nstp)
 * overload gate for run 3, 0 V elsewhere

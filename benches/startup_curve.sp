@@ -2,6 +2,7 @@ perlog startup_curve: supply current and output after a 10 us supply ramp
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .ic v(xdut.vc) = 0

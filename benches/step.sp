@@ -6,6 +6,7 @@ perlog step: 20 nA step, 4 kHz THD and excess phase at the 8 kHz setting (rows s
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 20n*min(max((time-1.5m)/1u,0),1)*min(max((2m-time)/1u,0),1)
 ithd 0 ns dc 0 sin(0 0 4k 0)

@@ -5,6 +5,7 @@ perlog tempco: fc at the 1.6 kHz setting over temperature (row fc_temperature)
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

@@ -4,6 +4,7 @@ perlog thd: THD at 1 kHz, fc 1.6 kHz, 120 and 240 nA peak (rows thd, thd_240n_st
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = (time>2m)*(120n + 120n*(time>8m))*sin(2*pi*1000*(time-2m))
 .control

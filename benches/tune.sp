@@ -4,6 +4,7 @@ perlog tune: fc at the ends of the control range (rows tune_low, tune_high)
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

@@ -4,6 +4,7 @@ perlog tune_floor: fc at ITUNE 0 alone (row tune_low_mismatch)
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

@@ -4,6 +4,7 @@ perlog tune_top: fc at ITUNE 100 nA alone (row tune_high_mismatch)
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 0
 .control

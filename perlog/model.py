@@ -655,7 +655,7 @@ def fit_lags(params, lags, gain_rest):
 # the command bench: block decks, the fit, the transistors' THD
 # ---------------------------------------------------------------------------
 
-LEAVES = ("ptat", "split_loop", "div_loop", "integrator", "sinhcosh")
+LEAVES = ("ptat", "split_loop", "div_loop", "integrator", "sinh_loop")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # the drawn loops' benches write no raw file of their own: the model adds one
