@@ -32,6 +32,25 @@ set n_ok = 0
 foreach it 0 100e-9
   alter vitset dc = $it
   source benches/op_check.ctl
+
+  * retry a failed op up to twice, after a reset, 0.1 nA further inside the
+  * range each time: at slow_cold ngspice's op at 100 nA and at 99.8 nA fell
+  * to its transient op, on which the .ac reads wrong, where 99.9 nA converged
+  set n_try = 0
+  while $op_ok = 0
+    if $n_try = 2
+      break
+    end
+    let nt = $n_try + 1
+    set n_try = "$&nt"
+    let it_in = $it + (50e-9 - $it) * 2e-3 * $n_try
+    set it_try = "$&it_in"
+    echo "loops: the op at ITUNE $it A failed its check; retried at $it_try A after a reset"
+    reset
+    alter iac acmag = 0
+    alter vitset dc = $it_try
+    source benches/op_check.ctl
+  end
   if $op_ok = 1
     let rv = v(nref) / 1e-6
     set lg_r = "$&rv"

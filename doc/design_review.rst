@@ -7,8 +7,9 @@ to V8), of the review of the second circuit's plan (D1 onwards), of the
 review of the second landing (W1 to W8), of the review of the order for
 the bounded core (X1 to X5) and of the review of the bounded core's plan
 and cells (Y1 to Y5), the faults that the records runs found in the
-benches (Z1 to Z4), and the review of the clamps on the second circuit (K1
-to K7). Each row
+benches (Z1 to Z4), the review of the clamps on the second circuit (K1
+to K7), and the findings of the clamps' landing and the sinh_loop leaf (L1
+and L2). Each row
 gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures name their run: "schematic" means the
 leaf blocks simulated from their SPICE netlists with estimated wire loads,
@@ -448,3 +449,23 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The whole sign-off run did run them and lost every small-signal
        figure at fast_hot; the clamps were taken back.
      - the whole sign-off run (CI).
+   * - L1
+     - The extracted leaves ran with the kit's self-heating: Magic's netlist
+       gives each npn13G2 unit nx only, so selft=1 added a thermal node to
+       each of about 800 units. The clamps' ops at fast_hot failed on it,
+       and the thd bench's ops took 4 to 8 minutes each with the extracted
+       sinh_loop.
+     - serious
+     - `make leaves` writes each extracted leaf with selft=0 on its units,
+       as the schematics set it, and names each unit as the schematic does
+       (perlog.extracted). An Nx=1 unit at 1 uA and 1.4 V heats by 16 mK.
+     - tests/test_extracted.py; loops and overload benches at slow_cold and
+       fast_hot.
+   * - L2
+     - While the sinh/cosh stage was a listed cell, the whole circuit took
+       its sub-cell sinh_loop from the schematic, though perlog.toml gave
+       the leaf's extraction.
+     - moderate
+     - The stage is a level that every deck includes, as the splitter and
+       the divider are, so the leaf is listed on its own.
+     - the runs' cells.spice names "sinh_loop, extracted by the project".

@@ -152,7 +152,7 @@ NMOS leakage that fed the In node at fast_hot in the first circuit. The
 boost's current at rest and at 120 nA peak is held at most 0.1 nA (row
 boost_signal).
 
-## Bounds at overload and at every start (not in the landed cells)
+## Bounds at overload and at every start
 
 In the second circuit the output copy of I- (Q25, an npn13G2 array on the
 I- loop's base and emitter) followed I- without bound, while the feedback
@@ -162,14 +162,14 @@ opened and C ran down, so 480 nA in gave -6.3 uA out (W1). The I+ side was
 the other way round: its feedback copy (Q26) is an npn13G2 array, its output
 copy (Mp2) a PMOS mirror, so it clipped gracefully.
 
-The clamped circuit below bounds both halves with clamps on C. It was
-built on the landed cells and met the overload rows at every corner, but in
-the whole sign-off run its ops at fast_hot needed ngspice's transient op,
-and the noise, tune, loops and model benches gave no figure there (design
-failures, The clamps lost the op at fast_hot). The landed cells are
-therefore still the second circuit's, and the output's negative half still
-runs away at overload (W1). The clamped cells are in the history of main
-(sinh/cosh stage at commit 149b45d).
+Clamps on C now bound both halves. They met the overload rows at every
+corner (overload bench, loops extracted): overload_gain 0.875 at tt, 0.999
+at slow_cold and 0.845 at fast_hot, balance 1.1%, 3.7% and 2.3%. The tt
+figures are from a run with all three leaves extracted (`signoff sim` on
+d44e529), the others from one with the sinh/cosh stage still schematic
+(065f1d7). A first landing of the clamps lost its small-signal figures at
+fast_hot, because the extracted leaves then ran with the kit's self-heating
+(design failures, The clamps lost the op at fast_hot).
 
 - I+ and I- are each held at 8 IP (240 nA at tt). A 16-unit copy in the
   loop (I/4) meets two IP units. The excess, times eight, charges C (I-
@@ -396,3 +396,29 @@ quarter of the gate area won back about half of that. The c15a node, which
 the extracted div_loop wiring already doubles, is therefore the first node
 to make faster for W2, and the Iout1 mirror's noise (the largest
 degenerated share) can only fall with it.
+
+## The sinh/cosh arrays (sinh_loop)
+
+The translinear arrays of the sinh/cosh stage are the third drawn leaf,
+sinh_loop (201 x 131 um, 26352 um2, 352 npn13G2 units). It contains the two
+loop diodes Q21 and Q23 (32 units of Nx=8 each, in three-column slots at the
+array's ends) and the four 64-unit copies: Q22 and Q25 (I- and its output
+copy) and Q24 and Q26 (I+ and its feedback copy). Each pair is interleaved
+column by column, and the array is point-symmetric about its centre, so
+every device has its centroid there. The outer columns hold 32 dummies with
+their collectors on S4. The clamps' 16-unit sense copies stay in the
+schematic stage, because they follow the clamp's design and not the array's.
+
+The leaf is wired sparsely. A column carries a Metal3 track only for the
+nets that meet it there, and each track runs from its lowest terminal to its
+own bus. The high-impedance nets stay within their 0.1 pF budget (Magic's
+extraction, `make leaves`): cm 67 fF, cp 66 fF and iin 58 fF. The
+low-impedance nets carry the rest (vss 551 fF, s4 333 fF, vcp 300 fF, r4
+270 fF, b23 266 fF).
+
+The leaf's own sign-off (SIGNOFF PASS) runs blk_sinh_loop, which holds
+4 Ir = 120 nA in each loop diode and sweeps V'C - S4. Its row sinh_law is
+the larger of the product law's error (the largest |I+ I- / Ir^2 - 1|) and
+each copy's error against its pair, where I+ and I- lie from 3 to 300 nA.
+It read 2.50% at worst (slow_cold) against 5%, and from 0.51% upward at
+the other corners (`signoff run` on d44e529).

@@ -595,8 +595,16 @@ run that showed them (bench, corner, schematic).
   finish within its 30 minutes (still in its fc search, after five ops), so
   it gave no THD. With sinh_loop from its schematic it gave 0.56% at 120 nA
   and 0.88% at 240 nA peak in about 6 minutes (signoff sim, same day).
-- State: open. The layout cannot set selft. The leaf's own bench is not
-  affected (blk_sinh_loop, three corners, about 12 s each).
+- Fix: the layout cannot set selft, so `make leaves` adds selft=0 to each
+  unit of the extracted netlists that the whole circuit simulates
+  (perlog.extracted, which also gives each unit its schematic name). The
+  thd bench at tt with all three leaves extracted then finished in about
+  6 minutes and gave 1.23% at 120 nA and 1.75% at 240 nA peak (`signoff
+  sim` on d44e529).
+- A second cause hid behind the first. While the sinh/cosh stage was a
+  listed cell, signoff took its sub-cell sinh_loop from the schematic, so
+  the runs on 746d1aa still simulated the schematic leaf. The stage is now
+  a level that each deck includes, as the splitter and the divider are.
 
 ## The start mute's control made the op fail
 - Seen: with the supply sense (two NMOS copies of VR's diode against IP)
@@ -745,11 +753,22 @@ run that showed them (bench, corner, schematic).
   no figure. The loops bench at fast_hot failed the same way on the clamps
   without the bypass capacitors, and gave figures on the bypass capacitors
   without the clamps (68.4, 64.6 and 69.4 degrees).
-- Cause: the clamps' op at fast_hot, not found. No bench had been run at
-  fast_hot on the clamps except the overload bench, whose transient does
-  not stand on a small-signal analysis.
-- State: taken back. The landed cells keep the second circuit's sinh/cosh
-  stage, and the overload rows stand in signoff/pending again.
+- Cause: the extracted leaves' self-heating. Magic's netlist gives each
+  npn13G2 unit nx only, so the kit's default selft=1 added a thermal node to
+  each of about 800 units, where the schematics set selft=0. With the
+  clamps' extra loop at fast_hot, ngspice's op no longer found that
+  solution. No bench had been run at fast_hot on the clamps except the
+  overload bench, whose transient does not stand on a small-signal analysis.
+- Fix: `make leaves` writes each extracted leaf with selft=0 on its units
+  (perlog.extracted), and perlog.toml simulates those netlists. An Nx=1
+  unit (rth 11 kK/W) at 1 uA and 1.4 V heats by 16 mK, so nothing of the
+  design is lost. The clamps landed again on 065f1d7.
+- Result: the loops bench gave 68.4, 64.6 and 69.6 degrees at fast_hot and
+  59.5, 63.1 and 62.3 at slow_cold (splitter, divider, buffer). The
+  overload bench gave overload_gain 0.999 and 0.845, clip 1.13 and 1.22,
+  balance 3.7% and 2.3% at slow_cold and fast_hot (both benches with
+  split_loop and div_loop extracted, sinh/cosh stage from its schematic,
+  `signoff sim` on 065f1d7).
 
 ## The I- mirror at 1.0 Mohm (W1, review of the clamps)
 - Seen: with the clamps, overload_gain read 0.994 at slow_cold (overload
@@ -841,3 +860,25 @@ run that showed them (bench, corner, schematic).
   converges, so the stepping path of W4 may be the rest of the reason.
 - Fix: PLUS on vdd and MINUS on s8 and s9. The op converges by dynamic gmin
   stepping at both ITUNE settings (op deck and loops bench, tt).
+
+## The loops bench's op at slow_cold with sinh_loop extracted (W4)
+- Seen: with all three leaves extracted, the loops bench at slow_cold gave
+  no figure. At ITUNE 100 nA ngspice's op failed dynamic gmin, true gmin
+  and source stepping and fell to its transient op, whose 10 Hz gain read
+  -50.1 dB, so op_check refused it (`signoff sim` on d44e529). The same
+  circuit with the schematic leaf had converged.
+- Tried, on a copy of the run's deck (op at ITUNE 100 nA alone): 500
+  iterations, Sparse in place of KLU, 100 gmin and source steps, and gmin
+  at 2e-14 and 5e-14 all failed. gmin at 1e-13 and 1e-12 converged, as did
+  a 1e10 or 1e12 ohm resistor from the clamp's clq node to VSS, but 1e9,
+  1e11 and 1e13 ohm did not, and gmin at 1e-12 failed at 99.8 nA. The op
+  converged at 99.9 nA and failed at 99.8 nA. Whether the op converges
+  therefore turns on the path of ngspice's stepping, not on one node.
+- Fix: the loops bench retries a failed op up to twice, after a reset,
+  0.1 nA further inside the tuning range each time, as the fc search
+  and tune_point do. The bench then gave 58.8, 63.1 and 56.6 degrees at
+  slow_cold (splitter, divider, buffer; loops bench, three leaves
+  extracted, `signoff sim`).
+- The buffer's margin fell from 62.3 to 56.6 degrees when sinh_loop was
+  extracted. The leaf puts 300 fF of wiring on V'C and 333 fF on S4, the
+  buffers' outputs, where the schematic had 5 fF estimates.
