@@ -207,16 +207,15 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        I- output copy (npn13G2) had no bound; every start clicked at 2.5 to
        8.5 uA.
      - serious
-     - Two designs built, neither landed. The third circuit (clamps at 8 IP
-       onto C, the I- mirror at 0.75 Mohm, Id from npn13G2 copies, a start
-       mute) lost its op at slow_cold and fast_hot. The clamps alone on the
-       second circuit's mirrors and Id copies met the overload rows at
-       every corner (overload_gain 0.875, 0.994 and 0.846, balance 0.9%,
-       3.7% and 2.4% at tt, slow_cold and fast_hot, overload bench) but
-       lost every small-signal figure at fast_hot in the whole sign-off run
-       (PERLOG design failures, "The clamps lost the op at fast_hot"). The
-       landed cells are the second circuit's; the new rows stand in
-       signoff/pending at attempt 2 of 3.
+     - Clamps on C at 8 IP, on the second circuit's mirrors and Id
+       copies, landed with the leaves simulated without self-heating (L1):
+       overload_gain 0.875, 0.999 and 0.845, balance 1.1%, 3.7% and 2.3% at
+       tt, slow_cold and fast_hot (overload bench; tt with three leaves
+       extracted on d44e529, the other corners on 065f1d7 and again with
+       three leaves on d44e529: 0.999 and 0.845). The start clicks are open
+       (start_click, restart_click in signoff/pending). An earlier third
+       circuit (the I- mirror at 0.75 Mohm, Id from npn13G2 copies, a start
+       mute) lost its op at slow_cold and fast_hot and was not landed.
      - overload bench (overload_gain, overload_clip, overload_balance,
        overload_step), startup bench (start_click, start_step), restart
        bench (restart_step, restart_click); the thd bench prints each copy
@@ -256,7 +255,11 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        transient op reads wrong even on one npn13G2 stage. The loops bench's
        op_check now also requires the filter's 10 Hz gain (Z4), and the
        noise_spectrum and blk_noise benches check their .noise's gain or
-       supply. Open for the bounded core and the clamps.
+       supply. With the clamps and three leaves extracted the loops
+       bench's op at slow_cold, ITUNE 100 nA, fell to the transient op
+       again; it now retries twice after a reset, 0.1 nA further inside the
+       range, as the fc search does (PERLOG design failures, "The loops
+       bench's op at slow_cold with sinh_loop extracted").
      - records/dead_state.sp (records configuration); op_check in every
        small-signal bench, with the 10 Hz gain in the loops bench; the dead
        check in the fc search and tune_point; the .noise checks of the
@@ -395,8 +398,9 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - serious
      - The I- mirror at 1.0 Mohm covered the clamp level (0.907 at
        slow_cold) but lost the loops bench's op at slow_cold (PERLOG design
-       failures, "The I- mirror at 1.0 Mohm"). Open with the clamps, which
-       are not landed.
+       failures, "The I- mirror at 1.0 Mohm"). Open: the landed clamps keep
+       1.5 Mohm and read 0.999 at slow_cold (overload bench, three leaves
+       extracted), inside the row by 0.1%.
      - overload bench at every corner; the thd bench's copy prints.
    * - K2
      - At fast_hot the clamp's Mco leaks about 0.23 nA onto C at rest,
@@ -422,9 +426,11 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        current, about 30 to 45 degrees by hand at the clamp's onset. No
        bench probes it.
      - moderate
-     - Not built: a probe of the clamp loop in the loops bench, with its
-       own row, comes with the clamps when they land. No latch was found:
-       C from 0 V, C at VDD and EN rising all ended live.
+     - Not built: the clamps landed without a probe of the clamp loop,
+       which is off at rest, where the loops bench runs. No latch and no
+       ringing was found in the runs that drive it: C from 0 V, C at VDD, EN
+       rising and the 480 nA and 1 uA overloads all ended live and
+       stepped +10 nA within 1 nA.
      - startup bench (start_step, precharged_rest); the loop probe is open.
    * - K5
      - The halves clip alike in threshold; the balance (0.9% to 3.7%)
