@@ -41,9 +41,10 @@ The datasheet, with pins, operating conditions, characteristics, typical
 curves, application circuits and layout, is `doc/datasheet.md`.
 
 Blocks, one subcircuit a file in `cells/`: `ptat`, `splitter` with its leaf
-`split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh`, and
-the top `perlog` (pins VDD VSS EN ITUNE IIN VCM IOUTP IOUTN). The two leaves
-are drawn by `perlog/layout.py` (pictures in `doc/`). The plan, with its noise,
+`split_loop`, `divider` with its leaf `div_loop`, `integrator`, `sinhcosh`
+with its leaf `sinh_loop`, and the top `perlog` (pins VDD VSS EN ITUNE IIN
+VCM IOUTP IOUTN). The three leaves are drawn by `perlog/layout.py`
+(pictures in `doc/`). The plan, with its noise,
 offset and headroom budgets, is `doc/design.md`.
 
 ## Results
@@ -116,12 +117,10 @@ the whole circuit, the I+ mirror's Id copy at half width (cosh_departure, a
 figure of the model), and a Q4 unit's emitter on X in split_loop (LVS). All
 four are caught in that run.
 
-Two bounded designs of the sinh/cosh stage were built and simulated but
-are not in the landed cells. The bounded core (clamps at 8 IP, Id from
-npn13G2 copies, a start mute) lost ngspice's op at slow_cold and fast_hot.
-The clamps alone on the landed mirrors met the overload rows at every
-corner, but lost every small-signal figure at fast_hot in the whole
-sign-off run (`doc/failures.md`). The rewired leaves are not landed either.
+The sinh/cosh stage holds I+ and I- with clamps on C at 8 IP, so the output
+clips at overload on both halves instead of running away on the negative
+half. The start is not muted yet (rows start_click and restart_click in
+`signoff/pending`).
 
 The review findings and their state are in `doc/design_review.rst`, each
 design failure with its cause and fix in `doc/failures.md`, and the runs at
@@ -136,7 +135,10 @@ come with the machine):
     bash setup.sh && make sim     # the filter at the typical corner: prints its function, tuning and supply figures
     bash setup.sh && make test    # what CI runs: pytest, the layout, then signoff run on every configuration in signoff/, then the open list
 
-`make layout` writes the leaves' GDS to `build/gds/` (never committed). The
+`make layout` writes the leaves' GDS to `build/gds/` (never committed), and
+`make leaves` writes their extracted netlists to `build/leaves/`, with
+selft=0 on each npn13G2 unit as the schematics set it, for the whole
+circuit's benches. The
 following targets run outside CI and record their results in `doc/`:
 
 | target | what it runs | result |
@@ -170,10 +172,11 @@ it is not a sign-off.
                 tune_point.ctl, hold_rest.ctl
                 (control fragments); blk_* block benches
     perlog/     measure.py (raw files in, figures out), layout.py (the drawn leaves),
-                model.py (the model and its bench), records.py and plots.py (make model,
+                extracted.py (the leaves' extracted netlists), model.py (the model and its bench), records.py and plots.py (make model,
                 make plots), datasheet.py (the characteristics table)
     records/    the record and application configurations and their decks (outside CI)
-    signoff/    perlog.toml, split_loop.toml, div_loop.toml, their locked limits, pending
+    signoff/    perlog.toml, split_loop.toml, div_loop.toml, sinh_loop.toml, their locked
+                limits, pending
     crossings/  the crossings configuration (outside CI)
     tests/      pytest; cases/ (inputs written here), faults/ (deliberate test-bug patches)
     doc/        datasheet.md, design.md, design_review.rst, failures.md, crossings.md,
