@@ -172,8 +172,9 @@ it is not a sign-off.
                 tune_point.ctl, hold_rest.ctl
                 (control fragments); blk_* block benches
     perlog/     measure.py (raw files in, figures out), layout.py (the drawn leaves),
-                extracted.py (the leaves' extracted netlists), model.py (the model and its bench), records.py and plots.py (make model,
-                make plots), datasheet.py (the characteristics table)
+                extracted.py (the leaves' extracted netlists), model.py (the model
+                and its bench), records.py and plots.py (make model, make plots),
+                datasheet.py (the characteristics table)
     records/    the record and application configurations and their decks (outside CI)
     signoff/    perlog.toml, split_loop.toml, div_loop.toml, sinh_loop.toml, their locked
                 limits, pending
