@@ -22,9 +22,9 @@ the bias. At 120 nA peak the output devices, which rest at 30 nA, swing from
 signal.
 
 Every figure on this page names the run that it comes from (bench, corner and
-netlist). "Extracted loops" means that the two drawn translinear loops,
-split_loop and div_loop, are simulated from their extracted layout and the
-other blocks from their schematics. "Model" means the Python model of the
+netlist). "Extracted loops" means that the drawn translinear leaves
+(split_loop and div_loop, and sinh_loop from commit d44e529 on) are simulated
+from their extracted layout and the other blocks from their schematics. "Model" means the Python model of the
 filter.
 
 ## Pins
