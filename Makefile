@@ -58,9 +58,11 @@ model: leaves
 	python3 -m perlog.records --runs $(RECORDS) --out doc/records.md --data $(RECORDS)/records.json
 
 # The datasheet's curves in doc/: the model's from the last make model, the
-# transistors' from the record decks (records/perlog_records.toml)
+# transistors' from the record decks (records/perlog_records.toml), and the
+# supply-current table printed for the datasheet
+CURVES := fc_sweep startup_curve overload curves_1k6 curves_8k
 plots: leaves
-	-$(SIGNOFF) sim records/perlog_records.toml fc_sweep startup_curve --corner tt,slow_cold,fast_hot -j 2 --out $(RECORDS)/curves
+	-$(SIGNOFF) sim records/perlog_records.toml $(CURVES) --corner tt,slow_cold,fast_hot -j 2 --out $(RECORDS)/curves
 	-$(SIGNOFF) sim records/perlog_records.toml fc_temp --corner tt --out $(RECORDS)/fc_temp
 	python3 -m perlog.plots --data $(RECORDS)/records.json --runs $(RECORDS) --out doc
 

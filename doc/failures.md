@@ -841,3 +841,13 @@ run that showed them (bench, corner, schematic).
   converges, so the stepping path of W4 may be the rest of the reason.
 - Fix: PLUS on vdd and MINUS on s8 and s9. The op converges by dynamic gmin
   stepping at both ITUNE settings (op deck and loops bench, tt).
+
+## The curves decks lost their settling time after the first transient
+- Seen: curves_1k6 at tt, first run: ngspice's "vector tau is not available"
+  at every frequency, so each point settled for one period in place of ten
+  time constants, and signoff voided the run.
+- Cause: `let` makes a vector in the current plot, and each `tran` makes a
+  new current plot, so the filter's time constant set before the loop was
+  gone from the first transient on.
+- Fix: the decks keep it in a shell variable (`set tau = "$&tauv"`), as
+  fc_search.ctl keeps its state, and every point then settles as written.
