@@ -882,3 +882,13 @@ run that showed them (bench, corner, schematic).
 - The buffer's margin fell from 62.3 to 56.6 degrees when sinh_loop was
   extracted. The leaf puts 300 fF of wiring on V'C and 333 fF on S4, the
   buffers' outputs, where the schematic had 5 fF estimates.
+
+## The curves decks lost their settling time after the first transient
+- Seen: curves_1k6 at tt, first run: ngspice's "vector tau is not available"
+  at every frequency, so each point settled for one period in place of ten
+  time constants, and signoff voided the run.
+- Cause: `let` makes a vector in the current plot, and each `tran` makes a
+  new current plot, so the filter's time constant set before the loop was
+  gone from the first transient on.
+- Fix: the decks keep it in a shell variable (`set tau = "$&tauv"`), as
+  fc_search.ctl keeps its state, and every point then settles as written.
