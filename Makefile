@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
 LEAVES  := signoff/split_loop.toml signoff/div_loop.toml signoff/sinh_loop.toml
 
-.PHONY: sim test pytest signoff pending crossings layout leaves model plots application datasheet dr_seeds clean
+.PHONY: sim test pytest signoff pending crossings layout leaves wiring model plots application datasheet dr_seeds clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -11,13 +11,14 @@ sim:
 	$(SIGNOFF) sim $(CONFIG) tune --corner tt
 	$(SIGNOFF) sim $(CONFIG) iq --corner tt
 
-# What CI runs: the measurement code's tests, the layout, the whole sign-off, the open list.
+# What CI runs: the measurement code's tests, the layout, the leaves' wiring
+# budgets, the whole sign-off, the open list.
 test: pytest layout signoff pending
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: leaves
+signoff: wiring
 	for c in $(LEAVES) $(CONFIG); do $(SIGNOFF) run $$c || exit 1; done
 
 pending:
@@ -45,6 +46,11 @@ leaves: layout
 	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
 	  python3 -m perlog.extracted build/extracted/$$c.spice build/leaves/$$c.spice --schematic cells/$$c.spice || exit 1; \
 	done
+
+# Each high-impedance net's extracted wiring against its budget in
+# perlog/layout.py; fails when one is over
+wiring: leaves
+	python3 -m perlog.layout --budget $(foreach c,$(LEAF_CELLS),build/leaves/$(c).spice)
 
 # Long records from the model, once, outside CI (doc/records.md). A run that
 # fails does not stop make: perlog.records writes it down as a failed record

@@ -13,12 +13,12 @@ xmrn vbd vbn vss vss sg13_lv_nmos w=2u l=10u
 * source's are a quarter of the power at Ir
 xm21 r4 vbd s21 vdd sg13_lv_pmos w=4u l=20u m=4
 xr21 vdd s21 vss rhigh w=0.5u l=152u b=1
-* r4: 1.26 pF, pole 590 kHz at Q21's 120 nA, which does not fall
+* r4: 1.26 pF, pole 590 kHz at Q21's 120 nA, which does not fall (1.53 pF extracted)
 
 * I+ loop, as the I- loop with V'C and S4 exchanged
 xm23 b23 vbd s23 vdd sg13_lv_pmos w=4u l=20u m=4
 xr23 vdd s23 vss rhigh w=0.5u l=152u b=1
-* b23: 1.26 pF, pole 590 kHz at Q23's 120 nA, which does not fall
+* b23: 1.26 pF, pole 590 kHz at Q23's 120 nA, which does not fall (1.53 pF extracted)
 
 * translinear arrays: Q21 and Q23 (loop diodes), Q22 and Q24 (I- and I+),
 * Q25 (output copy of I-) and Q26 (feedback copy of I+)
@@ -30,7 +30,7 @@ xloop r4 b23 vcp s4 cm cp iin ioutn vss sinh_loop
 * power falls about 2.5 times. W/L = 4 gives back about 50 mV of VSG.
 * At 1.2 V, 0 C, slow Mm2 falls behind its diode from 190 nA, under the
 * clamp level; 1.0 Mohm covered it, but the op at slow_cold then failed
-* cm: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz
+* cm: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz (0.77 pF, 32 kHz extracted)
 xmm0 cm cm smm0 vdd sg13_lv_pmos w=16u l=4u
 xrmm0 vdd smm0 vss rhigh w=0.5u l=92u b=5
 xmm1 id cm smm1 vdd sg13_lv_pmos w=16u l=4u
@@ -39,7 +39,7 @@ xmm2 iin cm smm2 vdd sg13_lv_pmos w=16u l=4u
 xrmm2 vdd smm2 vss rhigh w=0.5u l=92u b=5
 
 * I+ mirror: Id share and IOUTP (I+ sourced to the next stage)
-* cp: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz
+* cp: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz (0.77 pF, 32 kHz extracted)
 xmp0 cp cp smp0 vdd sg13_lv_pmos w=16u l=4u
 xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
 xmp1 id cp smp1 vdd sg13_lv_pmos w=16u l=4u
@@ -133,10 +133,10 @@ xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmb3 nbp nbp vdd vdd sg13_lv_pmos w=0.5u l=10u
 xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=10u
 
-* wire load estimate: 5 fF a net until drawn (r4, b23, cm and cp are
-* wired in the sinh_loop leaf)
-cw5 nb vss 5f
-cw8 clm vss 5f
-cw9 clp vss 5f
-cw10 clq vss 5f
+* wire load estimate until drawn: the 0.1 pF wiring budget on each
+* high-impedance net (r4, b23, cm and cp are wired in the sinh_loop leaf)
+cw5 nb vss 100f
+cw8 clm vss 100f
+cw9 clp vss 100f
+cw10 clq vss 100f
 .ends sinhcosh

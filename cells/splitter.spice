@@ -5,7 +5,7 @@ xmq1 p vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmq3 q vbp vdd vdd sg13_lv_pmos w=2u l=10u
 * Q5: nullor follower, two units at about 1.4 Iq
 * iin: 0.34 pF on chip, pole 126 kHz at the 7 nA trough of I1. Extracted
-* 0.55 pF, 79 kHz, under R9's 100 kHz. The host's 2 pF takes it to 18 kHz
+* 0.46 pF (both leaves), 92 kHz, under R9's 100 kHz. The host's 2 pF takes it to 18 kHz
 xq5a vdd b5 x vss npn13G2 Nx=1 selft=0
 xq5b vdd b5 x vss npn13G2 Nx=1 selft=0
 * loop probe: 10 kohm rppd (38 squares) in Q5's base lead, the point where the
@@ -22,7 +22,7 @@ xmt3 x vbn vss vss sg13_lv_nmos w=2u l=10u
 * W*L = 64 um2 for flicker and about 1% sigma a pair; 1 Mohm degeneration
 * (30 mV at Iq) halves each device's noise power. Its four gates put the
 * trough's pole under R9's 100 kHz: the thd bench checks it
-* c2: 0.84 pF, pole 31 kHz at the 7 nA trough (1.02 pF, 26 kHz extracted)
+* c2: 0.84 pF, pole 31 kHz at the 7 nA trough (0.85 pF, 31 kHz extracted)
 xm8 c2 c2 s8 vdd sg13_lv_pmos w=8u l=8u
 xr8 vdd s8 vss rhigh w=0.5u l=92u b=3
 xm9 iin c2 s9 vdd sg13_lv_pmos w=8u l=8u
@@ -41,7 +41,7 @@ xr11 vdd s11 vss rhigh w=0.5u l=92u b=3
 xcb8 vdd s8 cap_cmim w=64u l=64u
 xcb9 vdd s9 cap_cmim w=37u l=37u
 * return mirror (NMOS): sinks the I2 copy from X, so Q5 stays at 2 Iq
-* n6: 0.12 pF, pole 280 kHz at the 7 nA trough
+* n6: 0.12 pF and its 0.1 pF wire load, pole 150 kHz at the 7 nA trough
 xm6 n6 n6 vss vss sg13_lv_nmos w=2u l=10u
 xm7 x n6 vss vss sg13_lv_nmos w=2u l=10u
 * VCM replica of the input node's rest, S - VT ln 4 + VBE(Q5): five units at
@@ -57,9 +57,10 @@ xqv_5 vcm vcm s vss npn13G2 Nx=1 selft=0
 * its impedance cancels in the loops, its level keeps X and the divider's X off ground
 xms s s vss vss sg13_lv_nmos w=1.5u l=10u
 xloop p q c2 iin x s vss split_loop
-* wire load estimate: 5 fF a net until drawn
+* wire load estimate until drawn: the 0.1 pF wiring budget on the
+* high-impedance nets, 5 fF on S and on iin's hops between the drawn leaves
 cw1 iin vss 5f
-cw2 n6 vss 5f
+cw2 n6 vss 100f
 cw3 s vss 5f
-cw4 vcm vss 5f
+cw4 vcm vss 100f
 .ends splitter

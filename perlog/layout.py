@@ -1,6 +1,7 @@
 # PERLOG leaf layouts
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -36,23 +37,31 @@ VIA = 0.19
 WIRE = 0.24
 ENDCAP = 0.145
 STRAP_MIN = 0.7
-TRACK_SPAN = 2.4
-BUS = 0.4
-BUS_PITCH = 0.8
-BUS_GAP = 1.2
-
-# sparse wiring (leaves with a "tracks" order)
 GRID = 0.01
-SPARSE_BUS_PITCH = 2.0
+BUS = 0.4
+BUS_PITCH = 2.0
+BUS_GAP = 1.2
 BUS_END = 0.5
 LABEL_INSET = 0.2
 
 # Placement tables, drawn as seen from above (first string is the top row).
 # Every array is point-symmetric about the centre, so each device's centroid
-# sits there. Row ends and corners hold dummies (D, collector on S), and every
+# sits there. The outer columns and the corners hold dummies (D, collector on
+# S), in split_loop also the ends of the three centre columns, and every
 # unit has the same orientation, so each half of a matched pair is wired alike.
+#
+# The wiring is sparse: a column carries a Metal3 track only for the nets
+# that meet it there, and each track runs from its lowest terminal up to its
+# own Metal2 bus, which spans only the columns it serves. Each device
+# therefore keeps to its own columns, so that a high-impedance net runs in
+# few columns beside two or three tracks, not seven or nine (W2). "tracks"
+# orders a column's tracks from the array's edge toward its centre line, and
+# the right half is wired as the mirror image of the left; "ports" orders the
+# buses upward from the array. Both put a low-impedance net between two
+# high-impedance ones where they can.
 SPLIT_LOOP = {
-    "ports": ["p", "q", "c2", "c4", "x", "s", "vss"],
+    "ports": ["c4", "s", "q", "vss", "x", "c2", "p"],
+    "tracks": ["c4", "s", "q", "vss", "x", "c2", "p"],
     "devices": {
         "A": ("Q4", "c4", "q", "s"),
         "B": ("Q3", "q", "q", "x"),
@@ -61,22 +70,23 @@ SPLIT_LOOP = {
         "D": ("dummy", "s", "vss", "vss"),
     },
     "rows": [
-        "DDDAAAAAAADDD",
-        "DDAAAAAAAAADD",
+        "DDDAADDDAADDD",
         "DAAAABBBAAAAD",
-        "DAAABBCBBAAAD",
-        "DDAABCECBAADD",
-        "DAAABBCBBAAAD",
         "DAAAABBBAAAAD",
-        "DDAAAAAAAAADD",
-        "DDDAAAAAAADDD",
+        "DAAAABCBAAAAD",
+        "DAAAACECAAAAD",
+        "DAAAABCBAAAAD",
+        "DAAAABBBAAAAD",
+        "DAAAABBBAAAAD",
+        "DDDAADDDAADDD",
     ],
 }
 
 # Q12/Q14 (fc) are a checkerboard in the centre; Q15a, Q13b and Q15b
-# (the two offset pairs) take turns round it.
+# (the two offset pairs) take turns column by column round it.
 DIV_LOOP = {
-    "ports": ["d", "c12", "q", "bb", "c15a", "vc", "x", "s", "vss"],
+    "ports": ["d", "c12", "s", "c15a", "x", "q", "bb", "vc", "vss"],
+    "tracks": ["d", "c12", "s", "c15a", "x", "q", "bb", "vc", "vss"],
     "devices": {
         "J": ("Q14", "d", "c12", "s"),
         "K": ("Q12", "c12", "c12", "x"),
@@ -86,18 +96,18 @@ DIV_LOOP = {
         "D": ("dummy", "s", "vss", "vss"),
     },
     "rows": [
-        "DDDFGHFGHFGHFGHFGDDD",
-        "DGHFGHFGHFGHFGHFGHFD",
-        "DHFGHFGHFGHFGHFGHFGD",
-        "DFGHFGHFGHFGHFGHFGHD",
-        "DGHFGHFGJKJKHFGHFGHD",
-        "DHFGHFGHKJKJFGHFGHFD",
-        "DFHGFHGFJKJKHGFHGFHD",
-        "DHGFHGFHKJKJGFHGFHGD",
-        "DHGFHGFHGFHGFHGFHGFD",
-        "DGFHGFHGFHGFHGFHGFHD",
-        "DFHGFHGFHGFHGFHGFHGD",
-        "DDDGFHGFHGFHGFHGFDDD",
+        "DDDFHGFHFHHFHFGHFDDD",
+        "DGGFHGFHFHHFHFGHFGGD",
+        "DGGFHGFHFHHFHFGHFGGD",
+        "DGGFHGFHFHHFHFGHFGGD",
+        "DGGFHGFHJKJKHFGHFGGD",
+        "DGGFHGFHKJKJHFGHFGGD",
+        "DGGFHGFHJKJKHFGHFGGD",
+        "DGGFHGFHKJKJHFGHFGGD",
+        "DGGFHGFHFHHFHFGHFGGD",
+        "DGGFHGFHFHHFHFGHFGGD",
+        "DGGFHGFHFHHFHFGHFGGD",
+        "DDDFHGFHFHHFHFGHFDDD",
     ],
 }
 
@@ -106,14 +116,10 @@ DIV_LOOP = {
 # interleaved column by column (Q22 with Q25, Q24 with Q26), and the dummies
 # take the outer columns, collectors on S4. Every column holds 16 units, so
 # every device has the same share of units on the array's top and bottom
-# edges. The wiring is sparse: a column carries a Metal3 track only for the
-# nets that meet it there, and each track runs from its lowest terminal up to
-# its own bus, which spans only the columns it serves. "reach" gives, for c,
-# b and e of a unit, the column (from its own first one) where the terminal
-# meets its track: Q22 and Q24 take their bases and emitters from the track
-# of their pair's column, so cm and cp run alone in their columns. The right
-# half is wired as the mirror image of the left, and "tracks" orders a
-# column's tracks from the array's edge toward its centre line.
+# edges. "reach" gives, for c, b and e of a unit, the column (from its own
+# first one) where the terminal meets its track: Q22 and Q24 take their bases
+# and emitters from the track of their pair's column, so cm and cp run alone
+# in their columns.
 SINH_LOOP = {
     "ports": ["ioutn", "vcp", "cm", "s4", "cp", "vss", "iin", "r4", "b23"],
     "tracks": ["r4", "b23", "vss", "vcp", "s4", "cm", "cp", "ioutn", "iin"],
@@ -149,6 +155,21 @@ SINH_LOOP = {
 }
 
 LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP, "sinh_loop": SINH_LOOP}
+
+# Wiring budgets of the high-impedance nets (F, every coupling counted). Each
+# is also the net's wire load in the schematic levels while it is not drawn.
+# bb gets 0.18 pF: it reaches all 128 Q13b and Q15b units, which fill 12 of
+# the 20 columns, so about 1 mm of Metal3 track takes 70 fF to the substrate
+# alone and its column neighbours add the rest.
+BUDGETS = {
+    "split_loop": {"c2": 0.1e-12, "c4": 0.1e-12},
+    "div_loop": {"c15a": 0.1e-12, "c12": 0.1e-12, "bb": 0.18e-12},
+    "sinh_loop": {"cm": 0.1e-12, "cp": 0.1e-12, "iin": 0.1e-12},
+}
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*")
 
 
 def units(leaf):
@@ -234,27 +255,20 @@ def draw(name, leaf):
     ports = leaf["ports"]
     rows = leaf["rows"]
     columns = len(rows[0])
-    sparse = "tracks" in leaf
     array_top = (len(rows) - 1) * PITCH_Y + UNIT_TOP
-    pitch = SPARSE_BUS_PITCH if sparse else BUS_PITCH
-    bus_y = {net: array_top + BUS_GAP + i * pitch for i, net in enumerate(ports)}
+    bus_y = {net: array_top + BUS_GAP + i * BUS_PITCH for i, net in enumerate(ports)}
 
-    # Spread each column's tracks over the column, or give every port a track
-    # at the same place in every column
-    if sparse:
-        used = [set() for _ in range(columns)]
-        for _row, column, letter, width in units(leaf):
-            for net, where in terminals(leaf, column, letter, width):
-                used[where].add(net)
-        track = []
-        for column in range(columns):
-            order = leaf["tracks"][::-1] if mirrored(leaf, column) else leaf["tracks"]
-            nets = [net for net in order if net in used[column]]
-            step = PITCH_X / max(len(nets), 1)
-            track.append({net: snap(-PITCH_X / 2 + (i + 0.5) * step) for i, net in enumerate(nets)})
-    else:
-        step = 2 * TRACK_SPAN / (len(ports) - 1)
-        track = [{net: -TRACK_SPAN + i * step for i, net in enumerate(ports)}] * columns
+    # Spread each column's tracks over the column
+    used = [set() for _ in range(columns)]
+    for _row, column, letter, width in units(leaf):
+        for net, where in terminals(leaf, column, letter, width):
+            used[where].add(net)
+    track = []
+    for column in range(columns):
+        order = leaf["tracks"][::-1] if mirrored(leaf, column) else leaf["tracks"]
+        nets = [net for net in order if net in used[column]]
+        step = PITCH_X / max(len(nets), 1)
+        track.append({net: snap(-PITCH_X / 2 + (i + 0.5) * step) for i, net in enumerate(nets)})
 
     # Place the units, one instance each, and strap c, b, e to their tracks
     count = {}
@@ -283,39 +297,25 @@ def draw(name, leaf):
             key = (where, net)
             lowest[key] = min(lowest.get(key, y + strip_y), y + strip_y)
 
-    if sparse:
-        # Run each track from its lowest terminal up to its net's M2 bus
-        reach = {}
-        for (column, net), bottom in sorted(lowest.items()):
-            x = column * PITCH_X + track[column][net]
-            box(top, layers[METAL3], x - WIRE / 2, bottom - ENDCAP, x + WIRE / 2, bus_y[net] + ENDCAP)
-            via(top, layers[VIA2], x, bus_y[net])
-            low, high = reach.get(net, (x, x))
-            reach[net] = (min(low, x), max(high, x))
+    # Run each track from its lowest terminal up to its net's M2 bus
+    reach = {}
+    for (column, net), bottom in sorted(lowest.items()):
+        x = column * PITCH_X + track[column][net]
+        box(top, layers[METAL3], x - WIRE / 2, bottom - ENDCAP, x + WIRE / 2, bus_y[net] + ENDCAP)
+        via(top, layers[VIA2], x, bus_y[net])
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
 
-        # Draw each bus over the columns it serves, the vss bus over all for the taps
-        low, high = reach["vss"]
-        reach["vss"] = (min(low, 0.0), max(high, (columns - 1) * PITCH_X))
-        for net in ports:
-            low, high = reach[net]
-            width = BUS if net == "vss" else WIRE
-            left, right = low - BUS_END, high + BUS_END
-            box(top, layers[METAL2], left, bus_y[net] - width / 2, right, bus_y[net] + width / 2)
-            top.shapes(layers[METAL2_LABEL]).insert(
-                db.DText(net, db.DTrans(left + LABEL_INSET, bus_y[net])))
-    else:
-        # Run one M2 bus a net above the array, joined to each column's M3 track
-        left = UNIT_LEFT
-        right = (columns - 1) * PITCH_X + UNIT_RIGHT
-        top_edge = bus_y[ports[-1]] + BUS
-        for net in ports:
-            box(top, layers[METAL2], left, bus_y[net] - BUS / 2, right, bus_y[net] + BUS / 2)
-            top.shapes(layers[METAL2_LABEL]).insert(
-                db.DText(net, db.DTrans(left + 0.5, bus_y[net])))
-            for column in range(columns):
-                x = column * PITCH_X + track[column][net]
-                box(top, layers[METAL3], x - WIRE / 2, UNIT_BOTTOM, x + WIRE / 2, top_edge)
-                via(top, layers[VIA2], x, bus_y[net])
+    # Draw each bus over the columns it serves, the vss bus over all for the taps
+    low, high = reach["vss"]
+    reach["vss"] = (min(low, 0.0), max(high, (columns - 1) * PITCH_X))
+    for net in ports:
+        low, high = reach[net]
+        width = BUS if net == "vss" else WIRE
+        left, right = low - BUS_END, high + BUS_END
+        box(top, layers[METAL2], left, bus_y[net] - width / 2, right, bus_y[net] + width / 2)
+        top.shapes(layers[METAL2_LABEL]).insert(
+            db.DText(net, db.DTrans(left + LABEL_INSET, bus_y[net])))
 
     # Tie the substrate under the vss bus, one ptap1 a column
     tap_centre = tap.dbbox().center()
@@ -381,12 +381,72 @@ def render(gds, leaf, png):
     view.save_image(png, 900, 600)
 
 
+def spice_value(text):
+    match = VALUE.fullmatch(text.lower())
+    if not match:
+        raise ValueError(f"not a value: {text}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def wiring(path):
+    """Cell name and each net's capacitance summed over every capacitor on it."""
+    cell, total = None, {}
+    with open(path) as netlist:
+        for number, line in enumerate(netlist, 1):
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            head = fields[0].lower()
+            if head == ".subckt":
+                if cell is not None or len(fields) < 2:
+                    raise ValueError(f"{path}:{number}: one .subckt a netlist")
+                cell = fields[1]
+                total = {net: 0.0 for net in fields[2:]}
+            elif head.startswith("c"):
+                if cell is None or len(fields) < 4:
+                    raise ValueError(f"{path}:{number}: capacitor outside a .subckt or short of fields")
+                value = spice_value(fields[3])
+                for net in fields[1:3]:
+                    total[net] = total.get(net, 0.0) + value
+    if cell is None:
+        raise ValueError(f"{path}: no .subckt")
+    return cell, total
+
+
+def check_budgets(paths, budgets=BUDGETS):
+    """Print each budgeted net's wiring; 1 if one is over or a netlist is unreadable."""
+    failed = False
+    for path in paths:
+        try:
+            cell, total = wiring(path)
+            budget = budgets[cell]
+        except (OSError, ValueError, KeyError) as error:
+            print(f"FAIL  {path}: cannot read its wiring ({error!r})")
+            failed = True
+            continue
+        for net, limit in budget.items():
+            if net not in total:
+                print(f"FAIL  {cell}.{net}: not in {path}")
+                failed = True
+                continue
+            over = total[net] > limit
+            failed |= over
+            verdict = "FAIL" if over else "ok"
+            print(f"{verdict:5} {cell}.{net}: {total[net] * 1e15:6.1f} fF, "
+                  f"budget {limit * 1e15:.0f} fF")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw PERLOG's translinear leaves.")
     parser.add_argument("--out", default="build/gds", help="folder for the GDS files")
     parser.add_argument("--png", help="also write a PNG of each cell into this folder")
+    parser.add_argument("--budget", nargs="+", metavar="NETLIST",
+                        help="check extracted netlists against the wiring budgets instead")
     parser.add_argument("cells", nargs="*", default=list(LEAVES))
     args = parser.parse_args(argv)
+    if args.budget:
+        return check_budgets(args.budget)
     os.makedirs(args.out, exist_ok=True)
     for name in args.cells:
         layout, top, count = draw(name, LEAVES[name])

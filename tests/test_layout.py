@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from perlog.layout import LEAVES, WIDE_NX, main, units  # noqa: E402
+from perlog.layout import BUDGETS, LEAVES, WIDE_NX, check_budgets, main, terminals, units, wiring  # noqa: E402
 
 
 def schematic_units(cell):
@@ -85,3 +85,62 @@ def test_cells_are_roughly_square(cell, gds):
     ratio = max(size.width(), size.height()) / min(size.width(), size.height())
     print(f"{cell}: {size.width():.1f} x {size.height():.1f} um, aspect {ratio:.2f}")
     assert ratio <= 2.0
+
+
+@pytest.mark.parametrize("cell", sorted(LEAVES))
+def test_columns_carry_only_their_own_nets(cell):
+    # Full-height tracks put every port in every column (nine in div_loop)
+    leaf = LEAVES[cell]
+    used = [set() for _ in leaf["rows"][0]]
+    for _row, column, letter, width in units(leaf):
+        for net, where in terminals(leaf, column, letter, width):
+            used[where].add(net)
+    print(cell, "tracks a column:", [len(nets) for nets in used])
+    assert max(len(nets) for nets in used) <= 6
+
+
+@pytest.mark.parametrize("cell", sorted(LEAVES))
+def test_every_leaf_has_budgets_on_its_nets(cell):
+    assert set(BUDGETS[cell]) <= set(LEAVES[cell]["ports"])
+
+
+# Wiring budget check
+CASE = ROOT / "tests" / "cases" / "div_loop_wiring.spice"
+
+
+def test_wiring_sums_every_coupling():
+    cell, total = wiring(CASE)
+    assert cell == "div_loop"
+    assert total["c15a"] == pytest.approx(50e-15)
+    assert total["bb"] == pytest.approx(120e-15)
+    assert total["c12"] == pytest.approx(50e-15)
+    assert total["q"] == 0.0
+
+
+def test_budget_met(capsys):
+    assert check_budgets([str(CASE)]) == 0
+    assert "div_loop.c15a:   50.0 fF" in capsys.readouterr().out
+
+
+def test_net_over_budget_fails(tmp_path):
+    netlist = tmp_path / "div_loop.spice"
+    netlist.write_text(CASE.read_text().replace("Cw0 bb c15a 20f", "Cw0 bb c15a 80f"))
+    assert check_budgets([str(netlist)]) == 1
+
+
+@pytest.mark.parametrize("text", [
+    CASE.read_text().replace("20f", "twenty"),
+    CASE.read_text().replace(".subckt", "*"),
+    CASE.read_text().replace("Cw1 c15a vss 3.0e-14", "Cw1 c15a vss"),
+    CASE.read_text().replace("div_loop", "div_loop_old"),
+    CASE.read_text().replace("c15a", "c15b"),
+    "",
+])
+def test_garbled_netlist_fails(tmp_path, text):
+    netlist = tmp_path / "div_loop.spice"
+    netlist.write_text(text)
+    assert check_budgets([str(netlist)]) == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    assert check_budgets([str(tmp_path / "split_loop.spice")]) == 1

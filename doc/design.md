@@ -233,17 +233,20 @@ recorded here with its best figure, because no row holds it.
 
 | target | aim | best figure | state |
 |---|---|---|---|
-| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 1.24% at tt, 1.30% at slow_cold, 1.15% at fast_hot (thd bench, CI run on c4bf5a0); 0.49% at tt and 0.51% at slow_cold with the rewired leaves, which are not landed | missed: the leaves' wiring (W2) |
+| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 0.42% at tt, 0.43% at slow_cold, 0.54% at fast_hot (thd bench, `signoff sim`, leaves rewired within their wiring budgets); 1.24%, 1.30% and 1.15% with the full-height wiring (CI run on c4bf5a0) | met (Wiring budget of the drawn leaves) |
 | dynamic range without mismatch | at least 67 dB at every corner | 66.55 dB at tt, 66.21 dB at slow_cold, 66.50 dB at fast_hot (noise bench, CI run on c4bf5a0) | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
 | dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | every seed gave a figure, from 65.59 to 66.92 dB; 5 of them under 66 dB, the lowest 65.59 (seed 8) and 65.61 dB (seed 6) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of c4bf5a0); on the circuit of 6d51fb9, 9 seeds gave 65.40 to 66.97 dB, 2 under 66 dB | missed: the degenerated mirrors and the loops' arrays set the noise (Degeneration: noise, trough poles and headroom) |
-| splitter nullor loop | at least 55 degrees | 65.6 degrees at tt, 59.4 at slow_cold, 68.4 at fast_hot (loops bench, CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
-| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 23.4 degrees at tt, 20.0 at slow_cold, 26.1 at fast_hot (step bench, CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
+| splitter nullor loop | at least 55 degrees | 74.5 degrees at tt, 79.6 at fast_hot and 71.5 at slow_cold at ITUNE 0 with the rewired leaves (loops bench, `signoff sim`; no figure at slow_cold at ITUNE 100 nA, W4); 65.6 at tt, 59.4 at slow_cold, 68.4 at fast_hot with the full-height wiring (CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
+| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 18.6 degrees at tt, 16.0 at slow_cold, 20.7 at fast_hot with the rewired leaves (step bench, `signoff sim`); 23.4, 20.0 and 26.1 with the full-height wiring (CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
 
 ## Stability
 
 The splitter's and the divider's followers and the buffer loop keep at least
-45 degrees at every corner at ITUNE 0 and 100 nA (loops bench, leaves
-extracted: 59.4, 63.1 and 62.3 degrees at worst, all at slow_cold). The
+45 degrees at every corner at ITUNE 0 and 100 nA (loops bench, `signoff sim`,
+rewired leaves extracted: 74.5, 79.2 and 59.8 degrees at tt, 79.6, 81.2 and
+63.3 at fast_hot, and 71.5, 77.8 and 56.6 at slow_cold at ITUNE 0). At
+slow_cold the op at ITUNE 100 nA needs the transient op, after which the .ac
+reads a dead filter (W4), so the bench gives no figure there. The
 splitter loop's second pole is the I2 mirror's gate c2 (2.2 Mohm with about
 0.7 pF at rest), and its third the Q node (Q3's diode with the 64-unit
 bases, near 280 kHz). Capacitors across R8 (6 pF) and R9 (2 pF) leave c2 at
@@ -267,32 +270,33 @@ operating point: the PSP intrinsic terms with the gate overlaps and the
 junctions, the npn13G2 charge terms (cbe, cbex, cbc, cbcx, cbep, cbcp), the
 cap_cmim and the 5 fF wire estimates. The figures come from `op` in a
 scratch deck run with `signoff sim` at tt (1.3 V, 27 C, ITUNE 0, schematic).
-The extracted column adds the wiring capacitance of the drawn split_loop and
-div_loop (`signoff extract`, every coupling counted to ground) on the nodes
-they reach. A driving-point `.ac` run on each node (Im(Y)/omega, 10 kHz to
+The extracted column adds the wiring capacitance of the three drawn leaves
+(`make leaves`, every coupling counted to ground) on the nodes they reach.
+n6 carries its 0.1 pF wiring budget as a wire load (Wiring budget of the
+drawn leaves). A driving-point `.ac` run on each node (Im(Y)/omega, 10 kHz to
 10 MHz) agrees within 3% on cm, cp, id, c12, n6 and n1 and within 9% on c15a
-(schematic), and within 8% on c15a, id and iin with the extracted leaves. On
-the other nodes the filter and buffer loops disturb that reading. The `.ac`
-reading was checked on an 18.26 um square cap_cmim in the same deck (0.500 pF
+(schematic), and within 8% on c15a, id and iin with the leaves' earlier
+full-height wiring. On the other nodes the filter and buffer loops disturb
+that reading. The `.ac` reading was checked on an 18.26 um square cap_cmim in the same deck (0.500 pF
 by area), which it read as 0.503 pF, the model's own value. The trough
 currents of Iout1, Q16, Id and In were taken from a transient at fc 1.6 kHz
 with a 1 kHz, 120 nA peak input (tt, schematic).
 
 | node | devices on it | capacitance | extracted | trough current | pole | pole, extracted |
 |---|---|---|---|---|---|---|
-| cm (I- mirror gate) | mm0 to mm2 and mbm gates, Q22 collectors | 0.70 pF | | 7 nA (I-) | 35 kHz | |
-| cp (I+ mirror gate) | mp0 to mp2 and mbp gates, Q24 collectors | 0.70 pF | | 7 nA (I+) | 35 kHz | |
-| r4 (I- loop diode) | Q21, Q22 and Q25 bases, M21 drain | 1.26 pF | | 120 nA (Q21) | 590 kHz | |
-| b23 (I+ loop diode) | Q23, Q24 and Q26 bases, M23 drain | 1.26 pF | | 120 nA (Q23) | 590 kHz | |
-| vcp (V'C) | Q22, Q23 and Q25 emitters, Q19 emitter, Q20 collector | 0.89 pF | | buffer output, at least 7.7 uS | above 1.3 MHz | |
-| s4 (S4) | Q21, Q24 and Q26 emitters, Q19r emitter, Q20r collector | 0.89 pF | | replica output, at least 12 uS | above 2 MHz | |
-| c15a (Iout1 mirror gate) | M17 and M18 gates, Q15a collectors | 0.46 pF | 0.99 pF | 2.0 nA (Iout1) | 17 kHz | 8 kHz |
-| id | 2 pF compensation, Q14 collectors, Q16 bases, mm1 and mp1 drains | 2.06 pF | 2.39 pF | 61 nA (Id, its least) | 180 kHz | 160 kHz |
-| x (divider) | Q12, Q15a, Q15b and Q16 emitters, tail drains | 0.35 pF | 0.99 pF | 58 nA (Q16) | 1.0 MHz | 360 kHz |
-| c12 | Q12 diode, Q14 bases, In source | 60 fF | 0.56 pF | 13 nA (In) | 1.4 MHz | 150 kHz |
-| c2 (I2 mirror gate) | M8 to M11 gates, Q2 collector | 0.84 pF | 1.02 pF | 7 nA (I2) | 31 kHz | 26 kHz |
-| iin (input node) | Q4 and Q26 collectors, Q5 bases, M9 and mm2 drains | 0.34 pF | 0.55 pF | 7 nA (I1) | 126 kHz | 79 kHz |
-| n6 | M6 and M7 gates, M10 drain | 0.12 pF | | 7 nA (I2 copy) | 280 kHz | |
+| cm (I- mirror gate) | mm0 to mm2 and mbm gates, Q22 collectors | 0.70 pF | 0.77 pF | 7 nA (I-) | 35 kHz | 32 kHz |
+| cp (I+ mirror gate) | mp0 to mp2 and mbp gates, Q24 collectors | 0.70 pF | 0.77 pF | 7 nA (I+) | 35 kHz | 32 kHz |
+| r4 (I- loop diode) | Q21, Q22 and Q25 bases, M21 drain | 1.26 pF | 1.53 pF | 120 nA (Q21) | 590 kHz | 490 kHz |
+| b23 (I+ loop diode) | Q23, Q24 and Q26 bases, M23 drain | 1.26 pF | 1.53 pF | 120 nA (Q23) | 590 kHz | 490 kHz |
+| vcp (V'C) | Q22, Q23 and Q25 emitters, Q19 emitter, Q20 collector | 0.89 pF | 1.19 pF | buffer output, at least 7.7 uS | above 1.3 MHz | above 1.0 MHz |
+| s4 (S4) | Q21, Q24 and Q26 emitters, Q19r emitter, Q20r collector | 0.89 pF | 1.22 pF | replica output, at least 12 uS | above 2 MHz | above 1.5 MHz |
+| c15a (Iout1 mirror gate) | M17 and M18 gates, Q15a collectors | 0.46 pF | 0.54 pF | 2.0 nA (Iout1) | 17 kHz | 15 kHz |
+| id | 2 pF compensation, Q14 collectors, Q16 bases, mm1 and mp1 drains | 2.06 pF | 2.09 pF | 61 nA (Id, its least) | 180 kHz | 180 kHz |
+| x (divider) | Q12, Q15a, Q15b and Q16 emitters, tail drains | 0.35 pF | 0.55 pF | 58 nA (Q16) | 1.0 MHz | 640 kHz |
+| c12 | Q12 diode, Q14 bases, In source | 60 fF | 96 fF | 13 nA (In) | 1.4 MHz | 880 kHz |
+| c2 (I2 mirror gate) | M8 to M11 gates, Q2 collector | 0.84 pF | 0.85 pF | 7 nA (I2) | 31 kHz | 31 kHz |
+| iin (input node) | Q4 and Q26 collectors, Q5 bases, M9 and mm2 drains | 0.34 pF | 0.46 pF | 7 nA (I1) | 126 kHz | 92 kHz |
+| n6 | M6 and M7 gates, M10 drain, 0.1 pF wire load | 0.22 pF | | 7 nA (I2 copy) | 150 kHz | |
 | n1 | 1 pF compensation, Q19 collector, Q20 base, Mb1 drain | 1.03 pF | | 120 nA (Q19) | 720 kHz | |
 | n1r | 1 pF compensation, Q19r collector, Q20r base, Mb2 drain | 1.04 pF | | 240 nA (Q19r) | 1.4 MHz | |
 
@@ -305,22 +309,69 @@ carries the host's 2 pF, which moves its pole to 18 kHz at the 7 nA trough
 
 In the 1 kHz transient the troughs are shallower than the 7 nA bound. I+
 and I- reach 8.3 nA (cm and cp at 39 kHz) and I1 and I2 reach 11.5 nA, since
-the splitter sees the input less the feedback (c2 at 46 kHz schematic, 38 kHz
+the splitter sees the input less the feedback (c2 at 46 kHz, schematic and
 extracted). Iout1 reaches 2.0 nA, and about 1.5 nA when the input lies well
 above fc.
 
 Four nodes stay under R9's 100 kHz on the schematic: cm and cp at 35 kHz, c2
 at 31 kHz and c15a at 17 kHz. Each carries gates of 64 um2 signal mirrors,
 sized for flicker noise and matching, and c15a also rests at only 6.5 nA.
-The extracted wiring of the leaves moves iin under it as well (79 kHz) and
-roughly doubles c15a. R9's bound is therefore not met as written.
+The extracted wiring of the leaves moves iin under it as well (92 kHz) and
+adds 17% to c15a. R9's bound is therefore not met as written.
 
-THD at 120 nA peak still meets its 2% row at every corner (thd bench,
-`signoff sim` with the extracted leaves): 1.37% at tt, 1.38% at slow_cold and
-1.29% at fast_hot. On the schematic it is 0.42% at tt and 0.44% at fast_hot.
-The schematic run at slow_cold gave no figure, because the fc search found no
-operating point at ITUNE 100 nA. The extracted leaves raise THD about three
-times, and these runs do not show which of their nodes causes it.
+## Wiring budget of the drawn leaves
+
+Each high-impedance net has a wiring budget of 0.1 pF, every coupling
+counted (W2). bb gets 0.18 pF, because it reaches all 128 Q13b and Q15b
+units, which fill 12 of div_loop's 20 columns, and its Metal3 track alone
+takes about 70 fF to the substrate. The budgets are kept in
+perlog/layout.py. `make wiring` checks them on the extracted leaves and
+fails when a net is over its budget, and `make signoff` (so CI) runs it
+first. While a high-impedance net is still schematic, its budget is its
+wire load: n6 and vcm in the splitter and nb, clm, clp and clq in the
+sinh/cosh stage carry 0.1 pF each. The hop from a drawn leaf to the
+schematic devices on the same net keeps its 5 fF estimate.
+
+The wiring meets the budgets because each device keeps to its own columns
+and a column carries a Metal3 track only for the nets that meet it there
+(perlog/layout.py). A high-impedance net therefore runs in few columns
+beside two or three tracks, with a low-impedance net between two
+high-impedance ones where the order allows. The extracted wiring is:
+
+| net | leaf | extracted | budget |
+|---|---|---|---|
+| c15a | div_loop | 77 fF | 100 fF |
+| c12 | div_loop | 36 fF | 100 fF |
+| bb | div_loop | 173 fF | 180 fF |
+| c2 | split_loop | 5 fF | 100 fF |
+| c4 (iin) | split_loop | 66 fF | 100 fF |
+| cm | sinh_loop | 67 fF | 100 fF |
+| cp | sinh_loop | 66 fF | 100 fF |
+| iin | sinh_loop | 58 fF | 100 fF |
+
+iin is wired in two leaves, so the net carries 124 fF in all. The full-height
+tracks used before put 539 fF on c15a, 504 fF on c12, 592 fF on bb, 175 fF
+on c2 and 205 fF on c4.
+
+With this wiring the extracted leaves no longer raise THD at 1 kHz
+(`signoff sim`, all three leaves extracted):
+
+| figure | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| THD at 120 nA peak, 1 kHz, the 1.6 kHz setting | 0.42% | 0.43% | 0.54% | thd |
+| THD at 240 nA peak (stretch row) | 0.74% | 4.67% | 1.48% | thd |
+| THD at 120 nA peak, 4 kHz, the 8 kHz setting (thd_4k) | 2.17% | 1.92% | 2.22% | step |
+| excess phase at 8 kHz, the 8 kHz setting | 18.6 degrees | 16.0 degrees | 20.7 degrees | step |
+
+With the full-height tracks THD at 120 nA peak was 1.37% at tt, 1.38% at
+slow_cold and 1.29% at fast_hot, and thd_4k 3.69% at tt (CI run on c4bf5a0).
+The 0.1 pF wire loads do not move thd_4k (2.165% at tt with the six nets at
+5 fF, step bench). The step bench's deck at tt, run by hand with leaf
+capacitors removed, gave thd_4k 1.97% with none, 2.04% without sinh_loop's
+and 2.12% without div_loop's. The wiring costs about 0.2 points of it, most
+of it in sinh_loop, and the rest comes from the trough nodes' own
+capacitance (W3). At fast_hot the same deck with no leaf capacitor gave
+2.04%, so no wiring brings thd_4k under 2% at every corner.
 
 ## Degeneration: noise, trough poles and headroom
 
@@ -339,9 +390,10 @@ mirror, each with its devices and their resistors. The same runs gave
 gm R are read at rest from the op that the noise bench checks, in a scratch
 deck run with `signoff sim` on the same circuit (tt and slow_cold, leaves
 extracted). The trough poles are the schematic figures of the node table
-above, with the extracted figure in parentheses. The headroom is the least
-VSD of the mirror's copies over the last two periods of a 1 kHz, 240 nA
-peak input at the 1.6 kHz setting (the same scratch deck, slow_cold, leaves
+above, with the extracted figure of the leaves' earlier, full-height wiring
+in parentheses. The headroom is the least VSD of the mirror's copies
+over the last two periods of a 1 kHz, 240 nA peak input at the 1.6 kHz
+setting (the same scratch deck, slow_cold, leaves
 extracted). R at slow_cold is rhigh at its low corner (res bcs) and 0 C.
 
 | mirror | R, tt / slow_cold | gm R at rest, tt / slow_cold | noise power, tt / slow_cold | trough pole | headroom, slow_cold, 240 nA | R x 2 | R / 2 |

@@ -420,41 +420,57 @@ run that showed them (bench, corner, schematic).
   the whole array, at 0.6 um pitch. Every high-impedance net therefore ran
   about 1.9 mm beside two other signal tracks (c15a coupled 0.24 pF to bb
   and as much to vc).
-- Fix: each device of a leaf now keeps to its own columns (still
-  point-symmetric, with the same dummies), a column carries a track only
-  for the nets that have a terminal in it, spread over the column pitch,
-  and each track runs from its lowest terminal to its own bus, which spans
-  only the columns it serves. `make wiring` checks the extracted netlists
-  against the budgets in perlog/layout.py (`python3 -m perlog.layout
-  --budget`).
-- Result, extracted wiring (`signoff run` on both leaves, SIGNOFF PASS):
+- First fix, taken back: each device of split_loop and div_loop in its own
+  columns, with tracks only where a net has terminals (merge bbf42e9), gave
+  THD 0.49% at tt. The whole sign-off run then found no live op in the
+  loops bench at slow_cold at ITUNE 100 nA, and the leaves went back to
+  full-height tracks (9ca9051).
+- Fix: the same per-device columns (still point-symmetric, with the same
+  dummies) on the sparse wiring routine that sinh_loop already used, which
+  is now the only one in perlog/layout.py. A column carries a track only
+  for the nets that meet it there, and each track runs from its lowest
+  terminal to its own bus, which spans only the columns it serves. `make
+  wiring` checks the extracted leaves against the budgets in
+  perlog/layout.py (`python3 -m perlog.layout --budget`), and `make
+  signoff` runs it first.
+- Result, extracted wiring (`make leaves`, all three leaves; before is
+  main at d44e529):
 
 | net | leaf | before | after | budget |
 |---|---|---|---|---|
 | c15a | div_loop | 539 fF | 77 fF | 100 fF |
-| c12 | div_loop | 504 fF | 35 fF | 100 fF |
-| bb | div_loop | 592 fF | 172 fF | 180 fF |
+| c12 | div_loop | 504 fF | 36 fF | 100 fF |
+| bb | div_loop | 592 fF | 173 fF | 180 fF |
 | q | div_loop | 525 fF | 78 fF | |
 | c2 | split_loop | 175 fF | 5 fF | 100 fF |
 | c4 (iin) | split_loop | 205 fF | 66 fF | 100 fF |
-| q | split_loop | 208 fF | 99 fF | 100 fF |
+| q | split_loop | 208 fF | 99 fF | |
+| cm | sinh_loop | 67 fF | 67 fF | 100 fF |
+| cp | sinh_loop | 66 fF | 66 fF | 100 fF |
+| iin | sinh_loop | 58 fF | 58 fF | 100 fF |
 
-- bb cannot reach 0.1 pF in this array: it joins all 128 Q13b and Q15b
-  units, which fill 12 of the 20 columns, and its 1 mm of track takes about
-  70 fF to the substrate alone. Its budget is 0.18 pF.
-- THD at 120 nA peak (thd bench, tt, leaves extracted, `signoff sim`): 0.49%
-  against 1.37% before, and 0.77% against 1.91% at 240 nA peak.
-- At slow_cold (same bench) THD is 0.51% at 120 nA and 4.90% at 240 nA
-  peak (5.07% before, a stretch row that was already missed there).
-- Still open: the loops bench at slow_cold with the new leaves gave 54.8,
-  77.8 and 62.5 degrees (splitter, divider, buffer) at ITUNE 0, but at
-  ITUNE 100 nA its op met a singular matrix (xdiv.xmt1, xsc.xmbp) and every
-  margin read 0, so pm_split_deg has no valid figure there yet.
-- State: taken back. The whole sign-off run with these leaves gave 8.8, 4.1
-  and 9.6 degrees at slow_cold (the op at ITUNE 100 nA needed the transient
-  op, W4), and resetting before each loop sweep gave 0; the leaves are the
-  second circuit's again. The rewired layout.py is in the history of main
-  (merge bbf42e9), and the sinh_loop leaf drawn on it at 390a548.
+- iin is wired in two leaves, so the net carries 124 fF in all.
+- THD at 120 nA peak (thd bench, leaves extracted, `signoff sim`): 0.42%
+  at tt, 0.43% at slow_cold and 0.54% at fast_hot, against 1.37%, 1.38%
+  and 1.29% with the full-height tracks. thd_4k (step bench): 2.17% at tt,
+  1.92% at slow_cold and 2.22% at fast_hot, against 3.69% at tt in the CI
+  run on c4bf5a0.
+- The op at slow_cold was not the wiring. main at d44e529 loses the same
+  op (loops bench, slow_cold, a copy of main): 61.0, 63.1 and 56.6 degrees
+  at ITUNE 0, and at ITUNE 100 nA gmin and source stepping fail, the
+  transient op finds the rest, and the .ac after it reads a dead filter
+  (10 Hz gain -50 dB), because the transient op leaves its supply ramp
+  engaged (W4). The new leaves do the same (loops bench, slow_cold: 71.5,
+  77.8 and 56.6 degrees at ITUNE 0, no figure at 100 nA). At tt and
+  fast_hot every margin is measured: 74.5, 79.2 and 59.8 degrees, and
+  79.6, 81.2 and 63.3 degrees at worst.
+- Still open: thd_4k. The step bench's deck at tt, run by hand with leaf
+  capacitors removed, gave 1.97% with none, 2.04% without sinh_loop's and
+  2.12% without div_loop's. The wiring now costs about 0.2 points, most of
+  it in sinh_loop, and the rest is the trough nodes' own capacitance (W3).
+  At fast_hot the deck with no leaf capacitor gave 2.04%.
+- State: landed; the loops bench at slow_cold still gives no figure at
+  ITUNE 100 nA (W4), as before.
 
 ## An .ac of two linear points gives one
 - Seen: the step bench's excess-phase lines failed with "indexing a scalar
