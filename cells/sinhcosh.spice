@@ -47,15 +47,17 @@ xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
 xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
 xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
 
-* clamps: I+ and I- held at 8 IP. A 16-unit copy (I/4) meets two IP units;
-* the excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
+* clamps: I+ and I- held at 7.5 IP. A 17-unit copy meets two IP units; at
+* 8 IP (16 units) the negative half rode up to the clamp at 240 nA in and
+* overload_gain read 1.002 at slow_cold, where Mm2 falls behind from 190 nA.
+* The excess, times eight, charges C (I- clamp) or empties it (I+ clamp), so
 * the output copies stay bounded where a feedback copy falls behind its diode
 * (W1). Both thresholds are npn copies against vbp units, so the halves
 * clip alike. Below the threshold the IP units sit in triode and Mco and
 * Mcpo near VSG = 0: at ff 70 C Mco leaks about 0.2 nA onto C at rest and
 * the Qco copies of Mcpo's leak take nearly as much off it (l=4u; l=2u
 * leaked twice as much)
-* I- sense: a 16-unit copy of Q22 (I-/4)
+* I- sense: a 17-unit copy of Q22 (17/64 of I-)
 xqcm_01 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xqcm_02 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xqcm_03 clm r4 vcp vss npn13G2 Nx=1 selft=0
@@ -72,13 +74,14 @@ xqcm_13 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xqcm_14 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xqcm_15 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xqcm_16 clm r4 vcp vss npn13G2 Nx=1 selft=0
+xqcm_17 clm r4 vcp vss npn13G2 Nx=1 selft=0
 xmcm1 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcm2 clm vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcd clm clm vdd vdd sg13_lv_pmos w=1u l=4u
 * times eight: the excess gain sets how far I+ and I- pass their threshold
 * at 1 uA in; at times four the halves differed by 7% (slow_cold)
 xmco vc clm vdd vdd sg13_lv_pmos w=1u l=4u m=8
-* I+ sense: a 16-unit copy of Q24 (I+/4)
+* I+ sense: a 17-unit copy of Q24 (17/64 of I+)
 xqcp_01 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_02 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_03 clp b23 s4 vss npn13G2 Nx=1 selft=0
@@ -95,6 +98,7 @@ xqcp_13 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_14 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_15 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xqcp_16 clp b23 s4 vss npn13G2 Nx=1 selft=0
+xqcp_17 clp b23 s4 vss npn13G2 Nx=1 selft=0
 xmcp1 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcp2 clp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmcpd clp clp vdd vdd sg13_lv_pmos w=1u l=4u

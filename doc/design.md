@@ -162,20 +162,23 @@ opened and C ran down, so 480 nA in gave -6.3 uA out (W1). The I+ side was
 the other way round: its feedback copy (Q26) is an npn13G2 array, its output
 copy (Mp2) a PMOS mirror, so it clipped gracefully.
 
-Clamps on C now bound both halves. They met the overload rows at every
-corner (overload bench, loops extracted): overload_gain 0.875 at tt, 0.999
-at slow_cold and 0.845 at fast_hot, balance 1.1%, 3.7% and 2.3%. The tt
-figures are from a run with all three leaves extracted (`signoff sim` on
-d44e529), the others from one with the sinh/cosh stage still schematic
-(065f1d7). A first landing of the clamps lost its small-signal figures at
-fast_hot, because the extracted leaves then ran with the kit's self-heating
-(design failures, The clamps lost the op at fast_hot).
+Clamps on C now bound both halves, each at 7.5 IP. With the leaves rewired
+(Wiring budget of the drawn leaves) a clamp at 8 IP let overload_gain reach
+1.002 at slow_cold (overload bench, three leaves extracted, `signoff sim`),
+so the threshold came down to 7.5 IP. It then read 0.967 at slow_cold,
+balance 5.2% (same bench), and the loops bench kept 67.0, 77.8 and 56.6
+degrees there. THD at tt stayed at 0.42% at 120 nA and 0.75% at 240 nA peak
+(thd bench). The figures at every corner are in the characteristics table
+of the datasheet. A first landing of the clamps lost its small-signal
+figures at fast_hot, because the extracted leaves then ran with the kit's
+self-heating (design failures, The clamps lost the op at fast_hot).
 
-- I+ and I- are each held at 8 IP (240 nA at tt). A 16-unit copy in the
-  loop (I/4) meets two IP units. The excess, times eight, charges C (I-
-  clamp, through a PMOS mirror) or empties it (I+ clamp, through a PMOS and
-  an npn13G2 mirror), which turns the current back. Both thresholds are
-  npn13G2 copies against vbp units, so the halves clip at the same level.
+- I+ and I- are each held at 7.5 IP (225 nA at tt). A 17-unit copy of the
+  64-unit I+ or I- device meets two IP units. The excess, times eight,
+  charges C (I- clamp, through a PMOS mirror) or empties it (I+ clamp,
+  through a PMOS and an npn13G2 mirror), which turns the current back. Both
+  thresholds are npn13G2 copies against vbp units, so the halves clip at
+  the same level.
 - The clamp acts on C at (8/4) dI/dVC, about 18 uS at the threshold, so the
   divider's pump at 1 uA in (a few tens of nA) moves the clamp level by a
   few percent.
@@ -186,11 +189,11 @@ fast_hot, because the extracted leaves then ran with the kit's self-heating
   leak nearly cancels it at rest (hand figures from a device deck).
 - At 1.2 V, 0 C, slow the I- feedback copy Mm2 falls behind its diode from
   190 nA, under the clamp level. There the clamp, not the feedback, bounds
-  the negative half, and overload_gain reads 0.994 at slow_cold, 0.6%
-  inside its row. The I- mirror at 1.0 Mohm covered the clamp level
-  (0.907 at slow_cold), but with it the loops bench's op at slow_cold
-  failed (design failures, The I- mirror at 1.0 Mohm), so the clamped
-  circuit kept 1.5 Mohm.
+  the negative half. The I- mirror at 1.0 Mohm covered the clamp level
+  (0.898 at slow_cold, overload bench, rewired leaves), but ngspice's op at
+  slow_cold then failed at every ITUNE from 80 to 100 nA, so the loops
+  bench gave no figure there (design failures, The I- mirror at 1.0 Mohm).
+  The mirror keeps 1.5 Mohm and the clamp came down instead.
 - The mirrors and the Id copies were the second circuit's. The third
   circuit took Id from npn13G2 copies into undegenerated PMOS diodes and
   gave the I- mirror 0.75 Mohm, for headroom at 1.2 V, 0 C, slow. With
@@ -458,7 +461,7 @@ array's ends) and the four 64-unit copies: Q22 and Q25 (I- and its output
 copy) and Q24 and Q26 (I+ and its feedback copy). Each pair is interleaved
 column by column, and the array is point-symmetric about its centre, so
 every device has its centroid there. The outer columns hold 32 dummies with
-their collectors on S4. The clamps' 16-unit sense copies stay in the
+their collectors on S4. The clamps' 17-unit sense copies stay in the
 schematic stage, because they follow the clamp's design and not the array's.
 
 The leaf is wired sparsely. A column carries a Metal3 track only for the

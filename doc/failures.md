@@ -795,8 +795,16 @@ run that showed them (bench, corner, schematic).
   (overload bench), func 0.17 dB and dynamic range 66.19 dB (66.24 dB
   before). The loops bench at slow_cold then printed margins of 0.0 degrees:
   its op needed the transient op, and the .ac loop sweeps ran on it (W4).
-- State: taken back; the mirror keeps 1.5 Mohm, and the small margin at
-  slow_cold stands (review row K1). The loops bench printed 0.0 degrees as
+- Second try, with the leaves simulated without self-heating and rewired:
+  overload_gain 0.898 and balance 8.6% at slow_cold (overload bench), and
+  dynamic range 66.29 dB there (noise bench), but the loops bench's op at
+  ITUNE 100 nA failed again. On a copy of its deck the op failed at 100,
+  99.95, 99.5, 99, 97, 90 and 80 nA, with gmin at 1e-13 and 1e-12, and with
+  a nodeset on C.
+- State: taken back; the mirror keeps 1.5 Mohm. The rewired leaves had
+  pushed overload_gain to 1.002 at slow_cold with the clamp at 8 IP, so
+  the clamp came down to 7.5 IP (17-unit sense copies): 0.967 at slow_cold
+  (overload bench), review row K1. The loops bench printed 0.0 degrees as
   figures, which fail their rows but are no measurement. Its op check now
   also requires the filter's 10 Hz gain, and the same case gives no figure
   (review row Z4).
