@@ -398,9 +398,10 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - serious
      - The I- mirror at 1.0 Mohm covered the clamp level (0.907 at
        slow_cold) but lost the loops bench's op at slow_cold (PERLOG design
-       failures, "The I- mirror at 1.0 Mohm"). Open: the landed clamps keep
-       1.5 Mohm and read 0.999 at slow_cold (overload bench, three leaves
-       extracted), inside the row by 0.1%.
+       failures, "The I- mirror at 1.0 Mohm"), and did so again with the
+       rewired leaves. The clamps came down to 7.5 IP (17-unit sense
+       copies) instead: 0.967 at slow_cold, where 8 IP read 1.002 with the
+       rewired leaves (overload bench, three leaves extracted).
      - overload bench at every corner; the thd bench's copy prints.
    * - K2
      - At fast_hot the clamp's Mco leaks about 0.23 nA onto C at rest,
