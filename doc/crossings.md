@@ -48,6 +48,7 @@ of headroom.
 | ptat | blk_ptat | in0_na, in_100_na | ptat_floor_*, ptat_reach_* | the In of 1.6 kHz and of 8 kHz at the crossing (below) |
 | split_loop | blk_split_loop | law_err_pct | split_law | at most 5% (as in `signoff/split_loop.toml`) |
 | div_loop | blk_div_loop | law_err_pct | div_law | at most 10% (as in `signoff/div_loop.toml`) |
+| sinh_loop | blk_sinh_loop | sinh_err_pct | sinh_law | at most 5% (as in `signoff/sinh_loop.toml`) |
 | splitter, divider, integrator, sinhcosh | func | err_db | function | at most 1 dB |
 | whole circuit | iq | idd_ua | quiescent_current | at most 2.0 uA |
 | whole circuit | tune | fc_min_khz, fc_max_khz, gain_db | tune_low, tune_high, tune_gain | at most 1.6 kHz, at least 8 kHz, 10 Hz gain within 1 dB |
@@ -78,47 +79,41 @@ corner.
 
 ## Results
 
-This record comes from one `make crossings` on the cells of commit 6d51fb9
-(the second circuit: 64-unit pairs, gmin = 1e-14, the divider's Iout1 mirror
-at 3 Mohm), every block from its schematic. The spec item took 747 s of wall
-time with three runs at a time on a shared machine. The verdict was SIGNOFF
-FAIL, with 18 of 20 rows met and two missed: quiescent_current at
-fast_hot_rc_low, which the specification binds at tt alone, and tune_gain at
-slow_cold_1v4. The tune_gain miss was the bench's: its op at ITUNE 100 nA
-needed ngspice's transient op, whose stuck supply ramp left the next .ac
-unpowered (-45.71 dB; PERLOG design failures, "The core's dead DC state is
-ngspice's supply ramp (W4)"); tune_point retried it after a reset at
-99.9 nA and gave a live figure, but the row read every .ac's g0, the
-refused one too. The row now reads the gain of the op that gave each fc
-figure (gain_db). The tune bench alone was run again at slow_cold_1v4 with
-that change: tune_gain met, 0.0068 and 0.0076 dB, the same retry, and the
-same fc figures. The record ran before the fc search's bracket top moved
-from 100 nA to 40 nA for 1.6 kHz (PERLOG design failures, "The fc search's
-top bracket needed the transient op"); the search ends within 0.5% of
-its target either way. Since then the splitter's
-I2 mirror gained its bypass capacitors (6 pF on R8, 2 pF on R9, commit
-c4bf5a0), and `make crossings` has not been run on that circuit.
+This record comes from one `make crossings` on the cells of commit 38c7af8
+(the clamped sinh/cosh stage with its clamps at 7.5 IP, the leaves rewired
+within their wiring budgets, gmin = 1e-14), every block from its schematic.
+The spec item took 815 s of wall time with three runs at a time, beside
+other simulations on the same machine. The verdict was SIGNOFF FAIL, with
+19 of 21 rows met. Two rows gave no figure at slow_cold_1v4: function and
+quiescent_current. In both benches the fc search's op at its top bracket
+(ITUNE 40 nA) needed ngspice's transient op and read the circuit unpowered
+(10 Hz gain -48.2 dB, W4). The retry 0.1 nA inside gave a live op (fc
+2916 Hz), but the search then ended with "no setting found for 1600 Hz",
+so neither bench ran its measurement there. The tune bench at the same
+crossing gave live figures at both ends. quiescent_current at
+fast_hot_rc_low (2.71 uA) is over the 2.0 uA that the specification binds
+at tt only, as in the earlier records.
 
 | row | bench | slow_cold_rc_high | slow_cold_1v4 | fast_hot_1v2 | fast_hot_rc_low | sf_1v2 | fs_1v2 | verdict |
 |---|---|---|---|---|---|---|---|---|
-| function (dB) | func | 0.191 | 0.110 | 0.111 | 0.064 | 0.122 | 0.121 | met |
-| ITUNE for 1.6 kHz (nA) | func | 5.96 | 1.91 | 7.74 | 2.56 | 4.46 | 4.41 | (fc search) |
-| quiescent_current (uA) | iq | 1.36 | 1.91 | 1.96 | 2.69 | 1.75 | 1.76 | missed at fast_hot_rc_low, recorded |
-| tune_low (kHz) | tune | 0.862 | 1.310 | 0.852 | 1.297 | 1.050 | 1.056 | met |
-| tune_high (kHz) | tune | 19.86 | 24.28 | 13.60 | 16.56 | 18.70 | 18.64 | met |
-| tune_gain (dB, ITUNE 0 and 100 nA) | tune | 0.003, -0.002 | 0.007, 0.008 (re-run) | 0.001, 0.006 | 0.006, 0.010 | 0.005, 0.006 | 0.005, 0.006 | met (slow_cold_1v4 on the re-run) |
+| function (dB) | func | 0.196 | no figure (W4) | 0.078 | 0.098 | 0.121 | 0.123 | met where measured |
+| quiescent_current (uA) | iq | 1.37 | no figure (W4) | 1.97 | 2.71 | 1.76 | 1.77 | over at fast_hot_rc_low, recorded |
+| tune_low (kHz) | tune | 0.867 | 1.314 | 0.865 | 1.312 | 1.054 | 1.060 | met |
+| tune_high (kHz) | tune | 22.44 | 28.22 | 15.57 | 18.11 | 21.76 | 21.71 | met |
+| tune_gain (dB, worst of ITUNE 0 and 100 nA) | tune | -0.002 | 0.008 | -0.002 | 0.001 | 0.006 | 0.006 | met |
 | split_law (%) | blk_split_loop | 3.20 | 3.20 | 1.72 | 1.72 | 2.32 | 2.32 | met |
 | div_law (%) | blk_div_loop | 6.06 | 6.06 | 4.81 | 4.81 | 4.27 | 4.27 | met (at most 10%) |
+| sinh_law (%) | blk_sinh_loop | 2.50 | 2.30 | 0.69 | 0.48 | 1.84 | 1.84 | met (at most 5%) |
 | ptat_start (us) | blk_ptat | 72.4 | 63.6 | 62.7 | 57.4 | 65.4 | 70.1 | met |
 | ptat_enable (us) | blk_ptat | 66.2 | 57.3 | 57.4 | 52.3 | 60.2 | 64.3 | met |
 | ptat_off (nA) | blk_ptat | 0.06 | 0.12 | 1.44 | 2.21 | 0.28 | 0.19 | met |
 | In floor, In at 100 nA (nA) | blk_ptat | 7.44, 107.6 | 9.14, 109.5 | 9.33, 109.3 | 11.44, 111.6 | 8.97, 109.2 | 9.03, 109.1 | met |
 
 The PTAT works at every crossing, and the loop laws stay within their
-configurations' limits (5% and 10%). The first record of this page, on the
-cells of 0a79216 with 32-unit pairs, is replaced by this one: it marked
-div_law at up to 14.3% (fast_hot_1v2) as met, against the 10% that the
-divider's configuration sets.
+configurations' limits (5%, 10% and 5%). This record replaces the one on
+the cells of 6d51fb9 (second circuit, before the clamps and the splitter's
+bypass capacitors), which had replaced a first one on 0a79216 that marked
+div_law at up to 14.3% (fast_hot_1v2) as met against the divider's 10%.
 
 ## Failures
 
@@ -211,5 +206,5 @@ is named here. Except where a line says otherwise, they ran on the cells of
 | item | state |
 |---|---|
 | divider Iout1 mirror at ITUNE 100 nA | Mended: R17 and R18 went from 5 to 3 Mohm. tune_gain is met at every crossing in the record above, and stays as the row for the case. |
-| op at ITUNE 100 nA, slow_cold_1v4 | Needed the transient op, and the next .ac read the circuit unpowered (W4). tune_point's retry after a reset gave the figure; tune_gain now reads only the gain of the op behind each figure. The op itself stays open with W4. |
+| ops at slow_cold_1v4 | The fc search's op at its 40 nA bracket needed the transient op and read the circuit unpowered (W4); after its retry the search found no setting, so func and iq gave no figure there in the record above. tune_point's retry gave the tune bench's figures. Open with W4. |
 | quiescent current | 2.69 uA at fast_hot_rc_low (2.71 uA in the first record) against 1.85 uA at tt. The VR branch grows most, because rhigh feeds it from VDD. The specification binds this row at tt only, so it is recorded, not mended. |
