@@ -1,5 +1,5 @@
 * Sinh/cosh stage
-.subckt sinhcosh vdd vss vbp vbn vcp s4 vc id iin ioutp ioutn bstp bstn
+.subckt sinhcosh vdd vss vbp vbn enb npg vcp s4 vc id iin ioutp ioutn bstp bstn
 
 * bias reference for the degenerated Ir sources
 * 0.1 V across 3.3 Mohm at IP: gm R about 3, so each source's own noise is
@@ -22,7 +22,7 @@ xr23 vdd s23 vss rhigh w=0.5u l=152u b=1
 
 * translinear arrays: Q21 and Q23 (loop diodes), Q22 and Q24 (I- and I+),
 * Q25 (output copy of I-) and Q26 (feedback copy of I+)
-xloop r4 b23 vcp s4 cm cp iin ioutn vss sinh_loop
+xloop r4 b23 vcp s4 cm cp iin n25 vss sinh_loop
 
 * I- mirror: Id share and -Iout feedback (I- sourced into the input node).
 * 1.5 Mohm degeneration: 45 mV at rest, 0.19 V at the 127 nA peak of I+ or
@@ -44,7 +44,7 @@ xmp0 cp cp smp0 vdd sg13_lv_pmos w=16u l=4u
 xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
 xmp1 id cp smp1 vdd sg13_lv_pmos w=16u l=4u
 xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
-xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
+xmp2 n2 cp smp2 vdd sg13_lv_pmos w=16u l=4u
 xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
 
 * clamps: I+ and I- held at 8 IP. A 16-unit copy (I/4) meets two IP units;
@@ -133,10 +133,55 @@ xmbb nbp vbp vdd vdd sg13_lv_pmos w=2u l=10u
 xmb3 nbp nbp vdd vdd sg13_lv_pmos w=0.5u l=10u
 xmb4 bstp nbp vdd vdd sg13_lv_pmos w=1u l=10u
 
+* output mute at every start
+* tm is held at 0 V while a clamp carries more than twice its threshold
+* (I+ or I- above 16 Ir, which the clamps keep any input from reaching),
+* while the supply is low (npg, from the integrator) and while EN is low.
+* With tm at vdd every mute device is off, so the op is the released state
+* start sense: the clamps' excess against two IP units, the rest into Mtd
+xmtp ntr clp vdd vdd sg13_lv_pmos w=1u l=4u
+xmtm ntr clm vdd vdd sg13_lv_pmos w=1u l=4u
+xmts ntr vbn vss vss sg13_lv_nmos w=2u l=10u m=2
+xmtd ntr ntr vss vss sg13_lv_nmos w=1u l=10u
+* timer: about IP/10 into 1.5 pF. The op check reads IDD 1.2 to 1.5 ms
+* after power-up, and at IP/20 IOUTN was still muted then at fast_hot
+xmtc tm vbp vdd vdd sg13_lv_pmos w=2u l=100u
+xctm tm vss cap_cmim w=31.6u l=31.6u
+* reset: start sense, supply sense, EN low. Two minimum NMOS in series
+* leak 0.08 nA at ff 70 C, where a w=1u l=10u device leaks nA
+xmtb1 tm ntr ntb vss sg13_lv_nmos w=0.15u l=0.13u
+xmtb2 ntb ntr vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmtg1 tm npg ntg vss sg13_lv_nmos w=0.15u l=0.13u
+xmtg2 ntg npg vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmten tm enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* IOUTN path: NMOS switch, and a PMOS that feeds Q25 from vdd while muted
+* (l=2u: a w=1u l=1u feed leaked 0.45 nA off the output at tt)
+xmon ioutn tm n25 vss sg13_lv_nmos w=1u l=0.13u
+xmdv n25 tmu vdd vdd sg13_lv_pmos w=0.3u l=2u
+* Drive the feed from a follower one VSG above tm, so that it is off once tm
+* clears about 0.7 V, where the switch carries I- with Q25 out of
+* saturation. Driven from tm, the feed held IOUTN until tm was within a
+* threshold of vdd, 1.5 ms after IOUTP at fast_hot
+xmfu vss tm tmu vdd sg13_lv_pmos w=0.5u l=2u
+xmfs tmu vbp vdd vdd sg13_lv_pmos w=0.5u l=10u
+
+* IOUTP path: NMOS switch alone. While it is off, n2 rises to vdd and Mp2
+* carries nothing, so the muted supply current (I- through Mdv) equals the
+* released one (I+) at rest; Mp2 emptied to vss as well drew 42 nA more at
+* fast_hot. Keep the switch of minimum area: its gate sits 1.2 V above the
+* load's diode, and at w=2u l=0.5u its gate tunnelling put 0.43 nA onto IOUTP
+xmop ioutp tm n2 vss sg13_lv_nmos w=0.3u l=0.13u
+
 * wire load estimate: 5 fF a net until drawn (r4, b23, cm and cp are
 * wired in the sinh_loop leaf)
 cw5 nb vss 5f
 cw8 clm vss 5f
 cw9 clp vss 5f
 cw10 clq vss 5f
+cw11 tm vss 5f
+cw12 ntr vss 5f
+cw13 n25 vss 5f
+cw14 n2 vss 5f
+cw15 tmu vss 5f
 .ends sinhcosh
