@@ -269,6 +269,10 @@ transient op (design failures, The start mute's fall sense made the op
 fail), so it is not in the cells. Row restart_click therefore stays open at
 fast_hot.
 
+With the mute as committed, the loops bench's op at fast_hot falls into the
+transient op and gives no margin (design failures, The start mute lost the
+loops bench's op at fast_hot), so the mute is not ready to land.
+
 ## Design targets beyond the rows
 
 These targets come from the review of the second landing. Each is

@@ -898,3 +898,16 @@ run that showed them (bench, corner, schematic).
   VSD and carries nothing), the feed's gate is a follower one VSG above tm,
   and the timer runs at IP/10. The start runs at fast_hot then settled in
   0.48, 0.53 and 0.60 ms (startup bench), and the op check passed.
+
+## The start mute lost the loops bench's op at fast_hot
+- Seen: loops bench on the committed mute: 58.7, 63.1 and 56.7 degrees at
+  slow_cold, but at fast_hot the op at ITUNE 0 needed the transient op, its
+  10 Hz gain read -105.5 dB, the next op read IDD 0 A, and no margin was
+  measured. An earlier cut (timer at IP/20, Q25's feed driven from tm, with
+  the fall sense and a PMOS letting tm follow a falling supply) gave 67.9,
+  64.6 and 63.4 degrees at fast_hot, and main's cells give figures there.
+- Cause: not found in this session. As in the earlier notes, which cut
+  converges turns on small changes; no DC path of the mute carries current
+  in the released state.
+- State: open. start_click and restart_click stay in signoff/pending with
+  this attempt's figures, attempt 3 of 3.
