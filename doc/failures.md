@@ -906,6 +906,13 @@ run that showed them (bench, corner, schematic).
   measured. An earlier cut (timer at IP/20, Q25's feed driven from tm, with
   the fall sense and a PMOS letting tm follow a falling supply) gave 67.9,
   64.6 and 63.4 degrees at fast_hot, and main's cells give figures there.
+- Tried: the committed cells with Q25's feed driven from tm (no follower):
+  loops at fast_hot gave 67.9, 64.6 and 63.4 degrees, startup gave
+  start_click 86.8 nA and settle times of 0.41 to 0.72 ms, restart 130.7 nA,
+  but func at fast_hot then lost its fc search (two ops fell into the
+  transient op and the retry found no setting), where the committed cells
+  gave 0.123 dB. The timer back at IP/20 with the follower: loops at
+  fast_hot gave no margin either.
 - Cause: not found in this session. As in the earlier notes, which cut
   converges turns on small changes; no DC path of the mute carries current
   in the released state.
