@@ -222,12 +222,62 @@ copies bend Id above the THD condition. The 240 nA stretch figure at
 slow_cold (4.87%, thd bench) carries that, Mm2's gain error and the
 clamp's onset.
 
-The start is not muted yet. A mute that turned the output copies off the
-pins while a clamp carried more than twice its threshold and for about
-0.5 ms after held the click to 27 to 57 nA at tt in the third circuit, but
-its control made ngspice's op fail at slow_cold and fast_hot. Until a mute
-lands, the output clicks at every start (rows start_click and
-restart_click, open).
+## Output mute at every start (not in the landed cells)
+
+The clamps act only once the bias is up, so without a mute the output
+clicks at every start: 5.0 uA at power-up and 3.1 uA after a brown-out
+(startup and restart benches, tt, leaves extracted, cells of d44e529). The
+mute turns the output copies off the pins until the core has come to rest.
+It was built in the sinh/cosh stage (commit eae1a36, on the clamps at
+8 IP and the leaves before their rewiring), with its supply sense beside VR
+in the integrator, and none of its devices carry current in the op's
+released state.
+
+- A timer node (tm) rises at about IP/10 into 1.5 pF. It is held at 0 V
+  while a clamp carries more than twice its threshold (I+ or I- above
+  16 Ir, which no input reaches while the clamps hold), while the supply
+  is under about 0.9 V, and while EN is low.
+- IOUTN has an NMOS switch between the pin and Q25, and Q25 is fed from
+  vdd while muted. The feed's gate is a follower one VSG above tm, so the
+  feed is off once tm clears about 0.7 V, where the switch carries I- with
+  Q25 out of saturation.
+- IOUTP has an NMOS switch alone. While it is off, Mp2 runs out of VSD and
+  carries nothing, so the muted supply current (I- through the feed) equals
+  the released one (I+) at rest.
+- The supply sense compares a fifth of VR's current, which rises from zero
+  with the supply through rhigh, with about IP/4. It holds the output
+  through the 10 ms supply ramp, where the timer alone ran out at 0.6 V.
+
+IOUTP opens first, so for a short time the output carries I+ alone (about
+30 nA at rest), and the start figures below include that step.
+
+The mute as built, startup and restart benches, leaves extracted:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| start_click (power-up, EN, C at VDD) | 51.0 nA | 17.3 nA | 83.8 nA |
+| start_step | 0.002 nA | 0.002 nA | 0.100 nA |
+| settle_ms, en_settle_ms, pre_settle_ms | 0.37, 0.35, 0.43 | 0.21, 0.21, 0.33 | 0.48, 0.53, 0.60 |
+| restart_click (10 ms ramp, brown-out) | 113.2 nA | 117.3 nA | 130.6 nA |
+| peak of the 10 ms ramp run alone | 18.4 nA | 12.6 nA | 100.8 nA |
+| restart_step | 0.004 nA | 0.008 nA | 0.100 nA |
+| bo_settle_ms | 0.27 | 0.24 | 0.51 |
+
+The restart figure comes from the brown-out's
+falling edge, before any start: VR follows the supply through rhigh while
+C holds V'C, so a supply falling at 0.1 V/us drives the core as a positive
+input would, and I+ reaches about 125 nA at fast_hot. A fall sense (0.5 pF
+from vdd onto an NMOS diode, in series with the supply sense) muted it, but
+with it the op of the func bench at slow_cold and fast_hot failed into the
+transient op (design failures, The start mute's fall sense made the op
+fail), so it is not in the cells. Row restart_click therefore stays open at
+fast_hot.
+
+With the mute as committed, the loops bench's op at fast_hot falls into the
+transient op and gives no margin (design failures, The start mute lost the
+loops bench's op at fast_hot), so the mute is not in the landed cells. The
+landed cells have no mute, and the output clicks at every start (rows
+start_click and restart_click, open after three attempts).
 
 ## Design targets beyond the rows
 

@@ -916,3 +916,80 @@ run that showed them (bench, corner, schematic).
   gone from the first transient on.
 - Fix: the decks keep it in a shell variable (`set tau = "$&tauv"`), as
   fc_search.ctl keeps its state, and every point then settles as written.
+
+## Start mute, third attempt: the timer alone let the slow ramp click
+- Seen: with the start sense, the timer and the switches of 0629802 on the
+  clamped circuit, start_click read 33.3 nA at tt, but the 10 ms supply ramp
+  still gave -256 nA between 5.7 and 6.3 ms (restart bench, tt, leaves
+  extracted).
+- Cause: the bias starts near 0.5 V on the ramp, and the timer (IP/20 into
+  1.5 pF, about 1 V/ms) catches the supply long before the core can hold
+  its rest, near 0.85 V.
+- Fix: a supply sense in the integrator (a fifth of VR's current against
+  about IP/4) holds the timer until the supply clears VR by about 45 mV.
+  The ramp run then peaked at 21.6 nA (restart bench, tt).
+
+## The brown-out's falling edge drives the core like an input
+- Seen: with the supply sense, restart_click read 112.6 nA at tt, 116.2 nA
+  at slow_cold and 127.7 nA at fast_hot (restart bench, leaves extracted),
+  all at 0.106 ms, on the falling edge of the brown-out run, with the output
+  still released.
+- Cause: VR is fed from vdd through rhigh, so S4 fell from 0.147 to 0.057 V
+  while C held V'C at 0.146 V (fast_hot, scratch copy of the run with more
+  nodes saved). I+ rose to about 125 nA through IOUTP and I- fell.
+- Tried: a fall sense in series with the supply sense (0.5 pF from vdd onto
+  an NMOS diode at IP/4, whose 4x copy opens when the supply falls faster
+  than about 15 mV/us). restart_click read 34.7 nA at fast_hot and 30.3 nA
+  at slow_cold, but the op failed (next note), so it is not in the cells.
+- State: open at fast_hot.
+
+## The start mute's fall sense made the op fail
+- Seen: func bench with the fall sense, slow_cold: the first op of the fc
+  search failed dynamic gmin, true gmin and source stepping, the transient
+  op left the circuit dead (10 Hz gain -61 dB), and the retry at 40 nA ended
+  the same, so there was no figure; fast_hot failed the same way at ITUNE 0
+  (-105 dB). A PMOS (gate vdd, source and bulk on tm) that let tm follow a
+  falling supply made the first op fail at slow_cold in a scratch op deck
+  (op at ITUNE 0 and 40 nA, fresh start) and was taken out.
+- Runs on a scratch deck of the func bench's order (1 ms transient, then the
+  op, slow_cold): main's cells converged by dynamic gmin, with or without the
+  two output switches (gates at vdd); the mute without the fall sense
+  converged; with it the op needed the transient op. As in the earlier
+  notes, the outcome turns on small changes, so a circuit is checked bench
+  by bench, corner by corner.
+- Fix: the fall sense taken out. func then gave 0.176 dB at slow_cold (with
+  the timer still at IP/20) and 0.123 dB at fast_hot (cells as committed;
+  the fc search there retried two dead ops and found its setting).
+
+## The staggered release held the supply current high
+- Seen: IOUTP opens at tm near 0.45 V, IOUTN only when Q25's feed from vdd is
+  off. With the feed driven from tm itself, IOUTN opened 1.5 ms after IOUTP
+  at fast_hot, and until then the supply carried I- more (42 nA with Mp2
+  also emptied to vss, 2.0% of IDD). The brown-out's settle time read
+  1.80 ms (limit 2), and with the timer at IP/20 the func bench's op check
+  at fast_hot, which settles a transient for 1.5 ms from power-up, read IDD
+  2.19 uA against 2.14 uA from the op and refused its figure.
+- Fix: Mp2 is no longer emptied to vss (with its switch off it runs out of
+  VSD and carries nothing), the feed's gate is a follower one VSG above tm,
+  and the timer runs at IP/10. The start runs at fast_hot then settled in
+  0.48, 0.53 and 0.60 ms (startup bench), and the op check passed.
+
+## The start mute lost the loops bench's op at fast_hot
+- Seen: loops bench on the committed mute: 58.7, 63.1 and 56.7 degrees at
+  slow_cold, but at fast_hot the op at ITUNE 0 needed the transient op, its
+  10 Hz gain read -105.5 dB, the next op read IDD 0 A, and no margin was
+  measured. An earlier cut (timer at IP/20, Q25's feed driven from tm, with
+  the fall sense and a PMOS letting tm follow a falling supply) gave 67.9,
+  64.6 and 63.4 degrees at fast_hot, and main's cells give figures there.
+- Tried: the committed cells with Q25's feed driven from tm (no follower):
+  loops at fast_hot gave 67.9, 64.6 and 63.4 degrees, startup gave
+  start_click 86.8 nA and settle times of 0.41 to 0.72 ms, restart 130.7 nA,
+  but func at fast_hot then lost its fc search (two ops fell into the
+  transient op and the retry found no setting), where the committed cells
+  gave 0.123 dB. The timer back at IP/20 with the follower: loops at
+  fast_hot gave no margin either.
+- Cause: not found in this session. As in the earlier notes, which cut
+  converges turns on small changes; no DC path of the mute carries current
+  in the released state.
+- State: open. start_click and restart_click stay in signoff/pending with
+  this attempt's figures, attempt 3 of 3.
