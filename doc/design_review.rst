@@ -212,8 +212,12 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        overload_gain 0.875, 0.999 and 0.845, balance 1.1%, 3.7% and 2.3% at
        tt, slow_cold and fast_hot (overload bench; tt with three leaves
        extracted on d44e529, the other corners on 065f1d7 and again with
-       three leaves on d44e529: 0.999 and 0.845). The start clicks are open
-       (start_click, restart_click in signoff/pending). An earlier third
+       three leaves on d44e529: 0.999 and 0.845); with the leaves rewired
+       the clamps came down to 7.5 IP (K1). The start clicks are open after
+       three attempts (start_click, restart_click in signoff/pending): the
+       third, a timer-held mute (eae1a36), met start_click at every corner
+       and restart_click at tt and slow_cold, but lost the loops bench's op
+       at fast_hot and was not landed. An earlier third
        circuit (the I- mirror at 0.75 Mohm, Id from npn13G2 copies, a start
        mute) lost its op at slow_cold and fast_hot and was not landed.
      - overload bench (overload_gain, overload_clip, overload_balance,
@@ -224,18 +228,23 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - Extraction tripled THD (1.37% against 0.42% at tt): every Metal3
        track ran over the whole array.
      - serious
-     - Built, not landed: tracks only where a net has terminals, buses only
-       over the columns they serve, a wiring budget of 0.1 pF for each
-       high-impedance net (bb 0.18 pF) checked on every extraction. THD
-       fell to 0.49% at tt and 0.51% at slow_cold, but with these leaves the
-       loops bench at slow_cold, ITUNE 100 nA, found no live op. Open.
-     - thd bench at every corner; the wiring check goes into CI with it.
+     - Each leaf's devices keep to their own columns, a column carries a
+       track only for the nets that meet it there, and each bus spans only
+       the columns it serves. Each high-impedance net has a wiring budget of
+       0.1 pF (bb 0.18 pF), checked on every extraction by make wiring,
+       and carries it as a wire load where it is still schematic. THD at
+       120 nA fell to 0.42%, 0.43% and 0.54% at tt, slow_cold and fast_hot
+       (thd bench, three leaves extracted, `signoff sim`).
+     - thd bench at every corner; make wiring in CI (make test).
    * - W3
      - THD 3.99% at 4 kHz and the 8 kHz setting; 19.3 degrees of excess
        phase at 8 kHz (tt, extracted).
      - serious
-     - The wiring fix (W2, not landed) gave 1.75% at 4 kHz (step bench, tt).
-       thd_4k stands in signoff/pending; the excess phase is a stretch row.
+     - The wiring fix (W2) brought thd_4k to 2.17%, 1.92% and 2.22% at tt,
+       slow_cold and fast_hot (step bench); with no leaf wiring at all it
+       is still 2.04% at fast_hot, so the rest is the trough nodes' own
+       capacitance. thd_4k stands in signoff/pending; the excess phase is
+       a stretch row.
      - step bench: thd_4k (row) and excess_phase (stretch row).
    * - W4
      - ngspice's op landed in a dead state in some samples and corners.
@@ -267,8 +276,11 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
    * - W5
      - Supply current 2.06 to 2.13 uA at fast_hot.
      - minor
-     - Stated in the datasheet with the supply current at every corner.
-     - iq row at tt; startup bench prints the final supply current.
+     - Stated in the datasheet with the supply current at every corner,
+       at the 1.6 kHz and the 8 kHz setting (curves decks of the records
+       configuration: 2.14 and 2.60 uA at fast_hot).
+     - iq row at tt; startup bench prints the final supply current;
+       make plots.
    * - W6
      - The splitter's nullor loop kept 45.6 degrees at slow_cold.
      - moderate
