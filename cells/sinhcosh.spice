@@ -30,21 +30,25 @@ xloop r4 b23 vcp s4 cm cp iin ioutn vss sinh_loop
 * power falls about 2.5 times. W/L = 4 gives back about 50 mV of VSG.
 * At 1.2 V, 0 C, slow Mm2 falls behind its diode from 190 nA, under the
 * clamp level; 1.0 Mohm covered it, but the op at slow_cold then failed
-* cm: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz (0.77 pF, 32 kHz extracted)
-xmm0 cm cm smm0 vdd sg13_lv_pmos w=16u l=4u
+* W*L = 16 um2: at 64 um2 the gates held cm's trough pole at 32 kHz, which
+* set THD at 4 kHz on the 8 kHz setting (2.17% at tt). A quarter of the
+* area costs 0.1 dB of dynamic range in flicker noise and doubles each
+* pair's offset sigma
+* cm: 0.42 pF extracted, pole about 59 kHz at the 7 nA trough, under R9's 100 kHz
+xmm0 cm cm smm0 vdd sg13_lv_pmos w=8u l=2u
 xrmm0 vdd smm0 vss rhigh w=0.5u l=92u b=5
-xmm1 id cm smm1 vdd sg13_lv_pmos w=16u l=4u
+xmm1 id cm smm1 vdd sg13_lv_pmos w=8u l=2u
 xrmm1 vdd smm1 vss rhigh w=0.5u l=92u b=5
-xmm2 iin cm smm2 vdd sg13_lv_pmos w=16u l=4u
+xmm2 iin cm smm2 vdd sg13_lv_pmos w=8u l=2u
 xrmm2 vdd smm2 vss rhigh w=0.5u l=92u b=5
 
 * I+ mirror: Id share and IOUTP (I+ sourced to the next stage)
-* cp: 0.70 pF, pole 35 kHz at the 7 nA trough, under R9's 100 kHz (0.77 pF, 32 kHz extracted)
-xmp0 cp cp smp0 vdd sg13_lv_pmos w=16u l=4u
+* cp: as cm, 0.42 pF extracted, pole about 59 kHz at the 7 nA trough
+xmp0 cp cp smp0 vdd sg13_lv_pmos w=8u l=2u
 xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
-xmp1 id cp smp1 vdd sg13_lv_pmos w=16u l=4u
+xmp1 id cp smp1 vdd sg13_lv_pmos w=8u l=2u
 xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
-xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=16u l=4u
+xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=8u l=2u
 xrmp2 vdd smp2 vss rhigh w=0.5u l=92u b=5
 
 * clamps: I+ and I- held at 8 IP. A 16-unit copy (I/4) meets two IP units;
@@ -113,10 +117,10 @@ xqco_8 vc clq vss vss npn13G2 Nx=1 selft=0
 
 * slew boost sense: Id/4, from quarter copies of the mirrors with four times
 * their degeneration, so that the copy follows the mirrors at every current;
-* small gates keep the signal mirrors' trough pole (R9)
-xmbm nb cm sbm vdd sg13_lv_pmos w=4u l=4u
+* small gates (a quarter of a signal mirror's width) keep its trough pole (R9)
+xmbm nb cm sbm vdd sg13_lv_pmos w=2u l=2u
 xrbm vdd sbm vss rhigh w=0.5u l=184u b=11
-xmbp nb cp sbp vdd sg13_lv_pmos w=4u l=4u
+xmbp nb cp sbp vdd sg13_lv_pmos w=2u l=2u
 xrbp vdd sbp vss rhigh w=0.5u l=184u b=11
 * threshold: two IP units here and the IP bleed below, Id = 12 Ir: above the
 * 7 Ir of the 240 nA peak, and under the 0.35 uA that the degenerated I- mirror

@@ -95,7 +95,9 @@ Each term is a relative mismatch times 30 nA, referred to the output by the
 loop. An npn13G2 pair of K-unit arrays errs by 10% sqrt(2/K); K = 64 gives
 1.8%, 0.53 nA. The shares below were simulated with 32-unit arrays (a 0 V
 source in series with one side's bases or gate, 0.1 Hz .ac, tt, schematic,
-times the kit's sigma) and are scaled to 64 units for the pairs.
+times the kit's sigma) and are scaled to 64 units for the pairs. The
+mp0/mp2 and mm0/mm2 shares were simulated with 64 um2 gates and are doubled
+for the present 16 um2 gates.
 
 | term | pair | sigma |
 |---|---|---|
@@ -103,17 +105,17 @@ times the kit's sigma) and are scaled to 64 units for the pairs.
 | divider I2 | Q13b against Q15b (64 each) | 0.55 nA (0.77 at 32) |
 | output I- | Q22 against Q25 (64 each) | 0.51 nA (0.72 at 32) |
 | feedback I+ | Q24 against Q26 (64 each) | 0.55 nA (0.77 at 32) |
-| PMOS mirrors | M17/M18, M8/M11, M8/M9, mp0/mp2, mm0/mm2 | 0.16, 0.16, 0.15, 0.12, 0.12 nA |
+| PMOS mirrors | M17/M18, M8/M11, M8/M9, mp0/mp2, mm0/mm2 | 0.16, 0.16, 0.15, 0.24, 0.24 nA |
 | VCM replica | its five units against Q5 | 0.20 nA |
 | every other source | Q2, Q19, Q19r, the canceller, the Iq sources, the return mirror, the Ir sources | under 0.07 nA each |
-| total | | about 1.15 nA |
+| total | | about 1.19 nA |
 
 The systematic part at the nominal point is +0.6 nA at tt and +1.1 nA at
 fast_hot (ammeters in each pair's collectors, 32-unit arrays, schematic). It
 comes from the base currents of Q13b and Q15b, which the I2 path feeds and
 the I1 path does not (0.2 nA), from the VCM replica's 3 mV across the host's
 10 Mohm (0.3 nA) and from the VSD of the I+ output mirror (0.1 nA). With
-1.15 nA sigma and +0.6 nA, the median worst of 30 is about 3.2 nA.
+1.19 nA sigma and +0.6 nA, the median worst of 30 is about 3.3 nA.
 
 The offset bench (tt, 30 fixed seeds, leaves extracted) gave 1.24 nA sigma
 about +0.2 nA and 3.45 nA at worst over the 29 samples that found an op.
@@ -233,20 +235,19 @@ recorded here with its best figure, because no row holds it.
 
 | target | aim | best figure | state |
 |---|---|---|---|
-| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 0.42% at tt, 0.43% at slow_cold, 0.54% at fast_hot (thd bench, `signoff sim`, leaves rewired within their wiring budgets); 1.24%, 1.30% and 1.15% with the full-height wiring (CI run on c4bf5a0) | met (Wiring budget of the drawn leaves) |
+| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 0.45% at tt, 0.50% at slow_cold, 0.52% at fast_hot (thd bench, `signoff sim`, leaves rewired within their wiring budgets, 16 um2 I+ and I- mirror gates); 0.42%, 0.43% and 0.54% with their 64 um2 gates; 1.24%, 1.30% and 1.15% with the full-height wiring (CI run on c4bf5a0) | met (Wiring budget of the drawn leaves) |
 | dynamic range without mismatch | at least 67 dB at every corner | 66.55 dB at tt, 66.21 dB at slow_cold, 66.50 dB at fast_hot (noise bench, CI run on c4bf5a0) | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
 | dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | every seed gave a figure, from 65.59 to 66.92 dB; 5 of them under 66 dB, the lowest 65.59 (seed 8) and 65.61 dB (seed 6) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of c4bf5a0); on the circuit of 6d51fb9, 9 seeds gave 65.40 to 66.97 dB, 2 under 66 dB | missed: the degenerated mirrors and the loops' arrays set the noise (Degeneration: noise, trough poles and headroom) |
-| splitter nullor loop | at least 55 degrees | 74.5 degrees at tt, 79.6 at fast_hot and 71.5 at slow_cold at ITUNE 0 with the rewired leaves (loops bench, `signoff sim`; no figure at slow_cold at ITUNE 100 nA, W4); 65.6 at tt, 59.4 at slow_cold, 68.4 at fast_hot with the full-height wiring (CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
-| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 18.6 degrees at tt, 16.0 at slow_cold, 20.7 at fast_hot with the rewired leaves (step bench, `signoff sim`); 23.4, 20.0 and 26.1 with the full-height wiring (CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
+| splitter nullor loop | at least 55 degrees | 73.4 degrees at tt, 78.9 at fast_hot and 65.6 at slow_cold with the rewired leaves and the 16 um2 I+ and I- mirror gates (loops bench, `signoff sim`); 74.5, 79.6 and 71.5 at ITUNE 0 with their 64 um2 gates; 65.6 at tt, 59.4 at slow_cold, 68.4 at fast_hot with the full-height wiring (CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
+| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 16.5 degrees at tt, 14.3 at slow_cold, 18.3 at fast_hot with the rewired leaves and the 16 um2 I+ and I- mirror gates (step bench, `signoff sim`); 18.6, 16.0 and 20.7 with their 64 um2 gates; 23.4, 20.0 and 26.1 with the full-height wiring (CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
 
 ## Stability
 
 The splitter's and the divider's followers and the buffer loop keep at least
 45 degrees at every corner at ITUNE 0 and 100 nA (loops bench, `signoff sim`,
-rewired leaves extracted: 74.5, 79.2 and 59.8 degrees at tt, 79.6, 81.2 and
-63.3 at fast_hot, and 71.5, 77.8 and 56.6 at slow_cold at ITUNE 0). At
-slow_cold the op at ITUNE 100 nA needs the transient op, after which the .ac
-reads a dead filter (W4), so the bench gives no figure there. The
+rewired leaves extracted: 73.4, 79.0 and 60.2 degrees at tt, 78.9, 81.0 and
+63.7 at fast_hot, and 65.6, 77.5 and 56.9 at slow_cold, each the lower of
+the two settings). The
 splitter loop's second pole is the I2 mirror's gate c2 (2.2 Mohm with about
 0.7 pF at rest), and its third the Q node (Q3's diode with the 64-unit
 bases, near 280 kHz). Capacitors across R8 (6 pF) and R9 (2 pF) leave c2 at
@@ -284,8 +285,8 @@ with a 1 kHz, 120 nA peak input (tt, schematic).
 
 | node | devices on it | capacitance | extracted | trough current | pole | pole, extracted |
 |---|---|---|---|---|---|---|
-| cm (I- mirror gate) | mm0 to mm2 and mbm gates, Q22 collectors | 0.70 pF | 0.77 pF | 7 nA (I-) | 35 kHz | 32 kHz |
-| cp (I+ mirror gate) | mp0 to mp2 and mbp gates, Q24 collectors | 0.70 pF | 0.77 pF | 7 nA (I+) | 35 kHz | 32 kHz |
+| cm (I- mirror gate) | mm0 to mm2 and mbm gates, Q22 collectors | 0.35 pF | 0.42 pF | 7 nA (I-) | 70 kHz | 59 kHz |
+| cp (I+ mirror gate) | mp0 to mp2 and mbp gates, Q24 collectors | 0.35 pF | 0.42 pF | 7 nA (I+) | 70 kHz | 59 kHz |
 | r4 (I- loop diode) | Q21, Q22 and Q25 bases, M21 drain | 1.26 pF | 1.53 pF | 120 nA (Q21) | 590 kHz | 490 kHz |
 | b23 (I+ loop diode) | Q23, Q24 and Q26 bases, M23 drain | 1.26 pF | 1.53 pF | 120 nA (Q23) | 590 kHz | 490 kHz |
 | vcp (V'C) | Q22, Q23 and Q25 emitters, Q19 emitter, Q20 collector | 0.89 pF | 1.19 pF | buffer output, at least 7.7 uS | above 1.3 MHz | above 1.0 MHz |
@@ -300,6 +301,12 @@ with a 1 kHz, 120 nA peak input (tt, schematic).
 | n1 | 1 pF compensation, Q19 collector, Q20 base, Mb1 drain | 1.03 pF | | 120 nA (Q19) | 720 kHz | |
 | n1r | 1 pF compensation, Q19r collector, Q20r base, Mb2 drain | 1.04 pF | | 240 nA (Q19r) | 1.4 MHz | |
 
+cm and cp were read with the mirrors' earlier 64 um2 gates (0.70 pF, and
+0.77 pF extracted). With the present 16 um2 gates the driving-point `.ac`
+on the step bench's deck (tt, ITUNE 0, leaves extracted) reads 0.42 pF on
+cm, where the same run with the old gates reads 0.77 pF. The schematic
+figure is the old one less that difference.
+
 The buffer loops hold vcp and s4. Their admittance in the `.ac` run stays
 above 7.7 uS and 12 uS from 10 kHz to 10 MHz, while 0.89 pF takes 0.56 uS at
 100 kHz. On id, n1 and n1r the pole is the crossover of the divider's or the
@@ -308,14 +315,16 @@ carries the host's 2 pF, which moves its pole to 18 kHz at the 7 nA trough
 (17 kHz extracted).
 
 In the 1 kHz transient the troughs are shallower than the 7 nA bound. I+
-and I- reach 8.3 nA (cm and cp at 39 kHz) and I1 and I2 reach 11.5 nA, since
+and I- reach 8.3 nA (cm and cp at about 80 kHz) and I1 and I2 reach 11.5 nA, since
 the splitter sees the input less the feedback (c2 at 46 kHz, schematic and
 extracted). Iout1 reaches 2.0 nA, and about 1.5 nA when the input lies well
 above fc.
 
-Four nodes stay under R9's 100 kHz on the schematic: cm and cp at 35 kHz, c2
-at 31 kHz and c15a at 17 kHz. Each carries gates of 64 um2 signal mirrors,
-sized for flicker noise and matching, and c15a also rests at only 6.5 nA.
+Four nodes stay under R9's 100 kHz on the schematic: cm and cp at about
+70 kHz, c2 at 31 kHz and c15a at 17 kHz. c2 and c15a carry gates of 64 um2
+signal mirrors, sized for flicker noise and matching, and c15a also rests at
+only 6.5 nA. The I+ and I- mirrors have 16 um2 gates (Gate area of the I+
+and I- mirrors, below).
 The extracted wiring of the leaves moves iin under it as well (92 kHz) and
 adds 17% to c15a. R9's bound is therefore not met as written.
 
@@ -371,7 +380,9 @@ capacitors removed, gave thd_4k 1.97% with none, 2.04% without sinh_loop's
 and 2.12% without div_loop's. The wiring costs about 0.2 points of it, most
 of it in sinh_loop, and the rest comes from the trough nodes' own
 capacitance (W3). At fast_hot the same deck with no leaf capacitor gave
-2.04%, so no wiring brings thd_4k under 2% at every corner.
+2.04%, so no wiring brings thd_4k under 2% at every corner. These figures
+hold for the I+ and I- mirrors' earlier 64 um2 gates. With the present
+16 um2 gates thd_4k is 1.68% at tt (Gate area of the I+ and I- mirrors).
 
 ## Degeneration: noise, trough poles and headroom
 
@@ -448,6 +459,48 @@ quarter of the gate area won back about half of that. The c15a node, which
 the extracted div_loop wiring already doubles, is therefore the first node
 to make faster for W2, and the Iout1 mirror's noise (the largest
 degenerated share) can only fall with it.
+
+## Gate area of the I+ and I- mirrors
+
+At the 8 kHz setting the divider's currents scale with In, but I+ and I-
+keep their 30 nA rest and fall to 7 nA at 120 nA peak. Their mirror gates
+cm and cp therefore set THD at 4 kHz (thd_4k). Each trough node's gates
+were cut to a quarter of their area, at the same W/L, in a copy of the step
+bench's deck (tt, leaves extracted):
+
+| change | thd_4k, tt |
+|---|---|
+| none (64 um2 gates on every signal mirror) | 2.17% |
+| I2 mirror, M8 to M11 at w=4u l=4u (c2) | 2.15% |
+| Iout1 mirror, M17 and M18 at w=8u l=2u (c15a) | 2.13% |
+| I+ and I- mirrors, Mm0 to Mm2 and Mp0 to Mp2 at w=8u l=2u, Mbm and Mbp at w=2u l=2u (cm, cp) | 1.68% |
+
+The c2 and c15a runs kept the ITUNE that the fc search found for the old
+cells (44.7 nA). The cm and cp run searched again (46.0 nA). Only the I+ and
+I- mirrors were changed. Their gates fell from 64 to 16 um2, and cm from
+0.77 to 0.42 pF (extracted), which moves its trough pole from 32 to about
+59 kHz. The boost sense keeps a quarter of their width at the same L.
+
+The trade, by corner (`signoff sim`, three leaves extracted; before in
+parentheses):
+
+| figure | tt | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| thd_4k | 1.68% (2.17%) | 1.58% (1.92%) | 1.62% (2.22%) | step |
+| excess phase at 8 kHz | 16.5 (18.6) degrees | 14.3 (16.0) degrees | 18.3 (20.7) degrees | step |
+| THD at 120 nA peak, 1 kHz | 0.45% (0.42%) | 0.50% (0.43%) | 0.52% (0.54%) | thd |
+| THD at 240 nA peak (stretch row) | 0.70% (0.74%) | 4.86% (4.67%) | 1.38% (1.48%) | thd |
+| dynamic range | 66.56 dB | 66.18 dB (66.32 dB) | 66.30 dB (66.39 dB) | noise |
+| overload_gain | 0.863 | 0.998 (0.999) | 0.842 | overload |
+| loop margins: splitter, divider, buffer | 73.4, 79.0, 60.2 degrees | 65.6, 77.5, 56.9 degrees | 78.9, 81.0, 63.7 degrees | loops |
+
+The dynamic range before comes from the same noise decks run with the old
+sizes. At fast_hot the four signal devices Mm0, Mm2, Mp0 and Mp2 went from
+4.2% to 6.7% of the output noise power and the total rose 1.1% (0.09 dB).
+Their resistors' share did not move, because R and the current are
+unchanged. The offset shares of the mp0/mp2 and mm0/mm2 pairs double (Offset
+budget). At 1.2 V, 0 C, slow, THD at 120 nA peak and 1 kHz rose from 0.43%
+to 0.50%, which stays under the 0.6% target.
 
 ## The sinh/cosh arrays (sinh_loop)
 

@@ -908,3 +908,27 @@ run that showed them (bench, corner, schematic).
   gone from the first transient on.
 - Fix: the decks keep it in a shell variable (`set tau = "$&tauv"`), as
   fc_search.ctl keeps its state, and every point then settles as written.
+
+## thd_4k over 2% at the trough nodes (W3, attempt 3)
+- Seen: thd_4k 2.17% at tt, 1.92% at slow_cold and 2.22% at fast_hot (step
+  bench, `signoff sim`, three leaves extracted). With every leaf capacitor
+  removed it was still 1.97% at tt and 2.04% at fast_hot.
+- Cause: at the 8 kHz setting I+ and I- keep their 30 nA rest and fall to
+  7 nA at 120 nA peak, while the divider's currents rise with In. The I+ and
+  I- mirror gates cm and cp (0.77 pF extracted, three 64 um2 gates each) put
+  their trough pole at 32 kHz.
+- Tried, on a copy of the step bench's deck at tt: the I2 mirror's gates at
+  a quarter of their area (c2) gave 2.15%, and the Iout1 mirror's (c15a)
+  2.13%. Neither was landed, because each costs flicker noise for
+  0.02 to 0.04 points (the Iout1 mirror holds the largest degenerated noise
+  share).
+- Fix: Mm0 to Mm2 and Mp0 to Mp2 at w=8u l=2u (16 um2, the same W/L), and
+  the boost sense Mbm and Mbp at w=2u l=2u. cm falls to 0.42 pF and its
+  trough pole rises to about 59 kHz.
+- Result (`signoff sim`, leaves extracted): thd_4k 1.68% at tt, 1.58% at
+  slow_cold and 1.62% at fast_hot. Dynamic range 66.56 dB at tt, 66.18 dB
+  at slow_cold (66.32 dB with the old gates) and 66.30 dB at fast_hot
+  (66.39 dB). THD at 120 nA and 1 kHz 0.45%, 0.50% and 0.52% (0.42%, 0.43%
+  and 0.54%). overload_gain 0.998 at slow_cold, loop margins at least
+  56.9 degrees.
+- State: landed. The pairs' offset shares double (0.12 to 0.24 nA each).
