@@ -119,6 +119,9 @@ the I1 path does not (0.2 nA), from the VCM replica's 3 mV across the host's
 
 The offset bench (tt, 30 fixed seeds, leaves extracted) gave 1.24 nA sigma
 about +0.2 nA and 3.45 nA at worst over the 29 samples that found an op.
+With the I+ and I- mirrors' 16 um2 gates and the rewired leaves it gave
+1.24 nA sigma about +0.4 nA and 2.85 nA at worst, every sample with an op
+(`signoff sim`).
 With the leaves from their schematics it gave 0.82 nA sigma about +0.9 nA
 and 2.97 nA at worst.
 

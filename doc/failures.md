@@ -919,9 +919,10 @@ run that showed them (bench, corner, schematic).
   their trough pole at 32 kHz.
 - Tried, on a copy of the step bench's deck at tt: the I2 mirror's gates at
   a quarter of their area (c2) gave 2.15%, and the Iout1 mirror's (c15a)
-  2.13%. Neither was landed, because each costs flicker noise for
-  0.02 to 0.04 points (the Iout1 mirror holds the largest degenerated noise
-  share).
+  2.13%. Neither was landed: each gains only 0.02 to 0.04 points, and a
+  quarter of the gate area raises that mirror's flicker noise (the Iout1
+  mirror holds the largest degenerated noise share). Their noise was not
+  run.
 - Fix: Mm0 to Mm2 and Mp0 to Mp2 at w=8u l=2u (16 um2, the same W/L), and
   the boost sense Mbm and Mbp at w=2u l=2u. cm falls to 0.42 pF and its
   trough pole rises to about 59 kHz.
@@ -932,3 +933,4 @@ run that showed them (bench, corner, schematic).
   and 0.54%). overload_gain 0.998 at slow_cold, loop margins at least
   56.9 degrees.
 - State: landed. The pairs' offset shares double (0.12 to 0.24 nA each).
+  The offset bench gave 2.85 nA at worst of 30 at tt (1.24 nA sigma).
