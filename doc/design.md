@@ -493,7 +493,7 @@ parentheses):
 | excess phase at 8 kHz | 16.5 (18.6) degrees | 14.3 (16.0) degrees | 18.3 (20.7) degrees | step |
 | THD at 120 nA peak, 1 kHz | 0.45% (0.42%) | 0.50% (0.43%) | 0.52% (0.54%) | thd |
 | THD at 240 nA peak (stretch row) | 0.70% (0.74%) | 4.86% (4.67%) | 1.38% (1.48%) | thd |
-| dynamic range | 66.56 dB | 66.18 dB (66.32 dB) | 66.30 dB (66.39 dB) | noise |
+| dynamic range | 66.56 dB (66.68 dB) | 66.18 dB (66.32 dB) | 66.30 dB (66.39 dB) | noise |
 | overload_gain | 0.863 | 0.998 (0.999) | 0.842 | overload |
 | loop margins: splitter, divider, buffer | 73.4, 79.0, 60.2 degrees | 65.6, 77.5, 56.9 degrees | 78.9, 81.0, 63.7 degrees | loops |
 
