@@ -927,10 +927,9 @@ run that showed them (bench, corner, schematic).
   the boost sense Mbm and Mbp at w=2u l=2u. cm falls to 0.42 pF and its
   trough pole rises to about 59 kHz.
 - Result (`signoff sim`, leaves extracted): thd_4k 1.68% at tt, 1.58% at
-  slow_cold and 1.62% at fast_hot. Dynamic range 66.56 dB at tt (66.68 dB
-  with the old gates), 66.18 dB
-  at slow_cold (66.32 dB with the old gates) and 66.30 dB at fast_hot
-  (66.39 dB). THD at 120 nA and 1 kHz 0.45%, 0.50% and 0.52% (0.42%, 0.43%
+  slow_cold and 1.62% at fast_hot. Dynamic range 66.56 dB at tt, 66.18 dB
+  at slow_cold and 66.30 dB at fast_hot (66.68, 66.32 and 66.39 dB with the
+  old gates, the same noise decks). THD at 120 nA and 1 kHz 0.45%, 0.50% and 0.52% (0.42%, 0.43%
   and 0.54%). overload_gain 0.998 at slow_cold, loop margins at least
   56.9 degrees.
 - State: landed. The pairs' offset shares double (0.12 to 0.24 nA each).
