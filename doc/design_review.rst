@@ -242,9 +242,12 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - serious
      - The wiring fix (W2) brought thd_4k to 2.17%, 1.92% and 2.22% at tt,
        slow_cold and fast_hot (step bench); with no leaf wiring at all it
-       is still 2.04% at fast_hot, so the rest is the trough nodes' own
-       capacitance. thd_4k stands in signoff/pending; the excess phase is
-       a stretch row.
+       was still 2.04% at fast_hot. The I+ and I- mirrors, whose gates cm
+       and cp set the trough pole at the 8 kHz setting, then took a quarter
+       of their gate area at the same W/L: 1.68%, 1.59% and 1.62% (step
+       bench, three leaves extracted), for 0.09 to 0.14 dB of dynamic range
+       and an offset of 2.85 nA worst of 30 (offset bench, tt). The excess
+       phase (14 to 18 degrees) stays a stretch row.
      - step bench: thd_4k (row) and excess_phase (stretch row).
    * - W4
      - ngspice's op landed in a dead state in some samples and corners.
@@ -300,7 +303,9 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
        66.92 dB, 5 of them under 66 dB (on 6d51fb9: 9 figures, 2 under
        66 dB, none in seed 6, W4, Z1). No change of the degeneration reaches
        the target (PERLOG design notes, "Degeneration: noise, trough poles
-       and headroom").
+       and headroom"). The seed record was not run again on the landed
+       circuit of this issue, whose nominal figure at slow_cold is 66.18 dB
+       (noise bench), 0.03 dB under that of c4bf5a0.
      - noise bench; make dr_seeds (noise bench, slow_cold, 10 fixed seeds,
        loops extracted), its record in doc/.
    * - X1

@@ -27,21 +27,21 @@ Model, 1 kHz input, fc 1.6 kHz, with each corner's parameters.
 
 | peak input (nA) | tt AB (%) | tt A (%) | slow_cold AB (%) | slow_cold A (%) | fast_hot AB (%) | fast_hot A (%) |
 |---|---|---|---|---|---|---|
-| 10 | 0.152 | 5e-09 | 0.157 | 5e-09 | 0.122 | 5e-09 |
-| 15 | 0.227 | 5.01e-09 | 0.234 | 5.01e-09 | 0.182 | 5.01e-09 |
-| 20 | 0.3 | 5.01e-09 | 0.309 | 5.01e-09 | 0.241 | 5.01e-09 |
-| 30 | 0.439 | 5e-09 | 0.452 | 5e-09 | 0.355 | 5e-09 |
-| 40 | 0.569 | 6.55e-09 | 0.585 | 4.82e-09 | 0.462 | 1.41e-08 |
-| 60 | 0.794 | 4.75e-09 | 0.816 | 0.978 | 0.654 | 4.43e-09 |
-| 80 | 0.98 | 5.58 | 1.01 | 7.21 | 0.817 | 2.94 |
-| 100 | 1.14 | 10.1 | 1.16 | 11.6 | 0.959 | 7.79 |
-| 120 | 1.27 | 13.4 | 1.29 | 14.6 | 1.08 | 11.3 |
-| 150 | 1.45 | 16.7 | 1.46 | 17.7 | 1.25 | 15 |
-| 200 | 1.7 | 20.2 | 1.7 | 21 | 1.49 | 18.9 |
-| 240 | 1.88 | 22 | 1.87 | 22.6 | 1.67 | 20.8 |
-| 300 | 2.13 | 23.8 | 2.11 | 24.3 | 1.9 | 22.9 |
-| 400 | 2.49 | 25.7 | 2.46 | 26.1 | 2.25 | 24.9 |
-| 500 | 2.81 | 26.8 | 2.78 | 27.1 | 2.55 | 26.2 |
+| 10 | 0.048 | 5e-09 | 0.0583 | 5e-09 | 0.0251 | 5e-09 |
+| 15 | 0.0717 | 5.01e-09 | 0.0874 | 5.01e-09 | 0.0378 | 5.01e-09 |
+| 20 | 0.0951 | 5.01e-09 | 0.116 | 5.01e-09 | 0.0506 | 5.01e-09 |
+| 30 | 0.141 | 5e-09 | 0.174 | 5.01e-09 | 0.0769 | 5e-09 |
+| 40 | 0.185 | 9.01e-09 | 0.23 | 5.59e-09 | 0.104 | 1.42e-08 |
+| 60 | 0.267 | 4.32e-09 | 0.337 | 0.994 | 0.163 | 5.76e-09 |
+| 80 | 0.342 | 5.61 | 0.433 | 7.23 | 0.225 | 3 |
+| 100 | 0.413 | 10.2 | 0.516 | 11.6 | 0.289 | 7.84 |
+| 120 | 0.48 | 13.4 | 0.588 | 14.6 | 0.353 | 11.4 |
+| 150 | 0.573 | 16.7 | 0.679 | 17.7 | 0.446 | 15.1 |
+| 200 | 0.715 | 20.2 | 0.801 | 21 | 0.59 | 18.9 |
+| 240 | 0.821 | 22 | 0.885 | 22.6 | 0.694 | 20.9 |
+| 300 | 0.969 | 23.8 | 1 | 24.3 | 0.835 | 22.9 |
+| 400 | 1.19 | 25.7 | 1.19 | 26.1 | 1.04 | 25 |
+| 500 | 1.39 | 26.8 | 1.38 | 27.1 | 1.2 | 26.2 |
 
 ## THD against frequency
 
@@ -49,14 +49,14 @@ Model, 120 nA peak input, fc 1.6 kHz, class AB.
 
 | input (Hz) | tt (%) | slow_cold (%) | fast_hot (%) |
 |---|---|---|---|
-| 100 | 0.162 | 0.897 | 0.328 |
-| 200 | 0.276 | 0.902 | 0.349 |
-| 400 | 0.534 | 0.938 | 0.458 |
-| 700 | 0.922 | 1.08 | 0.75 |
-| 1000 | 1.27 | 1.29 | 1.08 |
-| 2000 | 2.08 | 1.92 | 1.98 |
-| 4000 | 3.17 | 2.83 | 3.27 |
-| 8000 | 5.73 | 5.11 | 6.03 |
+| 100 | 0.096 | 0.949 | 0.317 |
+| 200 | 0.0984 | 0.92 | 0.302 |
+| 400 | 0.155 | 0.824 | 0.261 |
+| 700 | 0.315 | 0.667 | 0.257 |
+| 1000 | 0.48 | 0.588 | 0.353 |
+| 2000 | 0.888 | 0.777 | 0.77 |
+| 4000 | 1.39 | 1.22 | 1.4 |
+| 8000 | 2.67 | 2.32 | 2.87 |
 
 ## Dynamic range
 
@@ -70,33 +70,33 @@ far above 120 nA are the model's alone.
 
 | corner | fc (kHz) | section | noise (pA rms) | THD at 120 nA (%) | DR at 120 nA (dB) | top of range (nA peak) | range (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.6 | class AB | 35.8 | 1.27 | 66.2 | 268.6 | 73.2 |
-| tt | 1.6 | class A | 19.2 | 13.4 | 69.7 | 68.04 | 66.4 |
-| tt | 8 | class AB | 22.3 | 0.569 | 71.6 | 1339 | 92.6 |
-| tt | 8 | class A | 17.2 | 18.6 | 72.1 | 65.39 | 68.4 |
-| slow_cold | 1.6 | class AB | 39.4 | 1.29 | 65.5 | 271.9 | 72.8 |
-| slow_cold | 1.6 | class A | 20.0 | 14.6 | 69.1 | 63.04 | 65.4 |
-| slow_cold | 8 | class AB | 22.8 | 0.955 | 71.5 | 817 | 88.4 |
-| slow_cold | 8 | class A | 16.7 | 20.2 | 72.1 | 60.59 | 68.0 |
-| fast_hot | 1.6 | class AB | 34.0 | 1.08 | 66.6 | 325.9 | 75.4 |
-| fast_hot | 1.6 | class A | 19.0 | 11.3 | 70.1 | 76.64 | 67.5 |
-| fast_hot | 8 | class AB | 22.7 | 0.588 | 71.4 | 944.5 | 89.4 |
-| fast_hot | 8 | class A | 18.0 | 15.9 | 72.0 | 73.66 | 69.0 |
+| tt | 1.6 | class AB | 33.6 | 0.48 | 66.7 | 874.7 | 84.0 |
+| tt | 1.6 | class A | 19.3 | 13.4 | 69.6 | 67.95 | 66.3 |
+| tt | 8 | class AB | failed | failed | failed | failed | failed |
+| tt | 8 | class A | 17.2 | 18.6 | 72.1 | 65.31 | 68.4 |
+| slow_cold | 1.6 | class AB | 37.3 | 0.588 | 66.0 | 846.5 | 83.2 |
+| slow_cold | 1.6 | class A | 20.1 | 14.6 | 69.1 | 62.99 | 65.3 |
+| slow_cold | 8 | class AB | 22.3 | 0.88 | 71.8 | 1108 | 91.3 |
+| slow_cold | 8 | class A | 16.7 | 20.2 | 72.1 | 60.54 | 68.0 |
+| fast_hot | 1.6 | class AB | 32.3 | 0.353 | 67.0 | 1354 | 88.1 |
+| fast_hot | 1.6 | class A | 19.1 | 11.4 | 70.1 | 76.44 | 67.4 |
+| fast_hot | 8 | class AB | failed | failed | failed | failed | failed |
+| fast_hot | 8 | class A | 18.0 | 16 | 72.0 | 73.47 | 69.0 |
 
 | corner | fc (kHz) | range that class AB gains (dB) |
 |---|---|---|
-| tt | 1.6 | 6.9 |
-| tt | 8 | 24.1 |
-| slow_cold | 1.6 | 7.4 |
-| slow_cold | 8 | 20.4 |
-| fast_hot | 1.6 | 7.9 |
-| fast_hot | 8 | 20.3 |
+| tt | 1.6 | 17.7 |
+| tt | 8 | failed |
+| slow_cold | 1.6 | 17.9 |
+| slow_cold | 8 | 23.3 |
+| fast_hot | 1.6 | 20.7 |
+| fast_hot | 8 | failed |
 
 | fc (kHz) | section | lowest DR at 120 nA (dB) | lowest range (dB) |
 |---|---|---|---|
-| 1.6 | class AB | 65.5 (slow_cold) | 72.8 (slow_cold) |
-| 1.6 | class A | 69.1 (slow_cold) | 65.4 (slow_cold) |
-| 8 | class AB | 71.4 (fast_hot) | 88.4 (slow_cold) |
+| 1.6 | class AB | 66.0 (slow_cold) | 83.2 (slow_cold) |
+| 1.6 | class A | 69.1 (slow_cold) | 65.3 (slow_cold) |
+| 8 | class AB | failed | failed |
 | 8 | class A | 72.0 (fast_hot) | 68.0 (slow_cold) |
 
 ## Noise spectra
@@ -105,11 +105,11 @@ Model, output noise density at fc 1.6 kHz, in pA/sqrt(Hz).
 
 | frequency (Hz) | tt AB | tt A | slow_cold AB | slow_cold A | fast_hot AB | fast_hot A |
 |---|---|---|---|---|---|---|
-| 10 | 1.29 | 0.35 | 1.72 | 0.375 | 1.05 | 0.334 |
-| 100 | 0.71 | 0.349 | 0.861 | 0.374 | 0.617 | 0.334 |
-| 1000 | 0.552 | 0.306 | 0.631 | 0.326 | 0.499 | 0.294 |
-| 10000 | 0.287 | 0.148 | 0.288 | 0.145 | 0.296 | 0.155 |
-| 100000 | 0.222 | 0.14 | 0.224 | 0.134 | 0.229 | 0.148 |
+| 10 | 1.33 | 0.353 | 1.76 | 0.378 | 1.24 | 0.336 |
+| 100 | 0.674 | 0.352 | 0.83 | 0.377 | 0.615 | 0.335 |
+| 1000 | 0.506 | 0.308 | 0.588 | 0.328 | 0.462 | 0.296 |
+| 10000 | 0.283 | 0.148 | 0.284 | 0.145 | 0.293 | 0.155 |
+| 100000 | 0.222 | 0.139 | 0.223 | 0.134 | 0.23 | 0.148 |
 
 ## Model against transistors
 
@@ -118,28 +118,31 @@ The transistors' figure comes from the bench's model_thd deck.
 
 | corner | model (%) | transistors (%) | difference (pp) |
 |---|---|---|---|
-| tt | 1.27 | 1.24 | 0.0263 |
-| slow_cold | 1.29 | 1.3 | 0.00209 |
-| fast_hot | 1.08 | 1.15 | 0.062 |
+| tt | 0.48 | 0.42 | 0.0591 |
+| slow_cold | 0.588 | 0.435 | 0.152 |
+| fast_hot | 0.353 | 0.556 | 0.203 |
 
 Output noise at tt, from the model with the tt parameters and from the noise bench.
 
 | figure | model, tt parameters | transistors, noise bench, tt | model minus transistors |
 |---|---|---|---|
-| output noise, 100 Hz to 8 kHz (pA rms) | 35.8 | 34.3 | +0.39 dB |
-| dynamic range at 120 nA, fc 1.6 kHz (dB) | 66.2 | 66.6 | |
+| output noise, 100 Hz to 8 kHz (pA rms) | 33.6 | 33.6 | +0.00 dB |
+| dynamic range at 120 nA, fc 1.6 kHz (dB) | 66.7 | 66.7 | |
 
 The spectrum's shape is compared by the difference in dB at each frequency.
-Over 100 Hz to 8 kHz that difference spans 0.84 dB. The noise_spectrum deck's density integrates to 34.3 pA rms over the same band.
+Over 100 Hz to 8 kHz that difference spans 0.10 dB. The noise_spectrum deck's density integrates to 33.6 pA rms over the same band.
 
 | frequency (Hz) | model (pA/sqrt(Hz)) | transistors (pA/sqrt(Hz)) | difference (dB) |
 |---|---|---|---|
-| 10 | 1.29 | 1.35 | -0.37 |
-| 100 | 0.71 | 0.678 | +0.41 |
-| 1000 | 0.552 | 0.508 | +0.71 |
-| 10000 | 0.287 | 0.293 | -0.17 |
-| 100000 | 0.222 | 0.201 | +0.87 |
+| 10 | 1.33 | 1.34 | -0.09 |
+| 100 | 0.674 | 0.674 | -0.00 |
+| 1000 | 0.506 | 0.503 | +0.04 |
+| 10000 | 0.283 | 0.285 | -0.07 |
+| 100000 | 0.222 | 0.197 | +1.05 |
 
 ## Failures
 
-No record failed.
+| record | reason |
+|---|---|
+| tt: dynamic range at 8 kHz, class AB | THD stays at or below 2.0% up to 2000 nA |
+| fast_hot: dynamic range at 8 kHz, class AB | THD stays at or below 2.0% up to 2000 nA |
