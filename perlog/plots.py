@@ -272,12 +272,18 @@ def fc_temperature(root, path):
     return finish(fig, ax, "temperature (C)", "fc (kHz)", path)
 
 
+def stacked(title, deck, found):
+    """Two panels over one time or frequency axis, with the source line."""
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
+    top.set_title(title, fontsize=10)
+    fig.text(0.99, 0.01, f"transistors, leaves extracted: {deck} deck (make plots)" + absent(found) + "; perlog/plots.py",
+             ha="right", va="bottom", fontsize=7, color="0.35")
+    return fig, top, bottom
+
+
 def start_up(root, path, left_out):
     found = corner_runs(lambda c: startup(root, c), path, left_out)
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
-    top.set_title("Start-up after a 10 us supply ramp, ITUNE 0, C from 0 V", fontsize=10)
-    fig.text(0.99, 0.01, "transistors, leaves extracted: startup_curve deck (make plots)" + absent(found) + "; perlog/plots.py",
-             ha="right", va="bottom", fontsize=7, color="0.35")
+    fig, top, bottom = stacked("Start-up after a 10 us supply ramp, ITUNE 0, C from 0 V", "startup_curve", found)
     for corner, (t, idd, iout) in found.items():
         top.plot(t * 1e3, idd * 1e6, color=COLORS[corner], label=corner)
         bottom.plot(t * 1e3, iout * 1e9, color=COLORS[corner], label=corner)
@@ -369,10 +375,7 @@ def thd_frequency(root, path, left_out):
 
 def phase_8k(root, path, left_out):
     found = corner_runs(lambda c: phase_run(root, c), path, left_out)
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, dpi=DPI, sharex=True)
-    top.set_title("Phase of Iout/Iin at rest, fc 8 kHz", fontsize=10)
-    fig.text(0.99, 0.01, "transistors, leaves extracted: curves_8k deck (make plots)" + absent(found) + "; perlog/plots.py",
-             ha="right", va="bottom", fontsize=7, color="0.35")
+    fig, top, bottom = stacked("Phase of Iout/Iin at rest, fc 8 kHz", "curves_8k", found)
     for corner, (f, phase, fc) in found.items():
         ideal = -np.degrees(np.arctan(f / (fc * 1e3)))
         lag = np.interp(8000.0, f, ideal - phase)
