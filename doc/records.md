@@ -27,21 +27,21 @@ Model, 1 kHz input, fc 1.6 kHz, with each corner's parameters.
 
 | peak input (nA) | tt AB (%) | tt A (%) | slow_cold AB (%) | slow_cold A (%) | fast_hot AB (%) | fast_hot A (%) |
 |---|---|---|---|---|---|---|
-| 10 | 0.048 | 5e-09 | 0.0583 | 5e-09 | 0.0251 | 5e-09 |
-| 15 | 0.0717 | 5.01e-09 | 0.0874 | 5.01e-09 | 0.0378 | 5.01e-09 |
-| 20 | 0.0951 | 5.01e-09 | 0.116 | 5.01e-09 | 0.0506 | 5.01e-09 |
-| 30 | 0.141 | 5e-09 | 0.174 | 5.01e-09 | 0.0769 | 5e-09 |
-| 40 | 0.185 | 9.01e-09 | 0.23 | 5.59e-09 | 0.104 | 1.42e-08 |
-| 60 | 0.267 | 4.32e-09 | 0.337 | 0.994 | 0.163 | 5.76e-09 |
-| 80 | 0.342 | 5.61 | 0.433 | 7.23 | 0.225 | 3 |
-| 100 | 0.413 | 10.2 | 0.516 | 11.6 | 0.289 | 7.84 |
-| 120 | 0.48 | 13.4 | 0.588 | 14.6 | 0.353 | 11.4 |
-| 150 | 0.573 | 16.7 | 0.679 | 17.7 | 0.446 | 15.1 |
-| 200 | 0.715 | 20.2 | 0.801 | 21 | 0.59 | 18.9 |
-| 240 | 0.821 | 22 | 0.885 | 22.6 | 0.694 | 20.9 |
-| 300 | 0.969 | 23.8 | 1 | 24.3 | 0.835 | 22.9 |
-| 400 | 1.19 | 25.7 | 1.19 | 26.1 | 1.04 | 25 |
-| 500 | 1.39 | 26.8 | 1.38 | 27.1 | 1.2 | 26.2 |
+| 10 | 0.0621 | 5e-09 | 0.0797 | 5e-09 | 0.0455 | 5e-09 |
+| 15 | 0.0926 | 5.01e-09 | 0.119 | 5.01e-09 | 0.0679 | 5.01e-09 |
+| 20 | 0.122 | 5.01e-09 | 0.158 | 5.01e-09 | 0.09 | 5.01e-09 |
+| 30 | 0.18 | 5e-09 | 0.234 | 5.01e-09 | 0.133 | 5e-09 |
+| 40 | 0.233 | 9.02e-09 | 0.305 | 5.59e-09 | 0.174 | 1.42e-08 |
+| 60 | 0.328 | 4.32e-09 | 0.435 | 0.994 | 0.248 | 5.76e-09 |
+| 80 | 0.408 | 5.61 | 0.546 | 7.23 | 0.314 | 3 |
+| 100 | 0.477 | 10.2 | 0.638 | 11.6 | 0.373 | 7.84 |
+| 120 | 0.539 | 13.4 | 0.716 | 14.6 | 0.428 | 11.4 |
+| 150 | 0.622 | 16.7 | 0.812 | 17.7 | 0.503 | 15.1 |
+| 200 | 0.745 | 20.2 | 0.937 | 21 | 0.614 | 18.9 |
+| 240 | 0.836 | 22 | 1.02 | 22.6 | 0.695 | 20.9 |
+| 300 | 0.967 | 23.8 | 1.14 | 24.3 | 0.807 | 22.9 |
+| 400 | 1.17 | 25.7 | 1.32 | 26.1 | 0.971 | 25 |
+| 500 | 1.35 | 26.8 | 1.49 | 27.1 | 1.11 | 26.2 |
 
 ## THD against frequency
 
@@ -49,14 +49,14 @@ Model, 120 nA peak input, fc 1.6 kHz, class AB.
 
 | input (Hz) | tt (%) | slow_cold (%) | fast_hot (%) |
 |---|---|---|---|
-| 100 | 0.096 | 0.949 | 0.317 |
-| 200 | 0.0984 | 0.92 | 0.302 |
-| 400 | 0.155 | 0.824 | 0.261 |
-| 700 | 0.315 | 0.667 | 0.257 |
-| 1000 | 0.48 | 0.588 | 0.353 |
-| 2000 | 0.888 | 0.777 | 0.77 |
-| 4000 | 1.39 | 1.22 | 1.4 |
-| 8000 | 2.67 | 2.32 | 2.87 |
+| 100 | 0.105 | 0.964 | 0.234 |
+| 200 | 0.133 | 0.943 | 0.227 |
+| 400 | 0.222 | 0.874 | 0.226 |
+| 700 | 0.385 | 0.765 | 0.299 |
+| 1000 | 0.539 | 0.716 | 0.428 |
+| 2000 | 0.909 | 0.852 | 0.83 |
+| 4000 | 1.39 | 1.23 | 1.43 |
+| 8000 | 2.63 | 2.28 | 2.86 |
 
 ## Dynamic range
 
@@ -70,31 +70,31 @@ far above 120 nA are the model's alone.
 
 | corner | fc (kHz) | section | noise (pA rms) | THD at 120 nA (%) | DR at 120 nA (dB) | top of range (nA peak) | range (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.6 | class AB | 33.6 | 0.48 | 66.7 | 874.7 | 84.0 |
+| tt | 1.6 | class AB | 34.0 | 0.539 | 66.6 | 925.3 | 84.3 |
 | tt | 1.6 | class A | 19.3 | 13.4 | 69.6 | 67.95 | 66.3 |
 | tt | 8 | class AB | failed | failed | failed | failed | failed |
-| tt | 8 | class A | 17.2 | 18.6 | 72.1 | 65.31 | 68.4 |
-| slow_cold | 1.6 | class AB | 37.3 | 0.588 | 66.0 | 846.5 | 83.2 |
+| tt | 8 | class A | 17.2 | 18.6 | 72.1 | 65.3 | 68.4 |
+| slow_cold | 1.6 | class AB | 37.9 | 0.716 | 65.8 | 802 | 82.6 |
 | slow_cold | 1.6 | class A | 20.1 | 14.6 | 69.1 | 62.99 | 65.3 |
-| slow_cold | 8 | class AB | 22.3 | 0.88 | 71.8 | 1108 | 91.3 |
+| slow_cold | 8 | class AB | 22.7 | 0.919 | 71.6 | 1022 | 90.4 |
 | slow_cold | 8 | class A | 16.7 | 20.2 | 72.1 | 60.54 | 68.0 |
-| fast_hot | 1.6 | class AB | 32.3 | 0.353 | 67.0 | 1354 | 88.1 |
+| fast_hot | 1.6 | class AB | 32.6 | 0.428 | 66.9 | 1667 | 89.8 |
 | fast_hot | 1.6 | class A | 19.1 | 11.4 | 70.1 | 76.44 | 67.4 |
 | fast_hot | 8 | class AB | failed | failed | failed | failed | failed |
 | fast_hot | 8 | class A | 18.0 | 16 | 72.0 | 73.47 | 69.0 |
 
 | corner | fc (kHz) | range that class AB gains (dB) |
 |---|---|---|
-| tt | 1.6 | 17.7 |
+| tt | 1.6 | 18.0 |
 | tt | 8 | failed |
-| slow_cold | 1.6 | 17.9 |
-| slow_cold | 8 | 23.3 |
-| fast_hot | 1.6 | 20.7 |
+| slow_cold | 1.6 | 17.3 |
+| slow_cold | 8 | 22.4 |
+| fast_hot | 1.6 | 22.4 |
 | fast_hot | 8 | failed |
 
 | fc (kHz) | section | lowest DR at 120 nA (dB) | lowest range (dB) |
 |---|---|---|---|
-| 1.6 | class AB | 66.0 (slow_cold) | 83.2 (slow_cold) |
+| 1.6 | class AB | 65.8 (slow_cold) | 82.6 (slow_cold) |
 | 1.6 | class A | 69.1 (slow_cold) | 65.3 (slow_cold) |
 | 8 | class AB | failed | failed |
 | 8 | class A | 72.0 (fast_hot) | 68.0 (slow_cold) |
@@ -105,11 +105,11 @@ Model, output noise density at fc 1.6 kHz, in pA/sqrt(Hz).
 
 | frequency (Hz) | tt AB | tt A | slow_cold AB | slow_cold A | fast_hot AB | fast_hot A |
 |---|---|---|---|---|---|---|
-| 10 | 1.33 | 0.353 | 1.76 | 0.378 | 1.24 | 0.336 |
-| 100 | 0.674 | 0.352 | 0.83 | 0.377 | 0.615 | 0.335 |
-| 1000 | 0.506 | 0.308 | 0.588 | 0.328 | 0.462 | 0.296 |
-| 10000 | 0.283 | 0.148 | 0.284 | 0.145 | 0.293 | 0.155 |
-| 100000 | 0.222 | 0.139 | 0.223 | 0.134 | 0.23 | 0.148 |
+| 10 | 1.64 | 0.353 | 2.15 | 0.378 | 1.49 | 0.336 |
+| 100 | 0.737 | 0.352 | 0.915 | 0.377 | 0.666 | 0.335 |
+| 1000 | 0.511 | 0.308 | 0.597 | 0.328 | 0.466 | 0.296 |
+| 10000 | 0.284 | 0.148 | 0.285 | 0.145 | 0.294 | 0.155 |
+| 100000 | 0.241 | 0.139 | 0.241 | 0.134 | 0.25 | 0.148 |
 
 ## Model against transistors
 
@@ -118,27 +118,27 @@ The transistors' figure comes from the bench's model_thd deck.
 
 | corner | model (%) | transistors (%) | difference (pp) |
 |---|---|---|---|
-| tt | 0.48 | 0.42 | 0.0591 |
-| slow_cold | 0.588 | 0.435 | 0.152 |
-| fast_hot | 0.353 | 0.556 | 0.203 |
+| tt | 0.539 | 0.448 | 0.0912 |
+| slow_cold | 0.716 | 0.505 | 0.211 |
+| fast_hot | 0.428 | 0.532 | 0.105 |
 
 Output noise at tt, from the model with the tt parameters and from the noise bench.
 
 | figure | model, tt parameters | transistors, noise bench, tt | model minus transistors |
 |---|---|---|---|
-| output noise, 100 Hz to 8 kHz (pA rms) | 33.6 | 33.6 | +0.00 dB |
-| dynamic range at 120 nA, fc 1.6 kHz (dB) | 66.7 | 66.7 | |
+| output noise, 100 Hz to 8 kHz (pA rms) | 34.0 | 34.1 | -0.02 dB |
+| dynamic range at 120 nA, fc 1.6 kHz (dB) | 66.6 | 66.6 | |
 
 The spectrum's shape is compared by the difference in dB at each frequency.
-Over 100 Hz to 8 kHz that difference spans 0.10 dB. The noise_spectrum deck's density integrates to 33.6 pA rms over the same band.
+Over 100 Hz to 8 kHz that difference spans 0.08 dB. The noise_spectrum deck's density integrates to 34.1 pA rms over the same band.
 
 | frequency (Hz) | model (pA/sqrt(Hz)) | transistors (pA/sqrt(Hz)) | difference (dB) |
 |---|---|---|---|
-| 10 | 1.33 | 1.34 | -0.09 |
-| 100 | 0.674 | 0.674 | -0.00 |
-| 1000 | 0.506 | 0.503 | +0.04 |
-| 10000 | 0.283 | 0.285 | -0.07 |
-| 100000 | 0.222 | 0.197 | +1.05 |
+| 10 | 1.64 | 1.66 | -0.13 |
+| 100 | 0.737 | 0.741 | -0.05 |
+| 1000 | 0.511 | 0.511 | +0.01 |
+| 10000 | 0.284 | 0.286 | -0.07 |
+| 100000 | 0.241 | 0.224 | +0.63 |
 
 ## Failures
 
