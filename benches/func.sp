@@ -7,8 +7,10 @@ perlog func: the whole circuit as a low-pass at fc 1.6 kHz (rows function_tt, fu
 * 4 kHz together, 50 nA peak each; the post script takes each tone's gain over
 * the last 5 ms (whole periods of both) against an ideal first-order low-pass at
 * 1.6 kHz and prints err_db, the worse deviation.
-* A filter that does not come to rest has no 1.6 kHz setting to find: its tones
-* run at ITUNE 0 and their measured deviation is printed as it is.
+* A filter that does not come to rest has no 1.6 kHz setting to find, and one
+* whose search finds none has none either (the crossed-divider fault, whose C
+* the clamps hold off the rails): their tones run at ITUNE 0 and their
+* measured deviation is printed as it is.
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
@@ -43,6 +45,11 @@ if $rest_ok = 1
       set run_ok = 1
       set itune_use = $itune_set
     end
+  else
+    * no setting: measure at ITUNE 0 as a filter that does not come to rest
+    echo "func: no 1.6 kHz setting found; tones at ITUNE 0"
+    set rest_ok = 0
+    set run_ok = 1
   end
 else
   echo "func: the filter did not come to rest (output $&ir A, C at $&vcr V after 1 ms); tones at ITUNE 0"

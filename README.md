@@ -49,73 +49,74 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit c4bf5a0, 28 minutes on
+From the sign-off run of CI on a clean clone (commit CIHASH, CIMIN minutes on
 8 cores; verdict SIGNOFF OPEN: every locked row and every project row met
-before passes, and the new rows of the bounded-core work that the circuit
-misses stand in `signoff/pending`). split_loop and
-div_loop are simulated from their extracted layout, the other blocks from
-their schematics with estimated wire loads; benches in `benches/` as named in
-each row. "tt" is typical process, 1.3 V, 27 C; the worst is over tt,
-slow_cold (ss, wcs, 1.2 V, 0 C) and fast_hot (ff, bcs, 1.4 V, 70 C), as the
-locked limits define them. The drawn leaves pass their own sign-off (SIGNOFF
-PASS): split_loop 6132 um2, law error 3.2% at worst; div_loop 12508 um2, 6.1%
-at worst (blk_split_loop and blk_div_loop benches, extracted). CI keeps to
-its 30-minute aim with ngspice's KLU solver; Sparse 1.3 stays for .noise, the
-fc search and the leaf benches (doc/failures.md). The model rows
-come from the model bench: the model's parameters are fitted at each corner
-to the block benches (extracted loops), and its THD is compared with the
-transistors'.
+before passes, and start_click and restart_click, missed after three
+attempts, stand in `signoff/pending`). split_loop, div_loop and sinh_loop
+are simulated from their extracted layout, the other blocks from their
+schematics with wire-load estimates; benches in `benches/` as named in each
+row. "tt" is typical process, 1.3 V, 27 C; the worst is over tt, slow_cold
+(ss, wcs, 1.2 V, 0 C) and fast_hot (ff, bcs, 1.4 V, 70 C), as the locked
+limits define them. The drawn leaves pass their own sign-off (SIGNOFF PASS):
+split_loop 6736 um2, law error 3.2% at worst; div_loop 13794 um2, 6.1% at
+worst; sinh_loop 26352 um2, 2.5% at worst (blk_split_loop, blk_div_loop and
+blk_sinh_loop benches, extracted). `make wiring` holds each high-impedance
+net of the extracted leaves within its wiring budget. ngspice's KLU solver
+runs the benches; Sparse 1.3 stays for .noise, the fc search and the leaf
+benches (doc/failures.md). The model rows come from the model bench: the
+model's parameters are fitted at each corner to the block benches
+(extracted loops), and its THD is compared with the transistors'.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
-| function_tt: largest tone-gain deviation from an ideal 1.6 kHz low-pass (func) | at most 1 dB | 0.17 dB | | met |
-| function: the same at every corner (func) | at most 1 dB | 0.17 dB | 0.17 dB (slow_cold) | met |
+| function_tt: largest tone-gain deviation from an ideal 1.6 kHz low-pass (func) | at most 1 dB | 0.12 dB | | met |
+| function: the same at every corner (func) | at most 1 dB | 0.12 dB | 0.13 dB (slow_cold) | met |
 | dynamic_range: 1 kHz 120 nA peak over .noise 100 Hz-8 kHz (noise) | at least 66 dB | 66.6 dB | 66.2 dB (slow_cold) | met |
 | dynamic_range_stretch (noise) | at least 72 dB | 66.6 dB | 66.2 dB (slow_cold) | stretch, missed |
-| thd: 1 kHz, fc 1.6 kHz, 120 nA peak (thd) | at most 2% | 1.24% | 1.30% (slow_cold) | met |
-| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 1.74% | 5.15% (slow_cold) | stretch, missed at slow_cold |
-| tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.07 kHz | 1.32 kHz (slow_cold) | met |
-| tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 23.1 kHz | 17.0 kHz (fast_hot) | met |
-| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.67 (0 C), 1.51 (70 C) | met |
-| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | | 3.34 nA worst of 30 | met |
-| startup: supply current within 2% after the 10 us ramp, C from 0 V (startup) | at most 2 ms | 0.50 ms | 0.50 ms (tt) | met |
-| startup_alive: final supply current (startup) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
-| startup_rest: final output magnitude (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
-| startup_enable: settling after EN rises (startup) | at most 2 ms | 0.62 ms | 0.62 ms (tt) | met |
-| step_overshoot: 20 nA step at the 8 kHz setting (step) | at most 5% | 0.006% | 0.006% (fast_hot) | met |
-| quiescent_current: fc 1.6 kHz, ITUNE included (iq, tt) | at most 2.0 uA | 1.85 uA | (tt only) | met |
-| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 65.6 deg | 59.4 deg (slow_cold) | met |
-| loop_divider (loops) | at least 45 deg | 63.6 deg | 63.1 deg (slow_cold) | met |
-| loop_buffer (loops) | at least 45 deg | 65.8 deg | 62.3 deg (slow_cold) | met |
-| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.03 pp | 0.06 pp (fast_hot) | met |
-| cosh_departure (project row): Id against VT dIfb/dV at rest, fitted by the model (model_fit) | at most 2% | 0.19% | 0.53% (fast_hot) | met |
+| thd: 1 kHz, fc 1.6 kHz, 120 nA peak (thd) | at most 2% | 0.45% | 0.53% (fast_hot) | met |
+| thd_240n_stretch: 240 nA peak (thd) | at most 3% | 0.70% | 3.48% (slow_cold) | stretch, missed at slow_cold |
+| tune_low: lowest fc, ITUNE 0 (tune) | at most 1.6 kHz | 1.06 kHz | 1.31 kHz (slow_cold) | met |
+| tune_high: highest fc, ITUNE 100 nA (tune) | at least 8 kHz | 22.2 kHz | 15.6 kHz (fast_hot) | met |
+| fc_temperature: the 27 C 1.6 kHz setting at 0, 27, 70 C (tempco, tt) | 1.45 to 1.75 kHz | 1.60 kHz at 27 C | 1.67 (0 C), 1.52 (70 C) | met |
+| offset: output at zero input, 30 fixed-seed samples (offset, tt) | at most 4 nA | | 2.85 nA worst of 30 | met |
+| startup: supply current within 2% after the 10 us ramp, C from 0 V (startup) | at most 2 ms | 0.26 ms | 0.27 ms (fast_hot) | met |
+| startup_alive: final supply current (startup) | at least 0.3 uA | 1.82 uA | 1.68 uA (slow_cold) | met |
+| startup_rest: final output magnitude (startup) | at most 10 nA | 0.49 nA | 1.18 nA (fast_hot) | met |
+| startup_enable: settling after EN rises (startup) | at most 2 ms | 0.27 ms | 0.30 ms (fast_hot) | met |
+| step_overshoot: 20 nA step at the 8 kHz setting (step) | at most 5% | 0.007% | 0.014% (fast_hot) | met |
+| quiescent_current: fc 1.6 kHz, ITUNE included (iq, tt) | at most 2.0 uA | 1.86 uA | (tt only) | met |
+| loop_splitter: phase margin, worse of ITUNE 0 and 100 nA (loops) | at least 45 deg | 73.4 deg | 65.6 deg (slow_cold) | met |
+| loop_divider (loops) | at least 45 deg | 79.0 deg | 77.5 deg (slow_cold) | met |
+| loop_buffer (loops) | at least 45 deg | 60.2 deg | 57.0 deg (slow_cold) | met |
+| model_thd: model THD against the transistors' at the THD condition (model) | at most 0.5 pp | 0.09 pp | 0.21 pp (slow_cold) | met |
+| cosh_departure (project row): Id against VT dIfb/dV at rest, fitted by the model (model_fit) | at most 2% | 0.22% | 0.52% (fast_hot) | met |
 | boost_signal (project row): slew boost into In at rest and at 120 nA peak (thd) | at most 100 pA | 0.26 pA | 12.8 pA (fast_hot) | met |
 | slow_ramp (project row): settling after a 10 ms supply ramp (restart) | at most 2 ms | 0 ms | 0 ms | met |
-| slow_ramp_alive (project row): bias alive after the 10 ms ramp (restart) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
-| brownout (project row): settling after 1 ms at 0.3 V (restart) | at most 2 ms | 0.39 ms | 0.39 ms (slow_cold) | met |
-| brownout_alive (project row) (restart) | at least 0.3 uA | 1.81 uA | 1.66 uA (slow_cold) | met |
-| overload_recovery (project row): settling after a -350 nA overload at ITUNE 0 (startup) | at most 2 ms | 0.40 ms | 0.40 ms (tt) | met |
-| overload_rest (project row): output 7 ms after the overload (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
-| precharged_start (project row): settling from C at VDD (startup) | at most 2 ms | 0.65 ms | 0.77 ms (fast_hot) | met |
-| precharged_rest (project row) (startup) | at most 10 nA | 0.45 nA | 1.28 nA (fast_hot) | met |
-| tune_low_mismatch (project row): fc at ITUNE 0, 30 samples at slow_cold (tune_floor) | at most 1.6 kHz | | 1.52 kHz worst sample | met |
-| tune_high_mismatch (project row): fc at ITUNE 100 nA, 30 samples at fast_hot (tune_top) | at least 8 kHz | | 14.4 kHz worst sample | met |
-| overload_gain (project row, pending): output peak over input peak, 240 nA, 480 nA and 1 uA at 1 kHz (overload) | at most 1.0 | 13.1 | 17.6 (slow_cold) | missed: the negative half runs away (W1) |
-| overload_clip (project row): each half at 480 nA and 1 uA against its peak at 240 nA (overload) | at least 0.9 | 1.66 | 1.52 (slow_cold) | met, through the runaway |
-| overload_balance (project row, pending): the halves' peaks at 480 nA and 1 uA (overload) | at most 10% | 179% | 185% (slow_cold) | missed |
-| overload_step (project row): +10 nA step after the overload (overload) | within 1 nA | 0.005 nA | 0.009 nA (fast_hot) | met |
-| start_click (project row, pending): peak output at power-up, EN rising and from C at VDD (startup) | at most 120 nA | 6.4 uA | 8.5 uA (slow_cold) | missed: no start mute yet |
-| start_step (project row): +10 nA step at the end of each start-up run (startup) | within 1 nA | 0.003 nA | 0.008 nA (fast_hot) | met |
-| restart_click (project row, pending): peak output on the 10 ms ramp and the brown-out (restart) | at most 120 nA | 6.3 uA | 8.5 uA (slow_cold) | missed |
-| restart_step (project row): +10 nA step at the end of both restart runs (restart) | within 1 nA | 0.003 nA | 0.010 nA (fast_hot) | met |
-| thd_4k (project row, pending): 120 nA peak at 4 kHz, the 8 kHz setting (step) | at most 2% | 3.69% | 3.69% (tt) | missed (W2, W3) |
-| excess_phase (stretch): phase at 8 kHz against -45 degrees, the 8 kHz setting (step) | at most 5 deg | 23.4 deg | 26.1 deg (fast_hot) | stretch, missed |
+| slow_ramp_alive (project row): bias alive after the 10 ms ramp (restart) | at least 0.3 uA | 1.82 uA | 1.68 uA (slow_cold) | met |
+| brownout (project row): settling after 1 ms at 0.3 V (restart) | at most 2 ms | 0.25 ms | 0.28 ms (fast_hot) | met |
+| brownout_alive (project row) (restart) | at least 0.3 uA | 1.82 uA | 1.68 uA (slow_cold) | met |
+| overload_recovery (project row): settling after a -350 nA overload at ITUNE 0 (startup) | at most 2 ms | 0.20 ms | 0.22 ms (fast_hot) | met |
+| overload_rest (project row): output 7 ms after the overload (startup) | at most 10 nA | 0.49 nA | 1.18 nA (fast_hot) | met |
+| precharged_start (project row): settling from C at VDD (startup) | at most 2 ms | 0.33 ms | 0.43 ms (fast_hot) | met |
+| precharged_rest (project row) (startup) | at most 10 nA | 0.47 nA | 1.18 nA (fast_hot) | met |
+| tune_low_mismatch (project row): fc at ITUNE 0, 30 samples at slow_cold (tune_floor) | at most 1.6 kHz | | 1.54 kHz worst sample | met |
+| tune_high_mismatch (project row): fc at ITUNE 100 nA, 30 samples at fast_hot (tune_top) | at least 8 kHz | | 13.4 kHz worst sample | met |
+| overload_gain (project row): output peak over input peak, 240 nA, 480 nA and 1 uA at 1 kHz (overload) | at most 1.0 | 0.86 | 0.97 (slow_cold) | met |
+| overload_clip (project row): each half at 480 nA and 1 uA against its peak at 240 nA (overload) | at least 0.9 | 1.18 | 1.14 (slow_cold) | met |
+| overload_balance (project row): the halves' peaks at 480 nA and 1 uA (overload) | at most 10% | 6.0% | 8.2% (slow_cold) | met |
+| overload_step (project row): +10 nA step after the overload (overload) | within 1 nA | 0.017 nA | 0.049 nA (fast_hot) | met |
+| start_click (project row, pending): peak output at power-up, EN rising and from C at VDD (startup) | at most 120 nA | 5.04 uA | 5.52 uA (slow_cold) | missed: no start mute (three attempts) |
+| start_step (project row): +10 nA step at the end of each start-up run (startup) | within 1 nA | 0.011 nA | 0.100 nA (fast_hot) | met |
+| restart_click (project row, pending): peak output on the 10 ms ramp and the brown-out (restart) | at most 120 nA | 3.16 uA | 3.58 uA (slow_cold) | missed: no start mute (three attempts) |
+| restart_step (project row): +10 nA step at the end of both restart runs (restart) | within 1 nA | 0.039 nA | 0.099 nA (fast_hot) | met |
+| thd_4k (project row): 120 nA peak at 4 kHz, the 8 kHz setting (step) | at most 2% | 1.68% | 1.68% (tt) | met |
+| excess_phase (stretch): phase at 8 kHz against -45 degrees, the 8 kHz setting (step) | at most 5 deg | 16.5 deg | 18.3 deg (fast_hot) | stretch, missed |
 
 The planted faults: the crossed divider outputs (function_tt) and the PTAT's
 start-up injector on the wrong net (slow_ramp_alive, caught at slow_cold) in
 the whole circuit, the I+ mirror's Id copy at half width (cosh_departure, a
-figure of the model), and a Q4 unit's emitter on X in split_loop (LVS). All
-four are caught in that run.
+figure of the model), a Q4 unit's emitter on X in split_loop (LVS) and a Q25
+unit's collector on cm in sinh_loop (LVS). All five are caught in that run.
 
 The sinh/cosh stage holds I+ and I- with clamps on C at 8 IP, so the output
 clips at overload on both halves instead of running away on the negative

@@ -292,7 +292,7 @@ recorded here with its best figure, because no row holds it.
 | target | aim | best figure | state |
 |---|---|---|---|
 | THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 0.45% at tt, 0.50% at slow_cold, 0.52% at fast_hot (thd bench, `signoff sim`, leaves rewired within their wiring budgets, 16 um2 I+ and I- mirror gates); 0.42%, 0.43% and 0.54% with their 64 um2 gates; 1.24%, 1.30% and 1.15% with the full-height wiring (CI run on c4bf5a0) | met (Wiring budget of the drawn leaves) |
-| dynamic range without mismatch | at least 67 dB at every corner | 66.55 dB at tt, 66.21 dB at slow_cold, 66.50 dB at fast_hot (noise bench, CI run on c4bf5a0) | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
+| dynamic range without mismatch | at least 67 dB at every corner | 66.56 dB at tt, 66.18 dB at slow_cold, 66.29 dB at fast_hot (noise bench, CI run on 75a7728, quarter gates on the I+ and I- mirrors); 66.55, 66.21 and 66.50 dB on c4bf5a0 | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
 | dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | every seed gave a figure, from 65.59 to 66.92 dB; 5 of them under 66 dB, the lowest 65.59 (seed 8) and 65.61 dB (seed 6) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of c4bf5a0); on the circuit of 6d51fb9, 9 seeds gave 65.40 to 66.97 dB, 2 under 66 dB | missed: the degenerated mirrors and the loops' arrays set the noise (Degeneration: noise, trough poles and headroom) |
 | splitter nullor loop | at least 55 degrees | 73.4 degrees at tt, 78.9 at fast_hot and 65.6 at slow_cold with the rewired leaves and the 16 um2 I+ and I- mirror gates (loops bench, `signoff sim`); 74.5, 79.6 and 71.5 at ITUNE 0 with their 64 um2 gates; 65.6 at tt, 59.4 at slow_cold, 68.4 at fast_hot with the full-height wiring (CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
 | excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 16.5 degrees at tt, 14.3 at slow_cold, 18.3 at fast_hot with the rewired leaves and the 16 um2 I+ and I- mirror gates (step bench, `signoff sim`); 18.6, 16.0 and 20.7 with their 64 um2 gates; 23.4, 20.0 and 26.1 with the full-height wiring (CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
