@@ -1019,3 +1019,14 @@ run that showed them (bench, corner, schematic).
   56.9 degrees.
 - State: landed. The pairs' offset shares double (0.12 to 0.24 nA each).
   The offset bench gave 2.85 nA at worst of 30 at tt (1.24 nA sigma).
+
+## The crossed-divider fault gave no figure with the clamps
+- Seen: in the CI run on 75a7728 the planted fault divider_outputs_crossed
+  was not caught. The func bench's rest check passed, because the clamps
+  hold C off the rails, and its fc search then found no 1.6 kHz setting,
+  so the bench wrote no raw file and function_tt gave no figure rather
+  than a failing one. The same run also found the Id-copy fault's patch
+  stale after the I+ and I- mirrors took their quarter gates.
+- Fix: a filter whose search finds no setting is measured at ITUNE 0, as
+  one that does not come to rest, and its deviation is printed as it is.
+  The Id-copy patch now halves Mp1 from w=8u to w=4u.
