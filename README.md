@@ -49,7 +49,7 @@ offset and headroom budgets, is `doc/design.md`.
 
 ## Results
 
-From the sign-off run of CI on a clean clone (commit CIHASH, CIMIN minutes on
+From the sign-off run of CI on a clean clone (commit ff760b9, 36 minutes on
 8 cores; verdict SIGNOFF OPEN: every locked row and every project row met
 before passes, and start_click and restart_click, missed after three
 attempts, stand in `signoff/pending`). split_loop, div_loop and sinh_loop
