@@ -1,10 +1,8 @@
 perlog curves_8k: THD against frequency at 120 nA peak, phase, and the supply current, fc 8 kHz (make plots)
 * After the fc search: the .ac response at rest from 100 Hz to 100 kHz
-* against a first-order section at the corner found, 2 ms at rest for the
-* supply current, then one transient a frequency, 120 nA peak from time
-* zero. Each settles for one period or 10 time constants of the filter,
-* whichever is longer, and runs 4 more periods for the THD. The post script
-* takes the 4 kHz point, the plot every curves_8k_F.raw and curves_8k_ac.raw.
+* against a first-order section at the corner found, then the supply
+* current and the THD points (thd_points.ctl). The post script takes the
+* 4 kHz point, the plot every curves_8k_F.raw and curves_8k_ac.raw.
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
@@ -44,28 +42,9 @@ if $fc_ok = 1
   solver_klu
   save v(nout) i(vdd)
 
-  * supply current at rest, ITUNE included
-  tran 1u 2m 0 1u
-  meas tran itr avg i(vdd) from=1.6m to=2m
-  let iua = -itr * 1e6
-  echo "idd_ua = $&iua"
-
-  * THD at 120 nA peak, step limit 1/500 of the period as in thd and step;
-  * 1/2000 gave the same THD to 1e-4 points (curves_1k6, tt, 100 Hz and 1 kHz)
-  let tauv = 1 / (2 * pi * $fc_target)
-  set tau = "$&tauv"
-  foreach f 100 300 1000 2000 4000 8000
-    alter @ithd[sin] = [ 0 120n $f 0 ]
-    let per = 1 / $f
-    let settle = per
-    if settle < 10 * $tau
-      let settle = 10 * $tau
-    end
-    let tstep = per / 500
-    let tstop = settle + 4 * per
-    tran $&tstep $&tstop 0 $&tstep
-    write curves_8k_{$f}.raw v(nout)
-  end
+  set tp_deck = curves_8k
+  set tp_freqs = ( 100 300 1000 2000 4000 8000 )
+  source benches/thd_points.ctl
 end
 .endc
 .end

@@ -170,7 +170,7 @@ it is not a sign-off.
     cells/      one subcircuit a file, sizes with their reasons beside the devices
     benches/    plain ngspice decks, one a bench; harness.spice (source, load, output),
                 fc_search.ctl, fc_meas.ctl, op_check.ctl, power_up.ctl, loop_gain.ctl,
-                tune_point.ctl, hold_rest.ctl
+                tune_point.ctl, hold_rest.ctl, thd_points.ctl
                 (control fragments); blk_* block benches
     perlog/     measure.py (raw files in, figures out), layout.py (the drawn leaves),
                 extracted.py (the leaves' extracted netlists), model.py (the model
