@@ -8,8 +8,8 @@ review of the second landing (W1 to W8), of the review of the order for
 the bounded core (X1 to X5) and of the review of the bounded core's plan
 and cells (Y1 to Y5), the faults that the records runs found in the
 benches (Z1 to Z4), the review of the clamps on the second circuit (K1
-to K7), and the findings of the clamps' landing and the sinh_loop leaf (L1
-and L2). Each row
+to K7), the findings of the clamps' landing and the sinh_loop leaf (L1
+and L2), and the later findings on the landed circuit (M1 onwards). Each row
 gives the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it. Figures name their run: "schematic" means the
 leaf blocks simulated from their SPICE netlists with estimated wire loads,
@@ -493,3 +493,10 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - The stage is a level that every deck includes, as the splitter and
        the divider are, so the leaf is listed on its own.
      - the runs' cells.spice names "sinh_loop, extracted by the project".
+   * - M1
+     - The datasheet gave the cascade's fall as 41.0 dB per decade (the
+       cascade bench prints 58.3) and returned the signal current through
+       VCM.
+     - minor
+     - Both statements corrected.
+     - none (documents).

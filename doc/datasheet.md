@@ -61,8 +61,8 @@ pins in the order VDD, VSS, EN, ITUNE, IIN, VCM, IOUTP, IOUTN.
 | Control current into ITUNE | 0 | 100 | nA |
 | Input signal for the THD limit, peak | | 120 | nA |
 
-The signal source is a current in parallel with 10 Mohm and 2 pF, connected
-from IIN to VCM. The load is the complementary mirror pair of the next stage,
+The signal source is a current from VSS into IIN, with 10 Mohm and 2 pF from
+IIN to VCM. The load is the complementary mirror pair of the next stage,
 with IOUTP driving a diode-connected sg13_lv NMOS and IOUTN driven from a
 diode-connected sg13_lv PMOS. Every characteristic below was measured with
 this source and load. The 1.6 kHz setting is found in each run by a search
@@ -296,8 +296,8 @@ The two stages give two real poles,
 
     H(s) = 1 / ((1 + s/w1) (1 + s/w2)),   wk = 2 pi fck
 
-with a gain of +1 and a fall of 40 dB per decade well above the higher
-corner. With both stages at the same setting fc, the response falls by 3 dB
+with a gain of +1. These ideal two poles fall by 40 dB per decade well above
+the higher corner. With both stages at the same setting fc, the response falls by 3 dB
 at fc sqrt(sqrt(2) - 1), about 0.64 fc, and it does not peak (Q = 0.5). A
 response with a higher Q needs feedback around the two integrators, which is
 not part of this block.
@@ -318,7 +318,7 @@ with extracted loops.
 | Gain at 10 Hz | +0.004 | 0 | dB |
 | -3 dB frequency | 1.031 | | kHz |
 | -3 dB frequency over the corner of the first stage | 0.645 | 0.644 | |
-| Fall from 16 to 64 kHz | 41.0 | 39.9 | dB per decade |
+| Fall from 16 to 64 kHz | faster than the two poles, see below | 39.9 | dB per decade |
 | Peaking above the 10 Hz gain | 0 | 0 | dB |
 | Output of each stage at rest | 0.44, 0.92 | | nA |
 | Supply current of both stages, both ITUNE included | 3.70 | | uA |
@@ -329,8 +329,12 @@ leaves"), and with two PERLOGs in one deck an operating point can land in it.
 In this run it did not. Every operating point of the search gave a 10 Hz gain
 within 0.003 dB of 0 dB, and the operating point of the response agreed with a
 transient settled from power-up in the supply current, both PTAT biases and
-both outputs. The fall from 16 to 64 kHz is 1 dB per decade steeper than the
-two poles alone.
+both outputs.
+
+Above the corner the cascade falls faster than two real poles, because each
+stage falls faster than first order there, as the phase curve shows for the
+8 kHz setting. The datasheet gives no figure for this fall on the present
+cells.
 
 The input of the second stage must accept the following:
 
