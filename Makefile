@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/perlog.toml
 LEAVES  := signoff/split_loop.toml signoff/div_loop.toml signoff/sinh_loop.toml
 
-.PHONY: sim test pytest signoff pending crossings layout leaves wiring model plots application datasheet dr_seeds clean
+.PHONY: sim test pytest signoff pending crossings layout leaves wiring model plots application datasheet dr_seeds nodeset clean
 
 # The main job: the whole filter at the typical corner, printing its figures.
 sim:
@@ -90,6 +90,13 @@ dr_seeds: leaves
 	    f=$(DRS)/slow_cold_sample_$$n/run.log; \
 	    echo "sample $$n: $$(grep -h -E '^dr_db =|no setting found|no figure' $$f 2>/dev/null | tr '\n' ' ' || true)"; \
 	  done; } | sed 's#$(CURDIR)/##g' > doc/dr_seeds.txt
+
+# The op's starting guesses for every whole-circuit deck: the nets of a
+# settled transient at slow_cold, leaves extracted (benches/nodeset.spice,
+# generated). Run it again after a change of the cells.
+nodeset: leaves
+	$(SIGNOFF) sim records/perlog_records.toml op_guess --corner slow_cold --out $(RECORDS)/op_guess
+	python3 -m perlog.nodeset $(RECORDS)/op_guess/spec/op_guess/slow_cold/nodes.raw --vdd 1.2 --corner slow_cold
 
 # The datasheet's table from the last sign-off run (make signoff first)
 datasheet:

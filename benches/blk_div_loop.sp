@@ -1,4 +1,4 @@
-div_loop block bench: Iout = In I / Id for both outputs over the signal range
+div_loop block bench: Iout1 = 2 In I1 / Id and Iout2 = In I2 / Id over the signal range
 * Cell: cells/div_loop.spice alone (schematic or extracted); models, corner
 * and {vdd} come from signoff. In = 13 nA into c12 (Q12's diode, Q14's base).
 * Id is forced into d and a follower from d onto X (the divider's Q16, here a
@@ -10,8 +10,10 @@ div_loop block bench: Iout = In I / Id for both outputs over the signal range
 * Sweep: I1 from 7 to 130 nA with I2 = (30 nA)^2 / I1, so both stay within
 * 4 to 130 nA, at Id = 60, 110, 160, 210 and 260 nA.
 * Prints, only when the sweep ran to its end:
-*   law_err1_pct  largest |Iout1 / (In I1 / Id) - 1| in percent, Iout1 into c15a
+*   law_err1_pct  largest |Iout1 / (2 In I1 / Id) - 1| in percent, Iout1 into c15a
+*                 (Q14's 16 units over Q12's 8 give Q15a twice In I1 / Id)
 *   law_err2_pct  largest |Iout2 / (In I2 / Id) - 1| in percent, Iout2 into vc
+*                 (Q15b has half of Q13b's area)
 *   law_err_pct   the larger of the two; Id is the current into d (the
 *                 follower's base current excluded)
 .include ../cells/div_loop.spice
@@ -65,7 +67,7 @@ end
 let i1 = i(vi1)
 let i2 = 900e-18/i1
 let id = i(vid)
-let err1 = 100*abs(-i(vc15a)*id/(13n*i1) - 1)
+let err1 = 100*abs(-i(vc15a)*id/(2*13n*i1) - 1)
 let err2 = 100*abs(-i(vvc)*id/(13n*i2) - 1)
 let worst1 = vecmax(err1)
 let worst2 = vecmax(err2)

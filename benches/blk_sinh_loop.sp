@@ -9,7 +9,8 @@ sinh_loop block bench: I+ I- = Ir^2 and the copies of I+ and I- over the signal 
 * 3.6 and 247 nA.
 * Prints, only when the sweep ran to its end:
 *   law_err_pct   largest |I+ I- / Ir^2 - 1| in percent, Ir = 30 nA
-*   copy_err_pct  largest |copy / pair - 1| in percent of Q25/Q22 and Q26/Q24
+*   copy_err_pct  largest |copy / pair - 1| in percent of Q25/Q22 and Q26 against
+*                 half of Q24 (128 units, 2 I+ into cp)
 *   sinh_err_pct  the larger of the two
 .include ../cells/sinh_loop.spice
 
@@ -48,7 +49,7 @@ end
 
 * Keep the points with both currents within 3 to 300 nA
 let iminus = -i(vim)
-let iplus = -i(vip)
+let iplus = -i(vip) / 2
 let inside = (iplus ge 3n) * (iplus le 300n) * (iminus ge 3n) * (iminus le 300n)
 let used = 0
 let used = mean(inside) * points
@@ -62,7 +63,7 @@ let law = 100 * abs(iplus * iminus / (30n * 30n) - 1) * inside
 let law_err_pct = vecmax(law)
 let copies = 100 * abs(i(vion) / i(vim) - 1) * inside
 let copy_err_pct = vecmax(copies)
-let copies = 100 * abs(i(vifb) / i(vip) - 1) * inside
+let copies = 100 * abs(2 * i(vifb) / i(vip) - 1) * inside
 let worst = vecmax(copies)
 if worst gt copy_err_pct
   let copy_err_pct = worst

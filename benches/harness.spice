@@ -36,11 +36,9 @@ vmn ln ioutn 0
 xlp ln ln vddl vddl sg13_lv_pmos w=4u l=4u
 hout nout 0 poly(2) vmp vmn 0 1 -1
 * Starting guesses for ngspice's op (held for the first iterations, then
-* released): the PTAT generator also has a zero-current state, and without
-* them some mismatch samples and corners found no operating point. The PTAT's
-* nodes are set near their values at tt (the spread over the corners is under
-* 0.1 V); every op that a figure uses is still checked against a settled
-* transient.
-.nodeset v(xdut.vbp)={vdd-0.36} v(xdut.xbias.nb)=0.53 v(xdut.xbias.ne)=0.055 v(xdut.vbn)=0.16
-+ v(xdut.xbias.xbn)=0.72 v(xdut.xbias.xnn)=0.68 v(xdut.xbias.su)={vdd} v(xdut.xbias.sus)={vdd}
-+ v(xdut.vnn)=0.12 v(xdut.vpn)={vdd-0.32}
+* released): the nets of a settled transient (make nodeset). With the PTAT's
+* nets alone, ngspice's gmin stepping failed at slow_cold from ITUNE 30 to
+* 40 nA up once the Iout1 mirror carried twice Iout1, and the transient op
+* that followed left the supply ramp engaged (W4). Every op that a figure
+* uses is still checked against a settled transient.
+.include benches/nodeset.spice

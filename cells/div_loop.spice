@@ -1,6 +1,8 @@
 * Divider translinear loops
 .subckt div_loop d c12 q bb c15a vc x s vss
-* Q14: Id device, 8 units; Id/In sets fc, so Q12 and Q14 are equal arrays (fc spread 5%)
+* Q14: Id device, 16 units, twice Q12: both outputs at twice In I/Id before
+* Q15b's half area, so Q15a carries 2 Iout1 into the Iout1 mirror's two diodes.
+* Q12 and Q14 are arrays of 8 and 16 units (fc spread about 4%)
 xq14_01 d c12 s vss npn13G2 Nx=1 selft=0
 xq14_02 d c12 s vss npn13G2 Nx=1 selft=0
 xq14_03 d c12 s vss npn13G2 Nx=1 selft=0
@@ -9,6 +11,14 @@ xq14_05 d c12 s vss npn13G2 Nx=1 selft=0
 xq14_06 d c12 s vss npn13G2 Nx=1 selft=0
 xq14_07 d c12 s vss npn13G2 Nx=1 selft=0
 xq14_08 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_09 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_10 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_11 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_12 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_13 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_14 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_15 d c12 s vss npn13G2 Nx=1 selft=0
+xq14_16 d c12 s vss npn13G2 Nx=1 selft=0
 * Q12: In diode from Q14's base to X, 8 units
 xq12_01 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_02 c12 c12 x vss npn13G2 Nx=1 selft=0
@@ -18,7 +28,7 @@ xq12_05 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_06 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_07 c12 c12 x vss npn13G2 Nx=1 selft=0
 xq12_08 c12 c12 x vss npn13G2 Nx=1 selft=0
-* Q13b: I2 diode, 64 units, the pair of Q15b (offset 0.53 nA)
+* Q13b: I2 diode, 64 units, the pair of Q15b (offset 0.67 nA with Q15b at 32)
 xq13b_01 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_02 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_03 bb bb s vss npn13G2 Nx=1 selft=0
@@ -83,8 +93,8 @@ xq13b_61 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_62 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_63 bb bb s vss npn13G2 Nx=1 selft=0
 xq13b_64 bb bb s vss npn13G2 Nx=1 selft=0
-* Q15a: Iout1 = In I1/Id, 64 units, base on the splitter's Q4 (Q node);
-* collector to the PMOS mirror that sources it onto C
+* Q15a: 2 Iout1 = 2 In I1/Id, 64 units, base on the splitter's Q4 (Q node);
+* collector to the two diodes of the PMOS mirror that sources Iout1 onto C
 xq15a_01 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_02 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_03 c15a q x vss npn13G2 Nx=1 selft=0
@@ -149,7 +159,7 @@ xq15a_61 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_62 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_63 c15a q x vss npn13G2 Nx=1 selft=0
 xq15a_64 c15a q x vss npn13G2 Nx=1 selft=0
-* Q15b: Iout2 = In I2/Id, 64 units, sinks from C directly
+* Q15b: Iout2 = In I2/Id, 32 units (half of Q13b's area), sinks from C directly
 xq15b_01 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_02 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_03 vc bb x vss npn13G2 Nx=1 selft=0
@@ -182,41 +192,9 @@ xq15b_29 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_30 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_31 vc bb x vss npn13G2 Nx=1 selft=0
 xq15b_32 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_33 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_34 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_35 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_36 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_37 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_38 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_39 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_40 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_41 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_42 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_43 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_44 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_45 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_46 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_47 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_48 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_49 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_50 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_51 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_52 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_53 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_54 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_55 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_56 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_57 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_58 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_59 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_60 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_61 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_62 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_63 vc bb x vss npn13G2 Nx=1 selft=0
-xq15b_64 vc bb x vss npn13G2 Nx=1 selft=0
-* dummies at the array ends, 32 units: collector on S, base and emitter on VSS.
-* Every terminal on VSS left the kit's self-heating VBIC at zero bias, and
-* extracted, it made the op singular in 4 of 90 mismatch runs
+* dummies at the array ends and the centre, 40 units: collector on S, base and
+* emitter on VSS. Every terminal on VSS left the kit's self-heating VBIC at
+* zero bias, and extracted, it made the op singular in 4 of 90 mismatch runs
 xqd_01 s vss vss vss npn13G2 Nx=1 selft=0
 xqd_02 s vss vss vss npn13G2 Nx=1 selft=0
 xqd_03 s vss vss vss npn13G2 Nx=1 selft=0
@@ -249,4 +227,12 @@ xqd_29 s vss vss vss npn13G2 Nx=1 selft=0
 xqd_30 s vss vss vss npn13G2 Nx=1 selft=0
 xqd_31 s vss vss vss npn13G2 Nx=1 selft=0
 xqd_32 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_33 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_34 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_35 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_36 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_37 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_38 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_39 s vss vss vss npn13G2 Nx=1 selft=0
+xqd_40 s vss vss vss npn13G2 Nx=1 selft=0
 .ends div_loop

@@ -132,7 +132,8 @@ xq23_29 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_30 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_31 b23 b23 vcp vss npn13G2 Nx=8 selft=0
 xq23_32 b23 b23 vcp vss npn13G2 Nx=8 selft=0
-* Q24: I+ = Ir exp(Vin/VT), 64 units, the pair of the feedback copy Q26
+* Q24: 2 I+ = 2 Ir exp(Vin/VT), 128 units, into the I+ mirror's two diodes;
+* each half is the pair of the feedback copy Q26
 xq24_01 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_02 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_03 cp b23 s4 vss npn13G2 Nx=1 selft=0
@@ -197,6 +198,70 @@ xq24_61 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_62 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_63 cp b23 s4 vss npn13G2 Nx=1 selft=0
 xq24_64 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_65 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_66 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_67 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_68 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_69 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_70 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_71 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_72 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_73 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_74 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_75 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_76 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_77 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_78 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_79 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_80 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_81 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_82 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_83 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_84 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_85 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_86 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_87 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_88 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_89 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_90 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_91 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_92 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_93 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_94 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_95 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_96 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_97 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_98 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_99 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_100 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_101 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_102 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_103 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_104 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_105 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_106 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_107 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_108 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_109 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_110 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_111 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_112 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_113 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_114 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_115 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_116 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_117 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_118 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_119 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_120 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_121 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_122 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_123 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_124 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_125 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_126 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_127 cp b23 s4 vss npn13G2 Nx=1 selft=0
+xq24_128 cp b23 s4 vss npn13G2 Nx=1 selft=0
 * Q25: output copy of I- (IOUTN sinks it), 64 units against Q22: 0.53 nA sigma.
 * An NMOS turnaround of a PMOS copy matches better at random, but its VDS
 * differs from its diode's by 0.3 V and the kit's NMOS reads about 4% per
@@ -265,7 +330,7 @@ xq25_61 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_62 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_63 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
 xq25_64 ioutn r4 vcp vss npn13G2 Nx=1 selft=0
-* Q26: feedback copy of I+ (sunk from the input node), 64 units against Q24
+* Q26: feedback copy of I+ (sunk from the input node), 64 units against half of Q24
 xq26_01 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_02 iin b23 s4 vss npn13G2 Nx=1 selft=0
 xq26_03 iin b23 s4 vss npn13G2 Nx=1 selft=0

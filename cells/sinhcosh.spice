@@ -43,9 +43,14 @@ xmm2 iin cm smm2 vdd sg13_lv_pmos w=8u l=2u
 xrmm2 vdd smm2 vss rhigh w=0.5u l=92u b=5
 
 * I+ mirror: Id share and IOUTP (I+ sourced to the next stage)
-* cp: as cm, 0.42 pF extracted, pole about 59 kHz at the 7 nA trough
+* Q24 sinks 2 I+ into two diodes, Mp0 and Mp0b, and each copy takes one
+* diode's current: the diodes' noise and Q24's reach IOUTP at half their
+* power, 0.28 dB of dynamic range at tt, 70 C, 1.4 V (noise bench, schematic)
+* cp: two diodes at I+ each, 99 fF of wiring in sinh_loop
 xmp0 cp cp smp0 vdd sg13_lv_pmos w=8u l=2u
 xrmp0 vdd smp0 vss rhigh w=0.5u l=92u b=5
+xmp0b cp cp smp0b vdd sg13_lv_pmos w=8u l=2u
+xrmp0b vdd smp0b vss rhigh w=0.5u l=92u b=5
 xmp1 id cp smp1 vdd sg13_lv_pmos w=8u l=2u
 xrmp1 vdd smp1 vss rhigh w=0.5u l=92u b=5
 xmp2 ioutp cp smp2 vdd sg13_lv_pmos w=8u l=2u

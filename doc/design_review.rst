@@ -298,14 +298,10 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - Dynamic range 65.58 dB in one of four seeds at slow_cold.
      - moderate
      - Design target 67 dB nominal at every corner, and every one of 10
-       seeds at slow_cold at 66 dB or more. Not met: on the circuit of
-       c4bf5a0 the seed record gave a figure in every seed, from 65.59 to
-       66.92 dB, 5 of them under 66 dB (on 6d51fb9: 9 figures, 2 under
-       66 dB, none in seed 6, W4, Z1). No change of the degeneration reaches
-       the target (PERLOG design notes, "Degeneration: noise, trough poles
-       and headroom"). The seed record was not run again on the landed
-       circuit of this issue, whose nominal figure at slow_cold is 66.18 dB
-       (noise bench), 0.03 dB under that of c4bf5a0.
+       seeds at slow_cold at 66 dB or more. The seed target is met on the
+       two-diode Iout1 and I+ mirrors: every seed gave a figure, 66.39 to
+       67.55 dB. The nominal target misses at slow_cold (66.96 dB, noise
+       bench, sign-off run); PERLOG design notes, "Dynamic range at 70 C".
      - noise bench; make dr_seeds (noise bench, slow_cold, 10 fixed seeds,
        loops extracted), its record in doc/.
    * - X1
@@ -500,3 +496,9 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - minor
      - Both statements corrected.
      - none (documents).
+   * - M2
+     - At 70 C with typical passives the dynamic range fell to 65.3 to
+       65.8 dB: the noise grows with the PTAT bias.
+     - serious
+     - Two-diode Iout1 and I+ mirrors, halving their diodes' noise.
+     - noise bench, row dynamic_range_hot; the crossings record.

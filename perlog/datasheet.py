@@ -19,6 +19,7 @@ TITLES = {
     "function_tt": "Tone-gain error against an ideal 1.6 kHz low-pass, typical",
     "function": "Tone-gain error against an ideal 1.6 kHz low-pass",
     "dynamic_range": "Dynamic range, 100 Hz to 8 kHz, fc 1.6 kHz",
+    "dynamic_range_hot": "Dynamic range at 70 C, 1.3 and 1.4 V, typical passives",
     "dynamic_range_stretch": "Dynamic range, stretch goal",
     "thd": "THD, 1 kHz, 120 nA peak, fc 1.6 kHz",
     "thd_240n_stretch": "THD, 1 kHz, 240 nA peak, stretch goal",

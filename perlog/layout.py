@@ -37,6 +37,11 @@ VIA = 0.19
 WIRE = 0.24
 ENDCAP = 0.145
 STRAP_MIN = 0.7
+# a collector's step up to Metal3, a lone track's inset from its column's
+# edge, and how far a base strap that passes a whole unit sits below its strip
+STEP_UP = 0.5
+EDGE_INSET = 0.35
+BASE_DROP = 0.06
 GRID = 0.01
 BUS = 0.4
 BUS_PITCH = 2.0
@@ -82,8 +87,9 @@ SPLIT_LOOP = {
     ],
 }
 
-# Q12/Q14 (fc) are a checkerboard in the centre; Q15a, Q13b and Q15b
-# (the two offset pairs) take turns column by column round it.
+# Q12 and Q14 (fc, 8 and 16 units) share the two centre columns, with
+# dummies at their ends; Q15a, Q13b and Q15b (the two offset pairs) take
+# turns column by column round them, 16 units a column.
 DIV_LOOP = {
     "ports": ["d", "c12", "s", "c15a", "x", "q", "bb", "vc", "vss"],
     "tracks": ["d", "c12", "s", "c15a", "x", "q", "bb", "vc", "vss"],
@@ -95,20 +101,10 @@ DIV_LOOP = {
         "H": ("Q15b", "vc", "bb", "x"),
         "D": ("dummy", "s", "vss", "vss"),
     },
-    "rows": [
-        "DDDFHGFHFHHFHFGHFDDD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHJKJKHFGHFGGD",
-        "DGGFHGFHKJKJHFGHFGGD",
-        "DGGFHGFHJKJKHFGHFGGD",
-        "DGGFHGFHKJKJHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DGGFHGFHFHHFHFGHFGGD",
-        "DDDFHGFHFHHFHFGHFDDD",
-    ],
+    # two dummy rows at each end; Q14 and Q12 in the centre in turns of three
+    "rows": (["DGFHGFDDFGHFGD"] * 2
+             + ["DGFHGFJKFGHFGD", "DGFHGFJJFGHFGD", "DGFHGFKJFGHFGD"] * 4
+             + ["DGFHGFDDFGHFGD"] * 2),
 }
 
 # Q21 and Q23 (A and B, Nx=8) fill three-column slots at the ends, Q21
@@ -116,12 +112,16 @@ DIV_LOOP = {
 # interleaved column by column (Q22 with Q25, Q24 with Q26), and the dummies
 # take the outer columns, collectors on S4. Every column holds 16 units, so
 # every device has the same share of units on the array's top and bottom
-# edges. "reach" gives, for c, b and e of a unit, the column (from its own
-# first one) where the terminal meets its track: Q22 and Q24 take their bases
-# and emitters from the track of their pair's column, so cm and cp run alone
-# in their columns.
+# edges. Q24's 128 units (P and Q) fill two columns beside each Q26 column.
+# "reach" gives, for c, b and e of a unit, the column (from its own first
+# one) where the terminal meets its track: Q22 and Q24 take their bases and
+# emitters from the track of their pair's column, so cm and cp run alone in
+# their columns, and a Q unit's collector crosses to the cp track of the P
+# column beside it. "edge" puts that lone track at the P column's edge next
+# to the Q column, away from both units' emitter pads: with it at the
+# column's centre cp carried 114 fF against its 100 fF budget.
 SINH_LOOP = {
-    "ports": ["ioutn", "vcp", "cm", "s4", "cp", "vss", "iin", "r4", "b23"],
+    "ports": ["cp", "ioutn", "vcp", "cm", "s4", "vss", "iin", "r4", "b23"],
     "tracks": ["r4", "b23", "vss", "vcp", "s4", "cm", "cp", "ioutn", "iin"],
     "devices": {
         "A": ("Q21", "r4", "r4", "s4"),
@@ -129,38 +129,23 @@ SINH_LOOP = {
         "M": ("Q22", "cm", "r4", "vcp"),
         "N": ("Q25", "ioutn", "r4", "vcp"),
         "P": ("Q24", "cp", "b23", "s4"),
+        "Q": ("Q24", "cp", "b23", "s4"),
         "F": ("Q26", "iin", "b23", "s4"),
         "D": ("dummy", "s4", "vss", "vss"),
     },
     "wide": {"A": (0, 0, 1), "B": (2, 2, 1)},
-    "reach": {"M": (0, 1, 1), "P": (0, 1, 1)},
-    "rows": [
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-        "DAAABBBMNPFMNPFFPNMFPNMBBBAAAD",
-    ],
+    "reach": {"M": (0, 1, 1), "P": (0, 2, 2), "Q": (-1, 1, 1)},
+    "edge": {"P": 1},
+    "rows": ["DAAABBBMNPQFMNPQFFQPNMFQPNMBBBAAAD"] * 16,
 }
 
 LEAVES = {"split_loop": SPLIT_LOOP, "div_loop": DIV_LOOP, "sinh_loop": SINH_LOOP}
 
 # Wiring budgets of the high-impedance nets (F, every coupling counted). Each
 # is also the net's wire load in the schematic levels while it is not drawn.
-# bb gets 0.18 pF: it reaches all 128 Q13b and Q15b units, which fill 12 of
-# the 20 columns, so about 1 mm of Metal3 track takes 70 fF to the substrate
-# alone and its column neighbours add the rest.
+# bb gets 0.18 pF, set when it reached 128 Q13b and Q15b units in 12 of 20
+# columns, where about 1 mm of Metal3 track took 70 fF to the substrate alone;
+# it now reaches 96 units in 6 of 14 columns.
 BUDGETS = {
     "split_loop": {"c2": 0.1e-12, "c4": 0.1e-12},
     "div_loop": {"c15a": 0.1e-12, "c12": 0.1e-12, "bb": 0.18e-12},
@@ -270,6 +255,15 @@ def draw(name, leaf):
         step = PITCH_X / max(len(nets), 1)
         track.append({net: snap(-PITCH_X / 2 + (i + 0.5) * step) for i, net in enumerate(nets)})
 
+    # Move a lone track to the column's edge where the leaf asks, away from
+    # the units' emitter pads and next to the neighbour that shares it
+    edge = leaf.get("edge", {})
+    for _row, column, letter, _width in units(leaf):
+        if letter in edge and len(track[column]) == 1:
+            side = -edge[letter] if mirrored(leaf, column) else edge[letter]
+            (net,) = track[column]
+            track[column][net] = snap(side * (PITCH_X / 2 - EDGE_INSET))
+
     # Place the units, one instance each, and strap c, b, e to their tracks
     count = {}
     lowest = {}
@@ -288,7 +282,22 @@ def draw(name, leaf):
             to_x = where * PITCH_X + track[where][net]
             via_x = max(x + reach[0], min(x + reach[1], to_x))
             via(top, layers[VIA1], via_x, y + strip_y)
-            strap(top, layers, via_x, to_x, y + strip_y)
+            if (net == collector and abs(to_x - via_x) > 1.0 and len(track[where]) == 1
+                    and (where == column or not track[column])):
+                # Cross to a lone track on Metal3, above the emitter pads
+                step_x = snap(via_x + (STEP_UP if to_x > via_x else -STEP_UP))
+                strap(top, layers, via_x, step_x, y + strip_y)
+                box(top, layers[METAL3], min(step_x, to_x) - ENDCAP, y + strip_y - WIRE / 2,
+                    max(step_x, to_x) + ENDCAP, y + strip_y + WIRE / 2)
+            elif net == base and abs(where - column) > 1:
+                # Pass a whole unit a little lower, clear of its emitter pads (M2.e)
+                box(top, layers[METAL2], via_x - STRAP_MIN / 2, y + strip_y - WIRE / 2,
+                    via_x + STRAP_MIN / 2, y + strip_y + WIRE / 2)
+                box(top, layers[METAL2], min(via_x, to_x) - ENDCAP, y + strip_y - BASE_DROP - WIRE / 2,
+                    max(via_x, to_x) + ENDCAP, y + strip_y - BASE_DROP + WIRE / 2)
+                strap(top, layers, to_x, to_x, y + strip_y)
+            else:
+                strap(top, layers, via_x, to_x, y + strip_y)
         to_x = e_at * PITCH_X + track[e_at][emitter]
         pad_x = max(x + reach[0], min(x + reach[1], to_x))
         strap(top, layers, pad_x, to_x, y + EMITTER_Y)

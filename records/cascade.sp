@@ -12,6 +12,7 @@ perlog cascade: two PERLOGs in cascade as a second-order low-pass
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 
 * supplies, EN and the host's ITUNE sources, as in the harness
 vdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

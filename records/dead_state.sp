@@ -11,6 +11,7 @@ perlog dead_state: the dead op of W4 and the powered filter from the same nodes
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include benches/harness.spice
 bsig 0 ns i = 1n*(time>0.5m)*(time<0.51m) + 10n*(time>2.5m)
 .control

@@ -17,8 +17,8 @@ xq2_5 vg nb ne vss npn13G2 Nx=1 selft=0
 xq2_6 vg nb ne vss npn13G2 Nx=1 selft=0
 xq2_7 vg nb ne vss npn13G2 Nx=1 selft=0
 xq2_8 vg nb ne vss npn13G2 Nx=1 selft=0
-* R: about 1.47 Mohm for IP = 9 ITUNE at the 1.6 kHz setting, 27 C
-xr ne vss vss rppd w=0.5u l=78.9u b=35
+* R: about 1.40 Mohm for IP = 9 ITUNE at the 1.6 kHz setting, 27 C
+xr ne vss vss rppd w=0.5u l=75.1u b=35
 
 * start-up: Ms lifts the Q1 diode off zero until Mch has charged Cs
 xms nb su vdd vdd sg13_lv_pmos w=0.15u l=10u

@@ -7,6 +7,7 @@ perlog ptat_tune: ITUNE from a transistor PTAT source, fc at 0, 27 and 70 C
 .include cells/perlog.spice
 .include cells/splitter.spice
 .include cells/divider.spice
+.include cells/sinhcosh.spice
 .include records/ptat_itune.spice
 
 * supplies and EN, as in the harness

@@ -31,13 +31,18 @@ make exits with an error.
 | fast_hot_rc_low | ff | 1.4 V | 70 C | bcs | bcs | bcs | the smallest R C, so the highest IP, fc floor and supply current |
 | sf_1v2 | sf | 1.2 V | 27 C | typ | typ | typ | slow NMOS against fast PMOS at the low supply |
 | fs_1v2 | fs | 1.2 V | 27 C | typ | typ | typ | fast NMOS against slow PMOS at the low supply |
+| slow_hot_typ | ss | 1.3 V | 70 C | wcs | typ | typ | the most noise for a typical C, with slow transistors (the noise bench at 1.2, 1.3 and 1.4 V) |
+| fast_hot_typ | ff | 1.3 V | 70 C | bcs | typ | typ | the same with fast transistors |
 
 The HBT corner follows the MOS corner as in the locks (wcs with slow, bcs with
 fast). Process and temperature move the thresholds the same way on the slow
-and cold side and on the fast and hot side, so slow and hot, or fast and cold,
-lie between the crossings that are run and are left out. The skew corners take
-the low supply because a skew shows first as a mirror or source that runs out
-of headroom.
+and cold side and on the fast and hot side, so for headroom and leakage slow
+and hot, or fast and cold, lie between the crossings that are run. The noise
+is not bounded that way: it grows with temperature, and a larger C lowers it,
+so the two hot crossings with typical passives are run for the noise bench
+(row dynamic_range_hot), and the other benches run there too. Fast and cold
+is left out. The skew corners take the low supply because a skew shows first
+as a mirror or source that runs out of headroom.
 
 ## Benches and rows
 
@@ -51,6 +56,7 @@ of headroom.
 | sinh_loop | blk_sinh_loop | sinh_err_pct | sinh_law | at most 5% (as in `signoff/sinh_loop.toml`) |
 | splitter, divider, integrator, sinhcosh | func | err_db | function | at most 1 dB |
 | whole circuit | iq | idd_ua | quiescent_current | at most 2.0 uA |
+| whole circuit | noise | dr_db | dynamic_range_hot | at least 66 dB, slow_hot_typ and fast_hot_typ, at 1.2, 1.3 and 1.4 V |
 | whole circuit | tune | fc_min_khz, fc_max_khz, gain_db | tune_low, tune_high, tune_gain | at most 1.6 kHz, at least 8 kHz, 10 Hz gain within 1 dB |
 
 The specification binds the quiescent current at typical process and 1.3 V
@@ -79,41 +85,50 @@ corner.
 
 ## Results
 
-This record comes from one `make crossings` on the cells of commit 38c7af8
-(the clamped sinh/cosh stage with its clamps at 7.5 IP, the leaves rewired
-within their wiring budgets, gmin = 1e-14), every block from its schematic.
-The spec item took 815 s of wall time with three runs at a time, beside
-other simulations on the same machine. The verdict was SIGNOFF FAIL, with
-19 of 21 rows met. Two rows gave no figure at slow_cold_1v4: function and
-quiescent_current. In both benches the fc search's op at its top bracket
-(ITUNE 40 nA) needed ngspice's transient op and read the circuit unpowered
-(10 Hz gain -48.2 dB, W4). The retry 0.1 nA inside gave a live op (fc
-2916 Hz), but the search then ended with "no setting found for 1600 Hz",
-so neither bench ran its measurement there. The tune bench at the same
-crossing gave live figures at both ends. quiescent_current at
-fast_hot_rc_low (2.71 uA) is over the 2.0 uA that the specification binds
-at tt only, as in the earlier records.
+This record comes from one `make crossings` on the present cells (the
+two-diode Iout1 and I+ mirrors, Q24 at 128 units, the X tail at fourteen
+units), every block from its schematic. The spec item took 1714 s of wall
+time with three runs at a time, beside a five-core sign-off run on the same
+machine. In that run the func bench's post script could not import its
+spicelib module (the machine's Python packages had not been set up), so the
+function row gave no figure and the verdict was SIGNOFF FAIL. The func bench
+was then run alone at the eight crossings (`signoff sim
+crossings/perlog_crossings.toml func`, same cells) and its figures are in
+the table. quiescent_current is over the 2.0 uA, which the specification
+binds at tt only, at every crossing above 1.2 V or at 70 C; it is a record.
+At slow_cold_1v4 the tune bench's op at ITUNE 100 nA needed ngspice's
+transient op and read the circuit unpowered (10 Hz gain -48.4 dB, W4); the
+retry 0.1 nA inside gave a live op and the figure below.
 
-| row | bench | slow_cold_rc_high | slow_cold_1v4 | fast_hot_1v2 | fast_hot_rc_low | sf_1v2 | fs_1v2 | verdict |
-|---|---|---|---|---|---|---|---|---|
-| function (dB) | func | 0.196 | no figure (W4) | 0.078 | 0.098 | 0.121 | 0.123 | met where measured |
-| quiescent_current (uA) | iq | 1.37 | no figure (W4) | 1.97 | 2.71 | 1.76 | 1.77 | over at fast_hot_rc_low, recorded |
-| tune_low (kHz) | tune | 0.867 | 1.314 | 0.865 | 1.312 | 1.054 | 1.060 | met |
-| tune_high (kHz) | tune | 22.44 | 28.22 | 15.57 | 18.11 | 21.76 | 21.71 | met |
-| tune_gain (dB, worst of ITUNE 0 and 100 nA) | tune | -0.002 | 0.008 | -0.002 | 0.001 | 0.006 | 0.006 | met |
-| split_law (%) | blk_split_loop | 3.20 | 3.20 | 1.72 | 1.72 | 2.32 | 2.32 | met |
-| div_law (%) | blk_div_loop | 6.06 | 6.06 | 4.81 | 4.81 | 4.27 | 4.27 | met (at most 10%) |
-| sinh_law (%) | blk_sinh_loop | 2.50 | 2.30 | 0.69 | 0.48 | 1.84 | 1.84 | met (at most 5%) |
-| ptat_start (us) | blk_ptat | 72.4 | 63.6 | 62.7 | 57.4 | 65.4 | 70.1 | met |
-| ptat_enable (us) | blk_ptat | 66.2 | 57.3 | 57.4 | 52.3 | 60.2 | 64.3 | met |
-| ptat_off (nA) | blk_ptat | 0.06 | 0.12 | 1.44 | 2.21 | 0.28 | 0.19 | met |
-| In floor, In at 100 nA (nA) | blk_ptat | 7.44, 107.6 | 9.14, 109.5 | 9.33, 109.3 | 11.44, 111.6 | 8.97, 109.2 | 9.03, 109.1 | met |
+| row | bench | slow_cold_rc_high | slow_cold_1v4 | fast_hot_1v2 | fast_hot_rc_low | sf_1v2 | fs_1v2 | slow_hot_typ | fast_hot_typ | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| function (dB) | func | 0.146 | 0.082 | 0.057 | 0.078 | 0.089 | 0.091 | 0.069 | 0.065 | met |
+| dynamic_range_hot (dB), 1.2 / 1.3 / 1.4 V | noise | | | | | | | 66.51 / 66.37 / 66.24 | 66.31 / 66.20 / 66.08 | met |
+| quiescent_current (uA) | iq | 1.46 | 2.00 | 2.09 | 2.82 | 1.86 | 1.87 | 2.29 | 2.40 | over at five crossings, recorded |
+| tune_low (kHz) | tune | 0.859 | 1.299 | 0.856 | 1.298 | 1.043 | 1.049 | 1.024 | 1.044 | met |
+| tune_high (kHz) | tune | 22.95 | 27.25 | 14.43 | 16.78 | 20.59 | 20.52 | 16.95 | 15.55 | met |
+| tune_gain (dB, worst of ITUNE 0 and 100 nA) | tune | -0.000 | 0.011 | 0.002 | 0.006 | 0.009 | 0.009 | 0.009 | 0.004 | met |
+| split_law (%) | blk_split_loop | 3.20 | 3.20 | 1.72 | 1.72 | 2.32 | 2.32 | 4.66 | 1.72 | met |
+| div_law (%) | blk_div_loop | 6.44 | 6.44 | 3.03 | 3.03 | 4.56 | 4.56 | 9.02 | 3.03 | met (at most 10%) |
+| sinh_law (%) | blk_sinh_loop | 3.25 | 3.05 | 1.01 | 0.78 | 2.39 | 2.39 | 3.67 | 0.89 | met (at most 5%) |
+| ptat_start (us) | blk_ptat | 72.4 | 63.6 | 62.7 | 57.4 | 65.4 | 70.1 | 69.4 | 59.7 | met |
+| ptat_enable (us) | blk_ptat | 66.2 | 57.3 | 57.4 | 52.3 | 60.2 | 64.3 | 65.0 | 54.5 | met |
+| ptat_off (nA) | blk_ptat | 0.06 | 0.12 | 1.44 | 2.21 | 0.28 | 0.19 | 0.16 | 1.76 | met |
+| In floor, In at 100 nA (nA) | blk_ptat | 7.44, 107.6 | 9.14, 109.5 | 9.33, 109.3 | 11.44, 111.6 | 8.97, 109.2 | 9.03, 109.1 | | | met |
 
-The PTAT works at every crossing, and the loop laws stay within their
-configurations' limits (5%, 10% and 5%). This record replaces the one on
-the cells of 6d51fb9 (second circuit, before the clamps and the splitter's
-bypass capacitors), which had replaced a first one on 0a79216 that marked
-div_law at up to 14.3% (fast_hot_1v2) as met against the divider's 10%.
+The dynamic range holds at 70 C with typical passives at every supply; the
+least is 66.08 dB with fast transistors at 1.4 V. The same bench with
+split_loop, div_loop and sinh_loop extracted (`signoff sim` of the noise
+bench at these two crossings) gave 66.50, 66.36 and 66.22 dB with slow transistors and 66.30, 66.18 and
+66.06 dB with fast ones at 1.2, 1.3 and 1.4 V. The loop laws are worst at slow_hot_typ,
+where the HBT corner is wcs and the temperature 70 C: div_law reads 9.02%
+against the 10% of the divider's own configuration, and split_law 4.66%
+against 5%. The locked leaf configurations judge the laws at slow_cold, tt
+and fast_hot only. The PTAT works at every crossing. This record replaces
+the one on the cells of 38c7af8 (the clamped sinh/cosh stage before the
+two-diode mirrors), in which the function and quiescent_current rows gave no
+figure at slow_cold_1v4 (W4) and quiescent_current read 2.71 uA at
+fast_hot_rc_low.
 
 ## Failures
 
@@ -206,5 +221,6 @@ is named here. Except where a line says otherwise, they ran on the cells of
 | item | state |
 |---|---|
 | divider Iout1 mirror at ITUNE 100 nA | Mended: R17 and R18 went from 5 to 3 Mohm. tune_gain is met at every crossing in the record above, and stays as the row for the case. |
-| ops at slow_cold_1v4 | The fc search's op at its 40 nA bracket needed the transient op and read the circuit unpowered (W4); after its retry the search found no setting, so func and iq gave no figure there in the record above. tune_point's retry gave the tune bench's figures. Open with W4. |
-| quiescent current | 2.69 uA at fast_hot_rc_low (2.71 uA in the first record) against 1.85 uA at tt. The VR branch grows most, because rhigh feeds it from VDD. The specification binds this row at tt only, so it is recorded, not mended. |
+| ops at slow_cold_1v4 | With the op's starting guesses (benches/nodeset.spice) the fc search finds its setting there, and func and iq give their figures. The tune bench's op at ITUNE 100 nA still needed the transient op and read the circuit unpowered (W4); tune_point's retry 0.1 nA inside gave its figures. Open with W4. |
+| quiescent current | 2.82 uA at fast_hot_rc_low against 1.96 uA at tt (sign-off run). The VR branch grows most, because rhigh feeds it from VDD. The specification binds this row at tt only, so it is recorded, not mended. |
+| loop laws hot with slow HBTs | div_law 9.02% and split_law 4.66% at slow_hot_typ, within their configurations' 10% and 5%. The leaves' own sign-off does not run that corner. |

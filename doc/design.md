@@ -24,9 +24,9 @@ copy of I-; the feedback sources I- into the input node and sinks I+ from it.
 |---|---|---|
 | ptat | delta-VBE 4:32 units on rppd, PMOS mirrors, start-up, EN; In = 0.30 IP + ITUNE | 300 nA |
 | splitter | split_loop (Q1 x4, Q2 x1, Q3 x16, Q4 x64), follower Q5, return mirror, degenerated I2 mirror, VCM replica (5 units), shift node S | 250 nA |
-| divider | div_loop (Q14 x8, Q12 x8, Q13b, Q15a, Q15b x64), follower Q16 (four units) on an 8-unit tail, degenerated Iout1 mirror | 130 nA |
+| divider | div_loop (Q14 x16, Q12 x8, Q13b x64, Q15a x64 at 2 Iout1, Q15b x32), follower Q16 (four units) on a 14-unit tail, degenerated Iout1 mirror with two diodes | 190 nA |
 | integrator | C, buffer Q19/Q20 (120 nA) and replica Q19r/Q20r (240 nA) on degenerated sources, each compensated by 1 pF, VR (380 nA), Q19 base-current cancellation (120 nA) | 860 nA |
-| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors, 64-unit output and feedback copies, slew boost | 460 nA |
+| sinhcosh | I+ and I- loops with diodes at 4 Ir, degenerated I+ and I- mirrors (two diodes on I+, with Q24 at 128 units), 64-unit output and feedback copies, slew boost | 490 nA |
 
 ## Noise budget
 
@@ -68,26 +68,89 @@ bench at tt with 64-unit pairs, split_loop and div_loop extracted, its post
 script's device list summed by array. "floor" marks devices whose noise the
 structure fixes for the specified Iq, Ir, C and fc.
 
-| device | role | shape | first circuit | second circuit |
-|---|---|---|---|---|
-| div_loop (Q15a, Q15b, Q13b, Q12, Q14) | divider outputs on C | low-passed, times Id/In | 15.1 | 15.0 (floor) |
-| Q24 | I+ loop output, mirrored to IOUTP | flat | 9.1 | 9.2 (floor) |
-| Q25 | output copy of I- (IOUTN) | flat | 8.0 | 8.7 (floor) |
-| M17, M18 with R17, R18 | Iout1 mirror onto C | low-passed, times Id/In | 14.3, 14.3 | 10.5, 10.5 |
-| mp0, mp2 with their R | I+ mirror to IOUTP | flat | 13.3, 13.1 | 7.5, 7.2 |
-| VR (NMOS diode, rhigh) | replica reference, in Vin | high-passed | 11.3, 6.4 | 7.1, 4.2 |
-| Q19, Q19r | buffer and replica, in Vin | high-passed | 7.9, 7.5 | 8.7, 5.8 |
-| mb1, mb2 with their R | buffer sources | high-passed | 9.2, 9.2 | 4.8, 2.9 |
-| Q21, Q23 | loop diodes | high-passed | 7.8, 8.3 | 3.9, 4.2 |
-| M21, M23 | Ir sources | high-passed | 8.3, 10.3 | under 2.1 |
-| the rest | | | about 20 | about 13 |
-| total | | | 46.8 | 34.1 (66.6 dB) |
+| device | role | shape | first circuit | second circuit | present |
+|---|---|---|---|---|---|
+| div_loop (Q15a, Q15b, Q13b, Q12, Q14) | divider outputs on C | low-passed, times Id/In | 15.1 | 15.0 (floor) | 13.1 |
+| Q24 | I+ loop output, mirrored to IOUTP | flat | 9.1 | 9.2 (floor) | 6.3 |
+| Q25 | output copy of I- (IOUTN) | flat | 8.0 | 8.7 (floor) | 8.7 (floor) |
+| M17, M18 with R17, R18 | Iout1 mirror onto C | low-passed, times Id/In | 14.3, 14.3 | 10.5, 10.5 | 7.3, 10.4 |
+| mp0, mp2 with their R | I+ mirror to IOUTP | flat | 13.3, 13.1 | 7.5, 7.2 | 5.7, 7.9 |
+| VR (NMOS diode, rhigh) | replica reference, in Vin | high-passed | 11.3, 6.4 | 7.1, 4.2 | 6.9, 4.0 |
+| Q19, Q19r | buffer and replica, in Vin | high-passed | 7.9, 7.5 | 8.7, 5.8 | 8.4, 5.6 |
+| mb1, mb2 with their R | buffer sources | high-passed | 9.2, 9.2 | 4.8, 2.9 | 4.6, 3.3 |
+| Q21, Q23 | loop diodes | high-passed | 7.8, 8.3 | 3.9, 4.2 | 3.9, 4.0 |
+| M21, M23 | Ir sources | high-passed | 8.3, 10.3 | under 2.1 | 2.3, 2.3 |
+| the rest | | | about 20 | about 13 | 13.7 |
+| total | | | 46.8 | 34.1 (66.6 dB) | 31.2 (67.3 dB) |
+
+The present column is the noise bench at tt in the sign-off run of the
+two-diode mirrors (leaves extracted), grouped the same way; the M17 and Mp0
+entries hold both diodes with their resistors. The two diodes halve the
+power of the diode side and of Q15a and Q24, which the second circuit's
+column counted as floors (Dynamic range at 70 C, below).
 
 The design target was at least 67 dB at tt and 66.5 dB at every corner. The
-second circuit gives 66.6 dB at tt: the divider's mirror had to take 3 Mohm
+second circuit gave 66.6 dB at tt: the divider's mirror had to take 3 Mohm
 instead of 7.5 for the headroom at ITUNE 100 nA (review D2 and the
-crossings), which costs about 0.4 dB. The three floor terms alone give
-19.6 pA (71.4 dB).
+crossings), which costs about 0.4 dB. The present circuit gives 67.3 dB at
+tt, 66.96 dB at slow_cold and 67.00 dB at fast_hot (noise bench, sign-off
+run, leaves extracted).
+
+## Dynamic range at 70 C
+
+The output noise grows faster than the absolute temperature, while the
+signal at 120 nA peak does not grow: Iq, Ir and the In of the 1.6 kHz
+setting are PTAT, and each shot-noise power grows with its current. The
+locked hot corner pairs 70 C with cap_cmim at wcs, whose 10% more C lowers
+the noise on C, so the project's row dynamic_range_hot holds the noise bench
+to 66 dB at 70 C with typical process and passives, and the crossings record
+runs the same bench at 70 C with slow and fast transistors.
+
+At 70 C the largest shares come from the diode sides of two mirrors and
+the arrays that feed them: the Iout1 mirror's diode M17 with Q15a, on C, and the
+I+ mirror's diode Mp0 with Q24, at IOUTP. A diode's noise and the noise of
+the array that feeds it reach the copies whole. Each of these mirrors
+has two equal diodes, each with its own degeneration resistor, fed by twice
+the current, and each copy mirrors one diode. The two diodes' noise and the
+array's add as powers while the current they carry doubles, so at the copy
+they come to half the power of one diode at the copy's current. The copies,
+their resistors and the output arrays (Q25, Q15b) keep their current.
+
+- Divider: Q15a must carry 2 Iout1 = 2 In I1/Id. Its loop takes Q14 at
+  twice Q12's area (16 and 8 units) and Q15b at half of Q13b's (32 and 64),
+  so the doubled current needs no more Q15a units, and c15a keeps its
+  wiring (62 fF). The X tail carries In, 2 Iout1 and Iout2 and has
+  fourteen units, which keep the clamp halves within 8% of each other at
+  the overloads (overload bench, slow_cold).
+- Sinh/cosh stage: Q24 has 128 units in sinh_loop and carries 2 I+; cp
+  reaches all of them within its 0.1 pF budget (99 fF; see The sinh/cosh
+  arrays).
+- The second diodes' current and the longer X tail take about 0.1 uA of
+  supply at tt: the iq bench reads 1.96 uA against the 2.0 uA limit
+  (sign-off run).
+- With Q15a at 2 Iout1, ngspice's op does not converge unaided at
+  slow_cold from ITUNE 30 nA up. Every whole-circuit deck starts the op
+  from the nets of a settled transient at slow_cold (`make nodeset`, which
+  writes benches/nodeset.spice; nets near the supply follow VDD), and every
+  op is still checked against a settled transient (R7).
+
+| condition | dynamic range | run |
+|---|---|---|
+| tt, 27 C, 1.3 V (dynamic_range) | 67.32 dB | noise, sign-off run, leaves extracted |
+| slow_cold | 66.96 dB | as above |
+| fast_hot | 67.00 dB | as above |
+| typical, 70 C, 1.3 V (dynamic_range_hot) | 66.41 dB | as above |
+| typical, 70 C, 1.4 V (dynamic_range_hot) | 66.29 dB | as above |
+| ss, wcs, 70 C, typical passives, 1.2 / 1.3 / 1.4 V | 66.50 / 66.36 / 66.22 dB | noise, `signoff sim` at the two crossings, leaves extracted |
+| ff, bcs, 70 C, typical passives, 1.2 / 1.3 / 1.4 V | 66.30 / 66.18 / 66.06 dB | as above |
+| ss, wcs, 70 C, typical passives, 1.2 / 1.3 / 1.4 V | 66.51 / 66.37 / 66.24 dB | crossings record, schematic |
+| ff, bcs, 70 C, typical passives, 1.2 / 1.3 / 1.4 V | 66.31 / 66.20 / 66.08 dB | crossings record, schematic |
+
+The binding case is fast transistors at 70 C and 1.4 V with typical
+passives, 0.06 dB over the limit (leaves extracted). A PTAT bias whose
+slope is less than that of T would move noise from the hot end to the cold
+one, where slow_cold (0 C, C at bcs) has under 1 dB to give, so it is not
+used.
 
 ## Offset budget
 
@@ -102,9 +165,9 @@ for the present 16 um2 gates.
 | term | pair | sigma |
 |---|---|---|
 | divider I1 | Q4 against Q15a (64 each) | 0.53 nA (0.74 at 32) |
-| divider I2 | Q13b against Q15b (64 each) | 0.55 nA (0.77 at 32) |
+| divider I2 | Q13b (64) against Q15b (32) | 0.67 nA (hand figure, 10% sqrt(1/64 + 1/32)) |
 | output I- | Q22 against Q25 (64 each) | 0.51 nA (0.72 at 32) |
-| feedback I+ | Q24 against Q26 (64 each) | 0.55 nA (0.77 at 32) |
+| feedback I+ | half of Q24 (128) against Q26 (64) | 0.46 nA (hand figure; 0.55 nA with 64 each) |
 | PMOS mirrors | M17/M18, M8/M11, M8/M9, mp0/mp2, mm0/mm2 | 0.16, 0.16, 0.15, 0.24, 0.24 nA |
 | VCM replica | its five units against Q5 | 0.20 nA |
 | every other source | Q2, Q19, Q19r, the canceller, the Iq sources, the return mirror, the Ir sources | under 0.07 nA each |
@@ -121,7 +184,8 @@ The offset bench (tt, 30 fixed seeds, leaves extracted) gave 1.24 nA sigma
 about +0.2 nA and 3.45 nA at worst over the 29 samples that found an op.
 With the I+ and I- mirrors' 16 um2 gates and the rewired leaves it gave
 1.24 nA sigma about +0.4 nA and 2.85 nA at worst, every sample with an op
-(`signoff sim`).
+(`signoff sim`). With the two-diode mirrors it gave 2.52 nA at worst of 30
+(offset bench, sign-off run, leaves extracted).
 With the leaves from their schematics it gave 0.82 nA sigma about +0.9 nA
 and 2.97 nA at worst.
 
@@ -291,11 +355,11 @@ recorded here with its best figure, because no row holds it.
 
 | target | aim | best figure | state |
 |---|---|---|---|
-| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 0.45% at tt, 0.50% at slow_cold, 0.52% at fast_hot (thd bench, `signoff sim`, leaves rewired within their wiring budgets, 16 um2 I+ and I- mirror gates); 0.42%, 0.43% and 0.54% with their 64 um2 gates; 1.24%, 1.30% and 1.15% with the full-height wiring (CI run on c4bf5a0) | met (Wiring budget of the drawn leaves) |
-| dynamic range without mismatch | at least 67 dB at every corner | 66.56 dB at tt, 66.18 dB at slow_cold, 66.29 dB at fast_hot (noise bench, CI run on 75a7728, quarter gates on the I+ and I- mirrors); 66.55, 66.21 and 66.50 dB on c4bf5a0 | missed: the degenerated mirrors hold 38 to 42% of the noise power, and no change of their R reaches 67 dB without raising THD or losing headroom (Degeneration: noise, trough poles and headroom) |
-| dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | every seed gave a figure, from 65.59 to 66.92 dB; 5 of them under 66 dB, the lowest 65.59 (seed 8) and 65.61 dB (seed 6) (the make dr_seeds record: noise bench at slow_cold, loops extracted, the circuit of c4bf5a0); on the circuit of 6d51fb9, 9 seeds gave 65.40 to 66.97 dB, 2 under 66 dB | missed: the degenerated mirrors and the loops' arrays set the noise (Degeneration: noise, trough poles and headroom) |
-| splitter nullor loop | at least 55 degrees | 73.4 degrees at tt, 78.9 at fast_hot and 65.6 at slow_cold with the rewired leaves and the 16 um2 I+ and I- mirror gates (loops bench, `signoff sim`); 74.5, 79.6 and 71.5 at ITUNE 0 with their 64 um2 gates; 65.6 at tt, 59.4 at slow_cold, 68.4 at fast_hot with the full-height wiring (CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
-| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 16.5 degrees at tt, 14.3 at slow_cold, 18.3 at fast_hot with the rewired leaves and the 16 um2 I+ and I- mirror gates (step bench, `signoff sim`); 18.6, 16.0 and 20.7 with their 64 um2 gates; 23.4, 20.0 and 26.1 with the full-height wiring (CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
+| THD at 120 nA, 1 kHz, the 1.6 kHz setting, loops extracted | at most 0.6% at every corner | 0.28% at tt, 0.30% at slow_cold, 0.40% at fast_hot (sign-off run on the cells of the two-diode mirrors, leaves extracted); 0.45% at tt, 0.50% at slow_cold, 0.52% at fast_hot (thd bench, `signoff sim`, leaves rewired within their wiring budgets, 16 um2 I+ and I- mirror gates); 0.42%, 0.43% and 0.54% with their 64 um2 gates; 1.24%, 1.30% and 1.15% with the full-height wiring (CI run on c4bf5a0) | met (Wiring budget of the drawn leaves) |
+| dynamic range without mismatch | at least 67 dB at every corner | 67.32 dB at tt, 66.96 dB at slow_cold, 67.00 dB at fast_hot (noise bench, sign-off run on the cells of the two-diode mirrors, leaves extracted); 66.56, 66.18 and 66.29 dB with one diode in each of the Iout1 and I+ mirrors (CI run on 75a7728) | missed at slow_cold by 0.04 dB: the degenerated mirrors and the loops' arrays set the noise (Dynamic range at 70 C; Degeneration: noise, trough poles and headroom) |
+| dynamic range over 10 fixed seeds at slow_cold | every seed at 66 dB or more | every seed gave a figure, from 66.39 dB (seed 6) to 67.55 dB (the make dr_seeds record: noise bench at slow_cold, loops extracted, the cells of the two-diode mirrors); on the circuit of c4bf5a0, 65.59 to 66.92 dB, 5 seeds under 66 dB | met |
+| splitter nullor loop | at least 55 degrees | 69.7 degrees at tt, 61.6 at slow_cold and 76.3 at fast_hot, the worse of ITUNE 0 and 100 nA (sign-off run on the cells of the two-diode mirrors, leaves extracted); 73.4 degrees at tt, 78.9 at fast_hot and 65.6 at slow_cold with the rewired leaves and the 16 um2 I+ and I- mirror gates (loops bench, `signoff sim`); 74.5, 79.6 and 71.5 at ITUNE 0 with their 64 um2 gates; 65.6 at tt, 59.4 at slow_cold, 68.4 at fast_hot with the full-height wiring (CI run on c4bf5a0) | met, with R8 and R9 bypassed; the bypass raised the excess phase at the 8 kHz setting by 3 to 5 degrees and the highest fc by about 15% (tune bench: 23.1 kHz against 20.1 kHz at tt) |
+| excess phase at 8 kHz, the 8 kHz setting | magnitude at most 5 degrees (stretch row) | 13.9 degrees at tt, 12.0 at slow_cold, 15.5 at fast_hot (sign-off run on the cells of the two-diode mirrors, leaves extracted); 16.5 degrees at tt, 14.3 at slow_cold, 18.3 at fast_hot with the rewired leaves and the 16 um2 I+ and I- mirror gates (step bench, `signoff sim`); 18.6, 16.0 and 20.7 with their 64 um2 gates; 23.4, 20.0 and 26.1 with the full-height wiring (CI run on c4bf5a0); 19.4, 17.4 and 20.7 before the splitter's bypass capacitors | missed: the input node with the host's 2 pF and the degenerated mirrors' trough poles; the bypass, which lifts the splitter loop's margin, added 3 to 5 degrees |
 
 ## Stability
 
@@ -308,7 +372,7 @@ splitter loop's second pole is the I2 mirror's gate c2 (2.2 Mohm with about
 0.7 pF at rest), and its third the Q node (Q3's diode with the 64-unit
 bases, near 280 kHz). Capacitors across R8 (6 pF) and R9 (2 pF) leave c2 at
 about 1/gm of M8 above the band, which lifts its pole. The divider's tail grew to
-eight In units (V3), which raises Q16's current and its pole. The emitters of
+fourteen In units (V3, and the overloads with Q15a at 2 Iout1), which raises Q16's current and its pole. The emitters of
 the I+ and I- loops put about 0.9 pF on V'C and S4, so each buffer carries
 1 pF on its output device's base.
 
@@ -387,9 +451,10 @@ adds 17% to c15a. R9's bound is therefore not met as written.
 ## Wiring budget of the drawn leaves
 
 Each high-impedance net has a wiring budget of 0.1 pF, every coupling
-counted (W2). bb gets 0.18 pF, because it reaches all 128 Q13b and Q15b
-units, which fill 12 of div_loop's 20 columns, and its Metal3 track alone
-takes about 70 fF to the substrate. The budgets are kept in
+counted (W2). bb gets 0.18 pF, set when it reached 128 Q13b and Q15b units
+in 12 of div_loop's 20 columns, whose Metal3 track alone took about 70 fF to
+the substrate. It now reaches 96 units (Q15b has half of Q13b's area) in 6
+of the 14 columns. The budgets are kept in
 perlog/layout.py. `make wiring` checks them on the extracted leaves and
 fails when a net is over its budget, and `make signoff` (so CI) runs it
 first. While a high-impedance net is still schematic, its budget is its
@@ -405,16 +470,16 @@ high-impedance ones where the order allows. The extracted wiring is:
 
 | net | leaf | extracted | budget |
 |---|---|---|---|
-| c15a | div_loop | 77 fF | 100 fF |
-| c12 | div_loop | 36 fF | 100 fF |
-| bb | div_loop | 173 fF | 180 fF |
+| c15a | div_loop | 62 fF | 100 fF |
+| c12 | div_loop | 32 fF | 100 fF |
+| bb | div_loop | 113 fF | 180 fF |
 | c2 | split_loop | 5 fF | 100 fF |
 | c4 (iin) | split_loop | 66 fF | 100 fF |
-| cm | sinh_loop | 67 fF | 100 fF |
-| cp | sinh_loop | 66 fF | 100 fF |
-| iin | sinh_loop | 58 fF | 100 fF |
+| cm | sinh_loop | 70 fF | 100 fF |
+| cp | sinh_loop | 99 fF | 100 fF |
+| iin | sinh_loop | 59 fF | 100 fF |
 
-iin is wired in two leaves, so the net carries 124 fF in all. The full-height
+iin is wired in two leaves, so the net carries 125 fF in all. The full-height
 tracks used before put 539 fF on c15a, 504 fF on c12, 592 fF on bb, 175 fF
 on c2 and 205 fF on c4.
 
@@ -561,10 +626,11 @@ to 0.50%, which stays under the 0.6% target.
 ## The sinh/cosh arrays (sinh_loop)
 
 The translinear arrays of the sinh/cosh stage are the third drawn leaf,
-sinh_loop (201 x 131 um, 26352 um2, 352 npn13G2 units). It contains the two
+sinh_loop (228 x 131 um, 29866 um2, 416 npn13G2 units). It contains the two
 loop diodes Q21 and Q23 (32 units of Nx=8 each, in three-column slots at the
-array's ends) and the four 64-unit copies: Q22 and Q25 (I- and its output
-copy) and Q24 and Q26 (I+ and its feedback copy). Each pair is interleaved
+array's ends), the 64-unit copies Q22 and Q25 (I- and its output copy) and
+Q26 (the feedback copy of I+), and Q24 at 128 units (2 I+ into the I+
+mirror's two diodes). Each pair is interleaved
 column by column, and the array is point-symmetric about its centre, so
 every device has its centroid there. The outer columns hold 32 dummies with
 their collectors on S4. The clamps' 17-unit sense copies stay in the
@@ -573,13 +639,16 @@ schematic stage, because they follow the clamp's design and not the array's.
 The leaf is wired sparsely. A column carries a Metal3 track only for the
 nets that meet it there, and each track runs from its lowest terminal to its
 own bus. The high-impedance nets stay within their 0.1 pF budget (Magic's
-extraction, `make leaves`): cm 67 fF, cp 66 fF and iin 58 fF. The
-low-impedance nets carry the rest (vss 551 fF, s4 333 fF, vcp 300 fF, r4
-270 fF, b23 266 fF).
+extraction, `make leaves`): cm 70 fF, cp 99 fF and iin 59 fF. cp reaches
+all 128 Q24 units, so a Q24 unit without a track of its own crosses to the
+lone cp track beside it on Metal3, at the column's edge. The low-impedance
+nets carry the rest (vss 634 fF, s4 415 fF, b23 341 fF, vcp 303 fF, r4
+272 fF).
 
 The leaf's own sign-off (SIGNOFF PASS) runs blk_sinh_loop, which holds
 4 Ir = 120 nA in each loop diode and sweeps V'C - S4. Its row sinh_law is
 the larger of the product law's error (the largest |I+ I- / Ir^2 - 1|) and
 each copy's error against its pair, where I+ and I- lie from 3 to 300 nA.
-It read 2.50% at worst (slow_cold) against 5%, and from 0.51% upward at
-the other corners (`signoff run` on d44e529).
+It read 3.25% at worst (slow_cold) against 5%, 2.29% at tt and 0.79% at
+fast_hot (`signoff run` of sinh_loop on the cells of the two-diode
+mirrors).

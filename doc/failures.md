@@ -1030,3 +1030,89 @@ run that showed them (bench, corner, schematic).
 - Fix: a filter whose search finds no setting is measured at ITUNE 0, as
   one that does not come to rest, and its deviation is printed as it is.
   The Id-copy patch now halves Mp1 from w=8u to w=4u.
+
+## Dynamic range under 66 dB at 70 C
+- Seen: noise bench at 70 C with typical passives, leaves extracted
+  (`signoff sim`): 65.65 dB at tt and 1.3 V, 65.53 dB at 1.4 V, and
+  65.34 dB with ff MOS, bcs HBT at 1.4 V (schematic leaves). The row
+  dynamic_range_hot was written first and missed on these cells.
+- Cause: the output noise grows faster than the absolute temperature
+  (Q15b's share 9.49, 10.02 and 10.86 pA at 0, 27 and 70 C, tt, 1.3 V),
+  because Iq, Ir and the In of the 1.6 kHz setting are PTAT, while the
+  signal does not grow. The locked hot corner pairs 70 C with cap_cmim at
+  wcs, whose 10% more C lowers the noise on C, so no locked corner showed
+  it. A flatter bias was weighed and not built: it moves the noise from hot
+  to cold, and slow_cold (0 C, C at bcs) had only 0.18 dB to give.
+- Shares at tt, 70 C, 1.4 V (38.2 pA): the Iout1 mirror M17, M18 with
+  their resistors 19.5%, the divider's Q15a and Q15b 16.5%, the I+ output
+  mirror Mp0, Mp2 with their resistors 11.2%, Q24 and Q25 13%; at ff, 70 C
+  also the I+ clamp's leak through Mcpo, Qcq and the Qco copies, 4.2%.
+- Tried (noise bench, tt, 70 C, 1.4 V, schematic leaves; 65.55 dB before):
+  the Iout1 mirror with two diodes and Q15a at twice Iout1, 65.97 dB; the
+  I+ mirror with two diodes and Q24 at 128 units, 65.83 dB; both, 66.28 dB
+  (66.06 dB with ff MOS); the Q19 base-current canceller removed, 65.66 dB
+  (not kept: it is the offset budget's fix R4); three diodes on the Iout1
+  mirror, 66.21 dB with ff MOS against 66.06 dB for two.
+- Fix: both two-diode mirrors. Q14 has twice Q12's area and Q15b half of
+  Q13b's, so Q15a (64 units) carries 2 Iout1 and c15a keeps its wiring;
+  Q24 has 128 units. The X tail grew from eight to fourteen units (next
+  notes). Figures in PERLOG design, "Dynamic range at 70 C".
+
+## The two-diode Iout1 mirror lost the op at slow_cold
+- Seen: with Q15a at twice Iout1, ngspice's op at slow_cold failed gmin and
+  source stepping at every ITUNE from 30 or 40 nA up, in every form tried
+  (Q15a at 128 units, Q12 halved, the two diodes as one device), and the
+  transient op that followed left the supply ramp engaged (W4): the loops
+  bench and the fc search gave no figure. A settled transient at 60 nA
+  showed the filter at rest, so the op exists. itl2, gminsteps and
+  gminfactor did not help.
+- Fix: starting guesses for every net of the filter's levels, taken from a
+  settled transient at slow_cold and 60 nA (make nodeset writes
+  benches/nodeset.spice; nets near the supply follow {vdd}). With them the
+  op converged at every ITUNE from 0 to 100 nA at tt, slow_cold and
+  fast_hot, on the old cells as on the new.
+
+## The doubled arrays over their wiring budgets
+- Seen (`make wiring`): Q15a at 128 units put 108 to 114 fF on c15a, and
+  Q24 at 128 units 114 to 129 fF on cp, against 100 fF each.
+- Fix: on the divider side Q15a keeps 64 units and the area ratio doubles
+  its current instead (c15a 62 fF). On the sinh/cosh side a Q24 unit
+  without a track of its own crosses to the cp track of the P column beside
+  it on Metal3, that lone track sits at the column's edge next to it, and
+  the cp bus is the first above the array: cp 99.4 fF. A base strap that
+  passes a whole unit runs 60 nm below its strip (M2.e at 0.235 um from the
+  emitter pads).
+
+## A bleed on the I+ clamp's npn diode
+- Seen: a 1 nA NMOS bleed on clq, to keep Mcpo's leak and its shot noise
+  off C at ff, 70 C, gave 66.31 dB there against 66.07 dB, but THD at
+  120 nA at fast_hot rose from 0.40% to 0.68% (thd bench) and the clamp
+  halves fell 14 to 17% apart (overload bench). A bleed of about a
+  fifth of that (w=0.15u l=100u) did the same.
+- Cause: at rest the Qco copies of Mcpo's leak take from C nearly what Mco
+  leaks onto it, and both follow the signal; with clq held at 0 V that
+  cancellation is lost, and clq starts each clamp from 0 V.
+- State: not kept.
+
+## The X tail at the overloads
+- Seen: with Q15a at 2 Iout1 and the X tail at twelve units the clamp
+  halves fell 11.5% apart at 1 uA at slow_cold (overload bench), against
+  8.2% before.
+- Cause: X carries In, 2 Iout1 and Iout2, so at the overloads the tail
+  limits the I1 half's pump on C first.
+- Fix: fourteen tail units: 8.0% at slow_cold and 6.3% at tt, for about
+  20 nA more supply current.
+
+## The application and dead-state record decks without the sinh/cosh level
+- Seen: `make application` stopped at once on both decks with "unknown
+  subckt ... sinhcosh", and records/dead_state.sp would have done the same.
+- Cause: when the sinh/cosh stage became a level that every deck includes
+  (review L2), the three record decks outside `benches/` kept their old
+  include lists, so the datasheet's cascade and PTAT-fed ITUNE tables had
+  not been run on any later cells.
+- Fix: the three decks include cells/sinhcosh.spice, and
+  tests/test_decks.py holds every deck that instantiates the filter to all
+  four levels. Both application
+  benches were run again at tt on the present cells; ptat_itune's R went
+  from 78.9 to 75.1 um of rppd, since the 1.6 kHz setting now takes 4.42 nA
+  at 27 C (tempco bench) and the source gave 4.21 nA (1.574 kHz).
