@@ -96,7 +96,7 @@ dr_seeds: leaves
 # generated). Run it again after a change of the cells.
 nodeset: leaves
 	$(SIGNOFF) sim records/perlog_records.toml op_guess --corner slow_cold --out $(RECORDS)/op_guess
-	python3 -m perlog.nodeset $(RECORDS)/op_guess/spec/op_guess/slow_cold/nodes.raw --vdd 1.2 --corner slow_cold
+	python3 -m perlog.nodeset $(RECORDS)/op_guess/spec/op_guess/slow_cold/nodes.raw --corner slow_cold
 
 # The datasheet's table from the last sign-off run (make signoff first)
 datasheet:

@@ -37,8 +37,8 @@ xlp ln ln vddl vddl sg13_lv_pmos w=4u l=4u
 hout nout 0 poly(2) vmp vmn 0 1 -1
 * Starting guesses for ngspice's op (held for the first iterations, then
 * released): the nets of a settled transient (make nodeset). With the PTAT's
-* nets alone, ngspice's gmin stepping failed at slow_cold from ITUNE 30 to
-* 40 nA up once the Iout1 mirror carried twice Iout1, and the transient op
-* that followed left the supply ramp engaged (W4). Every op that a figure
-* uses is still checked against a settled transient.
+* nets alone, gmin stepping fails at slow_cold from ITUNE 30 to 40 nA up,
+* where Q15a carries 2 Iout1, and the transient op that follows leaves the
+* supply ramp engaged (W4). Every op that a figure uses is still checked
+* against a settled transient.
 .include benches/nodeset.spice

@@ -29,7 +29,8 @@ def settled_raw(path, binary=True):
 @pytest.mark.parametrize("binary", [True, False])
 def test_settled_nets_take_the_last_point_of_filter_nets(tmp_path, binary):
     print("reading a three-point transient")
-    nets = settled_nets(settled_raw(tmp_path / "nodes.raw", binary))
+    nets, vdd = settled_nets(settled_raw(tmp_path / "nodes.raw", binary))
+    assert vdd == pytest.approx(1.2)
     assert nets == {"xdut.vc": pytest.approx(0.862), "xdut.xdiv.c15a": pytest.approx(1.05),
                     "iin": pytest.approx(0.893)}
 
@@ -70,12 +71,21 @@ def test_raw_without_filter_nets_fails(tmp_path):
         settled_nets(raw)
 
 
+def test_raw_without_the_supply_fails(tmp_path):
+    raw = tmp_path / "nosupply.raw"
+    t = np.array([0.0, 1e-3])
+    write_raw(raw, [("Transient Analysis", [("time", "time"), ("v(xdut.vc)", "voltage")], [t, [0.8, 0.86]])])
+    with pytest.raises(MeasureError, match="v\\(vdd\\)"):
+        settled_nets(raw)
+
+
 def test_command_line_writes_the_card(tmp_path):
     out = tmp_path / "nodeset.spice"
-    assert main([str(settled_raw(tmp_path / "nodes.raw")), "--vdd", "1.2", "--corner", "slow_cold",
+    assert main([str(settled_raw(tmp_path / "nodes.raw")), "--corner", "slow_cold",
                  "--out", str(out)]) == 0
     text = out.read_text()
     assert text.startswith("* Op starting guesses (generated")
+    assert "at slow_cold and 1.2 V" in text
     assert "v(xdut.vc)=0.862" in text and "{vdd-0.150}" in text
-    assert main([str(tmp_path / "absent.raw"), "--vdd", "1.2", "--corner", "tt",
+    assert main([str(tmp_path / "absent.raw"), "--corner", "tt",
                  "--out", str(tmp_path / "x.spice")]) == 1
