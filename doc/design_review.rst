@@ -502,3 +502,9 @@ leaf blocks simulated from their SPICE netlists with estimated wire loads,
      - serious
      - Two-diode Iout1 and I+ mirrors, halving their diodes' noise.
      - noise bench, row dynamic_range_hot; the crossings record.
+   * - M3
+     - The datasheet's supply table and 2.7 uA budget predated the
+       two-diode mirrors, which draw up to 3.20 uA at the 8 kHz setting.
+     - minor
+     - Table rerun on the present cells; budget withdrawn.
+     - curves_1k6 and curves_8k decks.
