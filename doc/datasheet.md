@@ -270,10 +270,9 @@ The supply current is taken at rest from a 2 ms transient at the setting
 that the fc search found, with the ITUNE current included and the load's
 supply not (curves_1k6 and curves_8k decks, extracted loops, the cells of
 this edition at commit d95a567). `make plots` prints the rows of the three
-corners. The last
-row is the same two decks at tt's process and passives at 70 C and 1.4 V
-(`signoff sim records/perlog_records.toml curves_1k6 curves_8k --corner tt
---at temp=70 --at vdd=1.4`).
+corners. The last row is the same two decks at typical process and passives,
+70 C and 1.4 V (`signoff sim records/perlog_records.toml curves_1k6 curves_8k
+--corner tt --at temp=70 --at vdd=1.4`).
 
 | Condition | ITUNE at 1.6 kHz (nA) | IDD at 1.6 kHz (uA) | ITUNE at 8 kHz (nA) | IDD at 8 kHz (uA) |
 |---|---|---|---|---|
